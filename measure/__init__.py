@@ -1,0 +1,22 @@
+"""llatune measurement code: figures from ngspice output, numpy only.
+
+Every function fails loudly (raises ValueError) on input it cannot measure,
+so a bench's post-processing can never pass silently on a bad record.
+"""
+
+from .wrdata import read_wrdata
+from .timing import settle_time, window_mean
+from .loop import middlebrook, loop_margins
+from .noise import integrate_noise, spot
+from .linearity import dnl_inl
+
+__all__ = [
+    "read_wrdata",
+    "settle_time",
+    "window_mean",
+    "middlebrook",
+    "loop_margins",
+    "integrate_noise",
+    "spot",
+    "dnl_inl",
+]
