@@ -59,7 +59,7 @@ XM6   OUT G6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=12   $ 135-185 uA, g
 XM7   OUT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=40    $ I7 = 200 uA (40 units): M6 keeps >=135 uA at code 1023 beside 65 uA of divider
 * ---- Miller compensation and nulling
 XCC   OUT X sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=4             $ Cc ~6 pF: fu = 0.5 gm1/(2 pi Cc) ~5 MHz
-XMZ   X ZG G6 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=1     $ triode, Rz ~1.5/gm6 set by its W/L against XM10
+XMZ   X ZG G6 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=2     $ triode, Rz ~1.5/gm6 set by its W/L against XM10
 CWX   X VSS 20f                                                   $ wire: X
 * replica: M11 at M6's density at code 1023 (10 uA on 1/12 of M6), M10 a copy of Mz's gate drive
 XMR   ZB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2      $ 10 uA; its VSD at 1.62 V is the replica's headroom (R6)
