@@ -1,6 +1,6 @@
 llatune bias: start-up from two VDD ramps (1 us and 100 us, 0 to vdd)
 * Two copies of the bias, each on its own supply, each loaded by the buffer's PMOS diode
-* (XMPB: pfet_01v8 w=4 l=2 m=2), with a 0 V source reading IBIAS.
+* (XMPB: pfet_01v8_lvt w=8 l=2 m=2), with a 0 V source reading IBIAS.
 * ibias_ua: settled IBIAS of the 1 us copy at the end.
 * tsettle_*_us: from VDD reaching 1.62 V (or its final value if lower) until IBIAS stays within
 *   10 % of its final value.  istart_na: start-up branch current (pull-up stack + start device)
@@ -11,8 +11,8 @@ Vdd1 vdd1 0 PWL(0 0 1u {vdd})
 Vdd2 vdd2 0 PWL(0 0 100u {vdd})
 Xb1 vdd1 0 ib1 llatune_bias
 Xb2 vdd2 0 ib2 llatune_bias
-XMPB1 pb1 pb1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=4 l=2 m=2
-XMPB2 pb2 pb2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 w=4 l=2 m=2
+XMPB1 pb1 pb1 vdd1 vdd1 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2
+XMPB2 pb2 pb2 vdd2 vdd2 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2
 Vs1 pb1 ib1 0
 Vs2 pb2 ib2 0
 .control

@@ -28,12 +28,12 @@
 * termination: 2R from n0 to VREFL through an always-on VREFL-type switch
 XRT_1 n0 t_a VSS sky130_fd_pr__res_high_po w=5.73 l=176
 XRT_2 t_a t_b VSS sky130_fd_pr__res_high_po w=5.73 l=175.88   $ shortened by the dummy switch's 6.9 Ohm
-XMT t_b VDD VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12   $ always on: matches a leg's VREFL switch
+XMT t_b VDD VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12 mult=12   $ always on: matches a leg's VREFL switch
 *--- bit 0
 XRL01 n0 l01 VSS sky130_fd_pr__res_high_po w=5.73 l=176   $ 2R leg: 2 units
 XRL02 l01 b0 VSS sky130_fd_pr__res_high_po w=5.73 l=175.88   $ shortened by Ron
-XMH0 b0 ldp0 VREFH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20   $ low Vt: least overdrive at VREFH
-XML0 b0 ldb0 VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12   $ Ron equal to XMH0 at tt
+XMH0 b0 ldp0 VREFH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20 mult=20   $ low Vt: least overdrive at VREFH
+XML0 b0 ldb0 VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12 mult=12   $ Ron equal to XMH0 at tt
 XIN0 ldb0 LD0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ LD -> LDB: drives 18 um^2 of gate
 XIP0 ldb0 LD0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XJN0 ldp0 ldb0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ LDB -> LDP: drives 30 um^2 of gate
@@ -42,8 +42,8 @@ XJP0 ldp0 ldb0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XRS1 n0 n1 VSS sky130_fd_pr__res_high_po w=5.73 l=176   $ series R: 1 unit
 XRL11 n1 l11 VSS sky130_fd_pr__res_high_po w=5.73 l=176   $ 2R leg: 2 units
 XRL12 l11 b1 VSS sky130_fd_pr__res_high_po w=5.73 l=175.88   $ shortened by Ron
-XMH1 b1 ldp1 VREFH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20   $ low Vt: least overdrive at VREFH
-XML1 b1 ldb1 VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12   $ Ron equal to XMH1 at tt
+XMH1 b1 ldp1 VREFH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20 mult=20   $ low Vt: least overdrive at VREFH
+XML1 b1 ldb1 VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12 mult=12   $ Ron equal to XMH1 at tt
 XIN1 ldb1 LD1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ LD -> LDB: drives 18 um^2 of gate
 XIP1 ldb1 LD1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XJN1 ldp1 ldb1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ LDB -> LDP: drives 30 um^2 of gate
@@ -52,8 +52,8 @@ XJP1 ldp1 ldb1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XRS2 n1 n2 VSS sky130_fd_pr__res_high_po w=5.73 l=176   $ series R: 1 unit
 XRL21 n2 l21 VSS sky130_fd_pr__res_high_po w=5.73 l=176   $ 2R leg: 2 units
 XRL22 l21 b2 VSS sky130_fd_pr__res_high_po w=5.73 l=175.88   $ shortened by Ron
-XMH2 b2 ldp2 VREFH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20   $ low Vt: least overdrive at VREFH
-XML2 b2 ldb2 VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12   $ Ron equal to XMH2 at tt
+XMH2 b2 ldp2 VREFH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20 mult=20   $ low Vt: least overdrive at VREFH
+XML2 b2 ldb2 VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12 mult=12   $ Ron equal to XMH2 at tt
 XIN2 ldb2 LD2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ LD -> LDB: drives 18 um^2 of gate
 XIP2 ldb2 LD2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XJN2 ldp2 ldb2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ LDB -> LDP: drives 30 um^2 of gate
@@ -62,8 +62,8 @@ XJP2 ldp2 ldb2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XRS3 n2 n3 VSS sky130_fd_pr__res_high_po w=5.73 l=176   $ series R: 1 unit
 XRL31 n3 l31 VSS sky130_fd_pr__res_high_po w=5.73 l=176   $ 2R leg: 2 units
 XRL32 l31 b3 VSS sky130_fd_pr__res_high_po w=5.73 l=175.88   $ shortened by Ron
-XMH3 b3 ldp3 VREFH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20   $ low Vt: least overdrive at VREFH
-XML3 b3 ldb3 VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12   $ Ron equal to XMH3 at tt
+XMH3 b3 ldp3 VREFH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20 mult=20   $ low Vt: least overdrive at VREFH
+XML3 b3 ldb3 VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12 mult=12   $ Ron equal to XMH3 at tt
 XIN3 ldb3 LD3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ LD -> LDB: drives 18 um^2 of gate
 XIP3 ldb3 LD3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XJN3 ldp3 ldb3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ LDB -> LDP: drives 30 um^2 of gate
@@ -72,8 +72,8 @@ XJP3 ldp3 ldb3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XRS4 n3 n4 VSS sky130_fd_pr__res_high_po w=5.73 l=176   $ series R: 1 unit
 XRL41 n4 l41 VSS sky130_fd_pr__res_high_po w=5.73 l=176   $ 2R leg: 2 units
 XRL42 l41 b4 VSS sky130_fd_pr__res_high_po w=5.73 l=175.88   $ shortened by Ron
-XMH4 b4 ldp4 VREFH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20   $ low Vt: least overdrive at VREFH
-XML4 b4 ldb4 VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12   $ Ron equal to XMH4 at tt
+XMH4 b4 ldp4 VREFH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20 mult=20   $ low Vt: least overdrive at VREFH
+XML4 b4 ldb4 VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12 mult=12   $ Ron equal to XMH4 at tt
 XIN4 ldb4 LD4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ LD -> LDB: drives 18 um^2 of gate
 XIP4 ldb4 LD4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XJN4 ldp4 ldb4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ LDB -> LDP: drives 30 um^2 of gate
@@ -82,8 +82,8 @@ XJP4 ldp4 ldb4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XRS5 n4 n5 VSS sky130_fd_pr__res_high_po w=5.73 l=176   $ series R: 1 unit
 XRL51 n5 l51 VSS sky130_fd_pr__res_high_po w=5.73 l=176   $ 2R leg: 2 units
 XRL52 l51 b5 VSS sky130_fd_pr__res_high_po w=5.73 l=175.88   $ shortened by Ron
-XMH5 b5 ldp5 VREFH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20   $ low Vt: least overdrive at VREFH
-XML5 b5 ldb5 VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12   $ Ron equal to XMH5 at tt
+XMH5 b5 ldp5 VREFH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20 mult=20   $ low Vt: least overdrive at VREFH
+XML5 b5 ldb5 VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12 mult=12   $ Ron equal to XMH5 at tt
 XIN5 ldb5 LD5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ LD -> LDB: drives 18 um^2 of gate
 XIP5 ldb5 LD5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XJN5 ldp5 ldb5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ LDB -> LDP: drives 30 um^2 of gate
@@ -101,8 +101,8 @@ XRL6b1 n6 l6b1 VSS sky130_fd_pr__res_high_po w=5.73 l=176
 XRL6b2 l6b1 l6b2 VSS sky130_fd_pr__res_high_po w=5.73 l=176
 XRL6b3 l6b2 l6b3 VSS sky130_fd_pr__res_high_po w=5.73 l=176
 XRL6b4 l6b3 b6 VSS sky130_fd_pr__res_high_po w=5.73 l=175.76   $ string carries 2x Ron
-XMH6 b6 ldp6 VREFH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20   $ low Vt: least overdrive at VREFH
-XML6 b6 ldb6 VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12   $ Ron equal to XMH6 at tt
+XMH6 b6 ldp6 VREFH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20 mult=20   $ low Vt: least overdrive at VREFH
+XML6 b6 ldb6 VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12 mult=12   $ Ron equal to XMH6 at tt
 XIN6 ldb6 LD6 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ LD -> LDB: drives 18 um^2 of gate
 XIP6 ldb6 LD6 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XJN6 ldp6 ldb6 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ LDB -> LDP: drives 30 um^2 of gate
@@ -120,8 +120,8 @@ XRL7b1 n7 l7b1 VSS sky130_fd_pr__res_high_po w=5.73 l=176
 XRL7b2 l7b1 l7b2 VSS sky130_fd_pr__res_high_po w=5.73 l=176
 XRL7b3 l7b2 l7b3 VSS sky130_fd_pr__res_high_po w=5.73 l=176
 XRL7b4 l7b3 b7 VSS sky130_fd_pr__res_high_po w=5.73 l=175.76   $ string carries 2x Ron
-XMH7 b7 ldp7 VREFH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20   $ low Vt: least overdrive at VREFH
-XML7 b7 ldb7 VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12   $ Ron equal to XMH7 at tt
+XMH7 b7 ldp7 VREFH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20 mult=20   $ low Vt: least overdrive at VREFH
+XML7 b7 ldb7 VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12 mult=12   $ Ron equal to XMH7 at tt
 XIN7 ldb7 LD7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ LD -> LDB: drives 18 um^2 of gate
 XIP7 ldb7 LD7 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XJN7 ldp7 ldb7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ LDB -> LDP: drives 30 um^2 of gate
@@ -139,8 +139,8 @@ XRL8b1 n8 l8b1 VSS sky130_fd_pr__res_high_po w=5.73 l=176
 XRL8b2 l8b1 l8b2 VSS sky130_fd_pr__res_high_po w=5.73 l=176
 XRL8b3 l8b2 l8b3 VSS sky130_fd_pr__res_high_po w=5.73 l=176
 XRL8b4 l8b3 b8 VSS sky130_fd_pr__res_high_po w=5.73 l=175.76   $ string carries 2x Ron
-XMH8 b8 ldp8 VREFH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20   $ low Vt: least overdrive at VREFH
-XML8 b8 ldb8 VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12   $ Ron equal to XMH8 at tt
+XMH8 b8 ldp8 VREFH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20 mult=20   $ low Vt: least overdrive at VREFH
+XML8 b8 ldb8 VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12 mult=12   $ Ron equal to XMH8 at tt
 XIN8 ldb8 LD8 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ LD -> LDB: drives 18 um^2 of gate
 XIP8 ldb8 LD8 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XJN8 ldp8 ldb8 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ LDB -> LDP: drives 30 um^2 of gate
@@ -158,8 +158,8 @@ XRL9b1 VLAD l9b1 VSS sky130_fd_pr__res_high_po w=5.73 l=176
 XRL9b2 l9b1 l9b2 VSS sky130_fd_pr__res_high_po w=5.73 l=176
 XRL9b3 l9b2 l9b3 VSS sky130_fd_pr__res_high_po w=5.73 l=176
 XRL9b4 l9b3 b9 VSS sky130_fd_pr__res_high_po w=5.73 l=175.76   $ string carries 2x Ron
-XMH9 b9 ldp9 VREFH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20   $ low Vt: least overdrive at VREFH
-XML9 b9 ldb9 VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12   $ Ron equal to XMH9 at tt
+XMH9 b9 ldp9 VREFH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20 mult=20   $ low Vt: least overdrive at VREFH
+XML9 b9 ldb9 VREFL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=12 mult=12   $ Ron equal to XMH9 at tt
 XIN9 ldb9 LD9 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ LD -> LDB: drives 18 um^2 of gate
 XIP9 ldb9 LD9 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XJN9 ldp9 ldb9 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ LDB -> LDP: drives 30 um^2 of gate

@@ -6,7 +6,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 
-out=build/logic
+out="${SIGNOFF_DIR:-build/logic}"
 mkdir -p "$out"
 
 command -v iverilog >/dev/null || { echo "run.sh: iverilog not found" >&2; exit 2; }

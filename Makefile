@@ -1,0 +1,71 @@
+# llatune: set-up, characterisation and tests.
+#
+#   make                 characterise the whole chain: every bench of signoff/llatune.toml at every
+#                        corner, with its rows judged (signoff run), then the pending list
+#   make test            pytest of measure/, the SAR's bench, then `signoff run signoff/llatune.toml`
+#   make tables          gm/ID tables of the four devices into build/tables/
+#   make netlist         the sizing check: each gm/ID-sized device against its budget
+#   make loop CORNER=ss TEMP=-40 [CODE=512]   the loop-gain bench at one corner
+#   make cal SEED=7 [CORNER=tt] [CODE=512]    the start-up trim transient of one mismatch sample
+#   make trim|noise|step|startup|ladder CORNER=tt   one bench at one corner
+#
+# Everything is built under build/ (not committed). `signoff` is on the PATH of this machine: it
+# is the project's sign-off, and only a last line of SIGNOFF PASS is signed off.
+
+SHELL   := /bin/bash
+CONFIG  := signoff/llatune.toml
+CORNER  ?= tt
+TEMP    ?=
+CODE    ?= 512
+SEED    ?= 1
+VENV    := build/venv
+PY      := $(VENV)/bin/python
+PYTHON3 ?= python3
+
+COSIM   := build/rtl/llatune_cal_cosim.vvp
+TABLES  := $(foreach d,nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt,build/tables/$(d).csv)
+AT_TEMP := $(if $(TEMP),--at temp=$(TEMP))
+
+.PHONY: all venv tables netlist cosim logic pytest test signoff loop cal trim noise step startup ladder clean
+
+all: venv cosim
+	signoff run $(CONFIG)
+	@echo "--- signoff/pending"; cat signoff/pending
+
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	$(PYTHON3) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+tables: $(TABLES)
+$(TABLES) &: design/tables.py | venv
+	$(PY) design/tables.py
+
+netlist: tables
+	$(PY) design/sizing.py
+
+cosim: $(COSIM)
+$(COSIM): rtl/llatune_cal.sv rtl/llatune_cal_cosim.sv benches/cosim_build.sh
+	benches/cosim_build.sh
+
+logic:
+	tests/logic/run.sh
+
+pytest: venv
+	$(PY) -m pytest -q tests
+
+test: pytest logic cosim
+	signoff run $(CONFIG)
+
+loop: venv cosim
+	signoff sim $(CONFIG) loop --corner $(CORNER) $(AT_TEMP) --at code=$(CODE) --out build/make/loop_$(CORNER)
+
+cal: venv cosim
+	signoff sim $(CONFIG) cal --corner $(CORNER) $(AT_TEMP) --at code=$(CODE) --seed $(SEED) --samples 1 --out build/make/cal_$(CORNER)_$(SEED)
+
+trim noise step startup ladder: venv cosim
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT_TEMP) --out build/make/$@_$(CORNER)
+
+clean:
+	rm -rf build

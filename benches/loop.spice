@@ -1,0 +1,136 @@
+llatune loop: loop gain of the closed buffer by Middlebrook's double injection at OUT-SENSE
+* Two copies of the whole analog chain (llatune: ladder, core, comparator, bias) in one AC run,
+* as in Feedback, Stability and Compensation, Section 11.4:
+*   copy A, series voltage injection:  V(SENSE) = V(OUT) + Vinj,   Tv = -V(OUT)/V(SENSE)
+*   copy B, shunt current injection into the break node N, N joined to OUT and to SENSE by
+*           0 V sources:                                            Ti = I(N->OUT)/I(N->SENSE)
+*   T = (Tv*Ti - 1)/(Tv + Ti + 2)   (measure.middlebrook, in benches/post_loop.py)
+* The break lies between OUT, where the 10 pF and the varactor bank hang, and SENSE, the top of the
+* feedback divider, which the user joins to OUT at the load. The code comes in on LD9..LD0 from
+* {code}; trim code 32 (middle), CAL = 0, NULLEN = 1, comparator clock stopped low.
+* Printed from the operating point of copy A (benches/post_loop.py prints the loop figures):
+*   i_m6_ua      M6's drain current; i_m7_ua I7's; i_div_ua = I7 - M6, the divider's (design review R3)
+*   headroom_mv  least |VDS| - |VDSAT| over the buffer's saturated devices, the replica source
+*                XMR included (R3, R6); hr_<device>_mv each of them
+*   vout_v       OUT at this code
+.param vdd=1.8 vrefh=0.65 vrefl=0.15 rref=5 cload=10e-12 fclk=10e6 code=512
+.param vl={vrefl+(vrefh-vrefl)*code/1024}
+.include benches/varactor_bank.spice
+.csparam vhi={vdd}
+.nodeset v(outa)={2*vl} v(sensea)={2*vl} v(nb)={2*vl} v(outb)={2*vl} v(senseb)={2*vl}
++ v(xbanka.w)={2*vl} v(xbankb.w)={2*vl} v(xbanka.xvar.p2)={2*vl} v(xbankb.xvar.p2)={2*vl}
++ v(xa.vlad)={vl} v(xa.fb)={vl} v(xa.ibias)={vdd-0.78} v(xa.xcore.pb)={vdd-0.78}
++ v(xa.xcore.xbuf.g6)=0.59 v(xa.xcore.xbuf.x)=0.59 v(xa.xcore.tp)=0.3 v(xa.xcore.tn)=0.3
++ v(xa.xcore.xbuf.pd)={vdd-1.2} v(xa.xcore.xbuf.pa)={vdd-0.33} v(xa.xcore.xbuf.pb2)={vdd-0.33}
++ v(xa.xcore.xbuf.vbn)=0.74 v(xa.xcore.xbuf.vbc)=0.91 v(xa.xcore.xbuf.vbp)={vdd-0.9}
++ v(xa.xcore.xbuf.s)={vl+0.6} v(xa.xcore.xbuf.zb)=1.24 v(xa.xcore.xbuf.g11)=0.57
++ v(xa.xcore.xbuf.nbc)=0.29 v(xa.xcore.xbuf.nbp)={vdd-0.34} v(xa.xcore.xbuf.inn)={vl}
++ v(xa.xbias.a)=0.58 v(xa.xbias.b2)={vdd-1.28} v(xa.xbias.s)=0.05 v(xa.xbias.st)=0
+.nodeset v(xb.vlad)={vl} v(xb.fb)={vl} v(xb.ibias)={vdd-0.78} v(xb.xcore.pb)={vdd-0.78}
++ v(xb.xcore.xbuf.g6)=0.59 v(xb.xcore.xbuf.x)=0.59 v(xb.xcore.tp)=0.3 v(xb.xcore.tn)=0.3
++ v(xb.xcore.xbuf.pd)={vdd-1.2} v(xb.xcore.xbuf.pa)={vdd-0.33} v(xb.xcore.xbuf.pb2)={vdd-0.33}
++ v(xb.xcore.xbuf.vbn)=0.74 v(xb.xcore.xbuf.vbc)=0.91 v(xb.xcore.xbuf.vbp)={vdd-0.9}
++ v(xb.xcore.xbuf.s)={vl+0.6} v(xb.xcore.xbuf.zb)=1.24 v(xb.xcore.xbuf.g11)=0.57
++ v(xb.xcore.xbuf.nbc)=0.29 v(xb.xcore.xbuf.nbp)={vdd-0.34} v(xb.xcore.xbuf.inn)={vl}
++ v(xb.xbias.a)=0.58 v(xb.xbias.b2)={vdd-1.28} v(xb.xbias.s)=0.05 v(xb.xbias.st)=0
+Vdd vdd 0 {vdd}
+* references: ideal sources through rref, one pair per copy
+Vrha rha 0 {vrefh}
+Vrla rla 0 {vrefl}
+Rrha rha vrefha {rref}
+Rrla rla vrefla {rref}
+Vrhb rhb 0 {vrefh}
+Vrlb rlb 0 {vrefl}
+Rrhb rhb vrefhb {rref}
+Rrlb rlb vreflb {rref}
+* the code on LD9..LD0
+Vd9 ld9 0 {vdd*(floor(code/512)-2*floor(code/1024))}
+Vd8 ld8 0 {vdd*(floor(code/256)-2*floor(code/512))}
+Vd7 ld7 0 {vdd*(floor(code/128)-2*floor(code/256))}
+Vd6 ld6 0 {vdd*(floor(code/64)-2*floor(code/128))}
+Vd5 ld5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+Vd4 ld4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+Vd3 ld3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vd2 ld2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vd1 ld1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vd0 ld0 0 {vdd*(code-2*floor(code/2))}
+* trim code 32, loop closed, comparator idle
+Vt5 t5 0 {vdd}
+Vt0 t0 0 0
+Vcal cal 0 0
+Vnul nul vdd 0
+Vclk clk 0 0
+* copy A: voltage injection
+Xa vdd 0 vrefha vrefla outa sensea ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0
++ t5 t0 t0 t0 t0 t0 cal nul clk qa llatune
+Vinj sensea outa dc 0 ac 1
+Cla outa 0 {cload}
+Xbanka outa varactor_bank
+* copy B: current injection
+Xb vdd 0 vrefhb vreflb outb senseb ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0
++ t5 t0 t0 t0 t0 t0 cal nul clk qb llatune
+Iinj 0 nb dc 0 ac 1
+Vmy nb outb 0
+Vmx nb senseb 0
+Clb outb 0 {cload}
+Xbankb outb varactor_bank
+.control
+set num_threads=1
+optran 0 0 0 50n 20u 0
+op
+let vout_v = v(outa)
+echo "vout_v = $&vout_v"
+let i_m6_ua = @m.xa.xcore.xbuf.xm6.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
+let i_m7_ua = abs(@m.xa.xcore.xbuf.xm7.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let i_div_ua = i_m7_ua - i_m6_ua
+echo "i_m6_ua = $&i_m6_ua"
+echo "i_m7_ua = $&i_m7_ua"
+echo "i_div_ua = $&i_div_ua"
+let hrmin = 1e4
+let hr_xmt_mv = (abs(@m.xa.xcore.xbuf.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+echo "hr_xmt_mv = $&hr_xmt_mv"
+let hrmin = min(hrmin, hr_xmt_mv)
+let hr_xm1_mv = (abs(@m.xa.xcore.xbuf.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+echo "hr_xm1_mv = $&hr_xm1_mv"
+let hrmin = min(hrmin, hr_xm1_mv)
+let hr_xm2_mv = (abs(@m.xa.xcore.xbuf.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+echo "hr_xm2_mv = $&hr_xm2_mv"
+let hrmin = min(hrmin, hr_xm2_mv)
+let hr_xmp1_mv = (abs(@m.xa.xcore.xbuf.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa.xcore.xbuf.xmp1.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+echo "hr_xmp1_mv = $&hr_xmp1_mv"
+let hrmin = min(hrmin, hr_xmp1_mv)
+let hr_xmp2_mv = (abs(@m.xa.xcore.xbuf.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa.xcore.xbuf.xmp2.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+echo "hr_xmp2_mv = $&hr_xmp2_mv"
+let hrmin = min(hrmin, hr_xmp2_mv)
+let hr_xmp3_mv = (abs(@m.xa.xcore.xbuf.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+echo "hr_xmp3_mv = $&hr_xmp3_mv"
+let hrmin = min(hrmin, hr_xmp3_mv)
+let hr_xmp4_mv = (abs(@m.xa.xcore.xbuf.xmp4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xmp4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+echo "hr_xmp4_mv = $&hr_xmp4_mv"
+let hrmin = min(hrmin, hr_xmp4_mv)
+let hr_xm7_mv = (abs(@m.xa.xcore.xbuf.xm7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+echo "hr_xm7_mv = $&hr_xm7_mv"
+let hrmin = min(hrmin, hr_xm7_mv)
+let hr_xmr_mv = (abs(@m.xa.xcore.xbuf.xmr.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xmr.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+echo "hr_xmr_mv = $&hr_xmr_mv"
+let hrmin = min(hrmin, hr_xmr_mv)
+let hr_xmc1_mv = (abs(@m.xa.xcore.xbuf.xmc1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
+echo "hr_xmc1_mv = $&hr_xmc1_mv"
+let hrmin = min(hrmin, hr_xmc1_mv)
+let hr_xmc2_mv = (abs(@m.xa.xcore.xbuf.xmc2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xmc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
+echo "hr_xmc2_mv = $&hr_xmc2_mv"
+let hrmin = min(hrmin, hr_xmc2_mv)
+let hr_xm6_mv = (abs(@m.xa.xcore.xbuf.xm6.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
+echo "hr_xm6_mv = $&hr_xm6_mv"
+let hrmin = min(hrmin, hr_xm6_mv)
+let hr_xms1_mv = (abs(@m.xa.xcore.xbuf.xms1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xa.xcore.xbuf.xms1.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
+echo "hr_xms1_mv = $&hr_xms1_mv"
+let hrmin = min(hrmin, hr_xms1_mv)
+let hr_xms2_mv = (abs(@m.xa.xcore.xbuf.xms2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xa.xcore.xbuf.xms2.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
+echo "hr_xms2_mv = $&hr_xms2_mv"
+let hrmin = min(hrmin, hr_xms2_mv)
+echo "headroom_mv = $&hrmin"
+ac dec 20 10 1g
+wrdata loop.dat v(sensea) v(outa) i(vmx) i(vmy)
+.endc
+.end
