@@ -30,17 +30,17 @@ Ain [clk rstn q d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
 +   [clk_d rstn_d q_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d] a2d
 .model a2d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 
-* ---- the logic: din = {clk, rst_n, cmp, d[9:0]}, dout = {done, cmpclk, nullen, cal, trim, ld} ----
+* ---- the logic: din = {clk, rst_n, cmp, d[9:0]}, dout = {done, cmpclk, arst, nullen, cal, trim, ld} ----
 Acal [clk_d rstn_d q_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
-+    [done_d cmpclk_d nullen_d cal_d tr5_d tr4_d tr3_d tr2_d tr1_d tr0_d
++    [done_d cmpclk_d arst_d nullen_d cal_d tr5_d tr4_d tr3_d tr2_d tr1_d tr0_d
 +     ld9_d ld8_d ld7_d ld6_d ld5_d ld4_d ld3_d ld2_d ld1_d ld0_d] llcal
 .model llcal d_cosim simulation="ivlng" delay=100p
 + sim_args=["$ROOT/build/rtl/llatune_cal_cosim.vvp"]
 
 * ---- digital out to VDD-level analog nets, 100 ps edges ----
-Aout [done_d cmpclk_d nullen_d cal_d tr5_d tr4_d tr3_d tr2_d tr1_d tr0_d
+Aout [done_d cmpclk_d arst_d nullen_d cal_d tr5_d tr4_d tr3_d tr2_d tr1_d tr0_d
 +     ld9_d ld8_d ld7_d ld6_d ld5_d ld4_d ld3_d ld2_d ld1_d ld0_d]
-+    [done cmpclk nullen cal tr5 tr4 tr3 tr2 tr1 tr0 ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0] d2a
++    [done cmpclk arst nullen cal tr5 tr4 tr3 tr2 tr1 tr0 ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0] d2a
 .model d2a dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * ---- behavioural buffer and comparator ----

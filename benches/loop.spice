@@ -62,13 +62,13 @@ Vnul nul vdd 0
 Vclk clk 0 0
 * copy A: voltage injection
 Xa vdd 0 vrefha vrefla outa sensea ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0
-+ t5 t0 t0 t0 t0 t0 cal nul clk qa llatune
++ t5 t0 t0 t0 t0 t0 cal nul t0 clk qa llatune
 Vinj sensea outa dc 0 ac 1
 Cla outa 0 {cload}
 Xbanka outa varactor_bank
 * copy B: current injection
 Xb vdd 0 vrefhb vreflb outb senseb ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0
-+ t5 t0 t0 t0 t0 t0 cal nul clk qb llatune
++ t5 t0 t0 t0 t0 t0 cal nul t0 clk qb llatune
 Iinj 0 nb dc 0 ac 1
 Vmy nb outb 0
 Vmx nb senseb 0

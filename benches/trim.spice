@@ -34,7 +34,7 @@ Bt1 t1 0 V = {vdd}*(floor((v(tc)+0.5)/2) - 2*floor((v(tc)+0.5)/4))
 Bt0 t0 0 V = {vdd}*(floor((v(tc)+0.5)/1) - 2*floor((v(tc)+0.5)/2))
 Vcal cal 0 0
 Vnul nul 0 {vdd}
-Xdut vdd 0 inp out out fb ibias t5 t4 t3 t2 t1 t0 cal nul llatune_core
+Xdut vdd 0 inp out out fb ibias t5 t4 t3 t2 t1 t0 cal nul 0 llatune_core
 Cl out 0 {cload}
 Xbank out varactor_bank
 .control

@@ -12,7 +12,10 @@
 * triode nfet_01v8_lvt Mz from X to M6's gate (G6). Mz's gate comes from a
 * replica of M6 (M11, at M6's density at code 1023) under a copy of Mz (M10).
 * CAL: FB->INN open, INP->INN closed. NULLEN low: Mz's gate to VSS and X
-* clamped to the replica's copy of M6's gate voltage (G11).
+* clamped to the replica's copy of M6's gate voltage (G11). ARST high (in trim,
+* across each change of trial bit): G6 held at G11, a few mV from the level at
+* which OUT crosses VREFH, so that each trial integrates the first stage's
+* imbalance from there (the plan had no such reset: docs/plan-changes.md).
 * The buffer holds the only diode for IBIAS; PB is its filtered gate voltage,
 * given to the trim DAC. All pfet sources here copy PB's unit: pfet_01v8_lvt
 * w=8 l=2, 5 uA each (the diode is two units at 10 uA); pfet_01v8 would need
@@ -20,7 +23,7 @@
 *
 * Wire loads marked "wire" are estimates until the core is drawn.
 
-.subckt llatune_buffer VDD VSS INP OUT SENSE FB IBIAS PB TP TN CAL NULLEN
+.subckt llatune_buffer VDD VSS INP OUT SENSE FB IBIAS PB TP TN CAL NULLEN ARST
 
 * ---- bias: the only diode for IBIAS, and its filtered gate PB
 XMPB  IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2 mult=2 $ diode, 10 uA from the bias block; gm/ID ~8, VSG ~0.69 V; L=2 for mirror accuracy
@@ -61,7 +64,7 @@ XM7   OUT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=52 mult=52    $ I7 = 
 XCC   OUT X sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=4 mult=4             $ Cc ~6 pF: fu = 0.5 gm1/(2 pi Cc) ~5 MHz
 XMZ   X ZG G6 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=2 mult=2     $ triode, Rz ~1.5/gm6 set by its W/L against XM10
 CWX   X VSS 20f                                                   $ wire: X
-* replica: M11 at M6's density at code 1023 (10 uA on 1/12 of M6), M10 a copy of Mz's gate drive
+* replica: M11 at M6's density at code 1023 (15 uA on 1/12 of M6), M10 a copy of Mz's gate drive
 XMR   ZB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=3 mult=3      $ 15 uA = M6's 196 uA at code 1023 over 12 (tt); its VSD at 1.62 V is the replica's headroom (R6)
 XM10  ZB ZB G11 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=1 mult=1      $ diode; Mz's gate = VGS11 + VGS10, wide for a low ZB (headroom)
 XM11  G11 G11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=1 mult=1   $ 1/12 of M6 at 15 uA: M6's density at code 1023
@@ -69,7 +72,8 @@ XM11  G11 G11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=1 mult=1   $ 1/12 o
 XTZN  ZB NULLEN ZG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15       $ transmission gate to Mz's gate
 XTZP  ZB NULLB ZG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15         $ ZB ~1.1 V: the pfet half passes it
 XMZO  ZG NULLB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15        $ Mz off while NULLEN=0
-XMXC  X NULLB G11 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15         $ clamp of X (R7)
+XRG6  G6 ARST G11 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5          $ G6 reset (ARST): ~2.5 kOhm against ~1 pF; l=0.5 for low leakage into G6 when off
+XMXC  X NULLB G11 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15         $ clamp of X (R7): Ron ~500 Ohm against Cc*dOUT/dt (~0.1 mA) as OUT slews in trim
 
 * ---- feedback divider and input switches
 XR1   SENSE FB VSS sky130_fd_pr__res_high_po w=2.85 l=88          $ 10 kOhm; R1||R2 = 5 kOhm, 20 nV/rtHz at OUT

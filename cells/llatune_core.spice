@@ -1,7 +1,7 @@
 * llatune_core: the buffer and its trim DAC, the block that is drawn and
 * extracted. FB is a port so that it survives extraction for the probes.
 
-.subckt llatune_core VDD VSS INP OUT SENSE FB IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL NULLEN
-XBUF VDD VSS INP OUT SENSE FB IBIAS PB TP TN CAL NULLEN llatune_buffer
+.subckt llatune_core VDD VSS INP OUT SENSE FB IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL NULLEN ARST
+XBUF VDD VSS INP OUT SENSE FB IBIAS PB TP TN CAL NULLEN ARST llatune_buffer
 XTD  VDD VSS PB TP TN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL llatune_trimdac
 .ends llatune_core

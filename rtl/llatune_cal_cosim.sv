@@ -2,20 +2,20 @@
 // llatune_cal_cosim: llatune_cal with one input vector and one output vector,
 // the port shape that ngspice's d_cosim expects (simulation = "ivlng").
 // ivlng maps a port big-endian: the first node of the instance's input list
-// drives din[12], the first node of its output list is dout[19].
+// drives din[12], the first node of its output list is dout[20].
 //   din  = {clk, rst_n, cmp, d[9:0]}
-//   dout = {done, cmpclk, nullen, cal, trim[5:0], ld[9:0]}
+//   dout = {done, cmpclk, arst, nullen, cal, trim[5:0], ld[9:0]}
 // so an XSPICE instance reads
-//   a1 [clk rst_n cmp d9 .. d0] [done cmpclk nullen cal trim5 .. trim0 ld9 .. ld0] model
+//   a1 [clk rst_n cmp d9 .. d0] [done cmpclk arst nullen cal trim5 .. trim0 ld9 .. ld0] model
 
 module llatune_cal_cosim (
     input  wire [12:0] din,
-    output wire [19:0] dout
+    output wire [20:0] dout
 );
 
     wire [9:0] ld;
     wire [5:0] trim;
-    wire       cal, nullen, cmpclk, done;
+    wire       cal, nullen, cmpclk, arst, done;
 
     llatune_cal u_cal (
         .clk    (din[12]),
@@ -27,9 +27,10 @@ module llatune_cal_cosim (
         .cal    (cal),
         .nullen (nullen),
         .cmpclk (cmpclk),
+        .arst   (arst),
         .done   (done)
     );
 
-    assign dout = {done, cmpclk, nullen, cal, trim, ld};
+    assign dout = {done, cmpclk, arst, nullen, cal, trim, ld};
 
 endmodule

@@ -24,9 +24,9 @@ module tb_llatune_cal;
     logic       cmp;
     logic [9:0] ld;
     logic [5:0] trim;
-    logic       cal, nullen, cmpclk, done;
+    logic       cal, nullen, cmpclk, arst, done;
 
-    llatune_cal dut (.clk, .rst_n, .d, .cmp, .ld, .trim, .cal, .nullen, .cmpclk, .done);
+    llatune_cal dut (.clk, .rst_n, .d, .cmp, .ld, .trim, .cal, .nullen, .cmpclk, .arst, .done);
 
     integer failures = 0;
 
@@ -49,14 +49,14 @@ module tb_llatune_cal;
     integer edges = 0;          // rising clk edges since rst_n went high
     integer e_nullen, e_cal0, e_done, n_pulses, e_pulse [0:15];
     integer e_trial [0:5];      // edge at which each trial bit was first seen set
-    integer bad_width, late_pulse;
+    integer bad_width, late_pulse, arst_bad;
     realtime t_edge = -1.0;
     logic   prev_nullen, prev_cal, prev_done, prev_cmpclk;
     logic   seq_bad;
 
     task automatic clear_monitor();
         edges = 0; e_nullen = -1; e_cal0 = -1; e_done = -1; n_pulses = 0;
-        bad_width = 0; late_pulse = 0; seq_bad = 1'b0;
+        bad_width = 0; late_pulse = 0; arst_bad = 0; seq_bad = 1'b0;
         for (int i = 0; i < 6; i++) e_trial[i] = -1;
         prev_nullen = 1'b0; prev_cal = 1'b1; prev_done = 1'b0; prev_cmpclk = 1'b0;
     endtask
@@ -78,6 +78,10 @@ module tb_llatune_cal;
                 if (edges - e_pulse[n_pulses-1] != 1) bad_width = bad_width + 1;
             for (int b = 0; b < 6; b++)
                 if (trim[5-b] && e_trial[b] < 0) e_trial[b] = edges;
+            // arst: high after edges 40i+40 .. 40i+42 (i < 5) and 1, 2; never at a decision
+            if (edges <= 256 && arst !== (((edges % 40) <= 2 && edges >= 1 && edges <= 202) ? 1'b1 : 1'b0))
+                arst_bad = arst_bad + 1;
+            if (cmpclk && arst) arst_bad = arst_bad + 1;
             // cal stays high and nullen low through the bits; order nullen, cal, done
             if (edges <= 240 && (!cal || nullen || done)) seq_bad = 1'b1;
             if (!cal && !nullen) seq_bad = 1'b1;
@@ -102,9 +106,9 @@ module tb_llatune_cal;
 
     task automatic check_reset_outputs(input string where);
         check(cal === 1'b1 && nullen === 1'b0 && trim === 6'd0 && done === 1'b0 &&
-              cmpclk === 1'b0 && ld === 10'd512,
-              $sformatf("%s: reset outputs cal=%b nullen=%b trim=%0d done=%b cmpclk=%b ld=%0d",
-                        where, cal, nullen, trim, done, cmpclk, ld));
+              cmpclk === 1'b0 && arst === 1'b1 && ld === 10'd512,
+              $sformatf("%s: reset outputs cal=%b nullen=%b trim=%0d done=%b cmpclk=%b arst=%b ld=%0d",
+                        where, cal, nullen, trim, done, cmpclk, arst, ld));
     endtask
 
     // enter reset (asynchronously, mid-cycle), hold, check the outputs, release
@@ -168,6 +172,7 @@ module tb_llatune_cal;
         check(late_pulse == 0, $sformatf("%s: cmpclk pulsed after done", tag));
         check(!seq_bad, $sformatf("%s: cal/nullen/done/ld order broken", tag));
         check(cmpclk_glitch == 0, $sformatf("%s: cmpclk changed away from a clk edge", tag));
+        check(arst_bad == 0, $sformatf("%s: arst wrong at %0d edges", tag, arst_bad));
     endtask
 
     // ---------------- tests ----------------
@@ -207,7 +212,7 @@ module tb_llatune_cal;
         // the clock keeps running long after done (past any counter wrap): all holds
         repeat (3000) @(posedge clk);
         #2 check(trim === 6'd17 && done === 1'b1 && cal === 1'b0 && nullen === 1'b1 &&
-                 cmpclk === 1'b0, "state held over 3000 cycles after done");
+                 cmpclk === 1'b0 && arst === 1'b0, "state held over 3000 cycles after done");
         check(n_pulses == 6 && late_pulse == 0,
               $sformatf("cmpclk pulsed after done (%0d pulses)", n_pulses));
 

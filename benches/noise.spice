@@ -1,0 +1,56 @@
+llatune noise: output noise density of the whole chain at OUT, 10 kHz to 1 MHz
+* The analog top (ladder, core, comparator, bias) at the row's code, trim code 32, loop closed
+* (SENSE joined to OUT at the load), NULLEN = 1, CAL = 0, comparator clock stopped low; OUT loaded
+* with cload and the varactor bank. VREFH and VREFL come from ideal sources through rref.
+* .noise at OUT, 20 points a decade; writes noise.dat (frequency, density in V/rtHz) for
+* benches/post_noise.py, which prints vn_uvrms (10 kHz to 1 MHz) and vn100k_nv (100 kHz).
+* This deck prints ngspice's own integral over the same band as vn_ngspice_uvrms, and the
+* integrated output noise of the largest contributors (noise_<device>_uvrms).
+.param vdd=1.8 vrefh=0.65 vrefl=0.15 rref=5 cload=10e-12 fclk=10e6 code=512
+.param vl={vrefl+(vrefh-vrefl)*code/1024}
+.include benches/varactor_bank.spice
+.nodeset v(out)={2*vl}
++ v(xbank.w)={2*vl} v(xbank.xvar.p2)={2*vl}
++ v(xdut.vlad)={vl} v(xdut.fb)={vl} v(xdut.ibias)={vdd-0.78} v(xdut.xcore.pb)={vdd-0.78}
++ v(xdut.xcore.xbuf.g6)=0.59 v(xdut.xcore.xbuf.x)=0.59 v(xdut.xcore.tp)=0.3 v(xdut.xcore.tn)=0.3
++ v(xdut.xcore.xbuf.pd)={vdd-1.2} v(xdut.xcore.xbuf.pa)={vdd-0.33} v(xdut.xcore.xbuf.pb2)={vdd-0.33}
++ v(xdut.xcore.xbuf.vbn)=0.74 v(xdut.xcore.xbuf.vbc)=0.91 v(xdut.xcore.xbuf.vbp)={vdd-0.9}
++ v(xdut.xcore.xbuf.s)={vl+0.6} v(xdut.xcore.xbuf.zb)=1.24 v(xdut.xcore.xbuf.g11)=0.57
++ v(xdut.xcore.xbuf.nbc)=0.29 v(xdut.xcore.xbuf.nbp)={vdd-0.34} v(xdut.xcore.xbuf.inn)={vl}
++ v(xdut.xbias.a)=0.58 v(xdut.xbias.b2)={vdd-1.28} v(xdut.xbias.s)=0.05 v(xdut.xbias.st)=0
+Vdd vdd 0 {vdd}
+Vrh rh 0 dc {vrefh} ac 1
+Vrl rl 0 {vrefl}
+Rrh rh vrefh {rref}
+Rrl rl vrefl {rref}
+Vd9 ld9 0 {vdd*(floor(code/512)-2*floor(code/1024))}
+Vd8 ld8 0 {vdd*(floor(code/256)-2*floor(code/512))}
+Vd7 ld7 0 {vdd*(floor(code/128)-2*floor(code/256))}
+Vd6 ld6 0 {vdd*(floor(code/64)-2*floor(code/128))}
+Vd5 ld5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+Vd4 ld4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+Vd3 ld3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vd2 ld2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vd1 ld1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vd0 ld0 0 {vdd*(code-2*floor(code/2))}
+Vt5 t5 0 {vdd}
+Vt0 t0 0 0
+Vcal cal 0 0
+Vnul nul vdd 0
+Vclk clk 0 0
+Xdut vdd 0 vrefh vrefl out out ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0
++ t5 t0 t0 t0 t0 t0 cal nul t0 clk q llatune
+Cl out 0 {cload}
+Xbank out varactor_bank
+.control
+set num_threads=1
+optran 0 0 0 50n 20u 0
+noise v(out) Vrh dec 20 10k 1meg 1
+setplot noise1
+wrdata noise.dat onoise_spectrum
+setplot noise2
+let vn_ngspice_uvrms = onoise_total*1e6
+echo "vn_ngspice_uvrms = $&vn_ngspice_uvrms"
+print all > noise_contributions.txt
+.endc
+.end
