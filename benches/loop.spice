@@ -13,12 +13,17 @@ llatune loop: loop gain of the closed buffer by Middlebrook's double injection a
 *   headroom_mv  least |VDS| - |VDSAT| over the buffer's saturated devices, the replica source
 *                XMR included (R3, R6); hr_<device>_mv each of them
 *   vout_v       OUT at this code
+* The varactor bank's line is coupled to OUT through 1 F and held at OUT's nominal DC level
+* (2 * V(INP), from an ideal source through 1 GOhm): it loads OUT as if joined from 10 Hz up,
+* and the operating point is found by Newton's method, which the bank's model defeats when
+* joined at DC (docs/failures.md). So an unstable loop (a planted fault) is still measured at
+* its equilibrium rather than at a snapshot of its oscillation.
 .param vdd=1.8 vrefh=0.65 vrefl=0.15 rref=5 cload=10e-12 fclk=10e6 code=512
 .param vl={vrefl+(vrefh-vrefl)*code/1024}
 .include benches/varactor_bank.spice
 .csparam vhi={vdd}
 .nodeset v(outa)={2*vl} v(sensea)={2*vl} v(nb)={2*vl} v(outb)={2*vl} v(senseb)={2*vl}
-+ v(xbanka.w)={2*vl} v(xbankb.w)={2*vl} v(xbanka.xvar.p2)={2*vl} v(xbankb.xvar.p2)={2*vl}
++
 + v(xa.vlad)={vl} v(xa.fb)={vl} v(xa.ibias)={vdd-0.78} v(xa.xcore.pb)={vdd-0.78}
 + v(xa.xcore.xbuf.g6)=0.59 v(xa.xcore.xbuf.x)=0.59 v(xa.xcore.tp)=0.3 v(xa.xcore.tn)=0.3
 + v(xa.xcore.xbuf.pd)={vdd-1.2} v(xa.xcore.xbuf.pa)={vdd-0.33} v(xa.xcore.xbuf.pb2)={vdd-0.33}
@@ -34,6 +39,7 @@ llatune loop: loop gain of the closed buffer by Middlebrook's double injection a
 + v(xb.xcore.xbuf.nbc)=0.29 v(xb.xcore.xbuf.nbp)={vdd-0.34} v(xb.xcore.xbuf.inn)={vl}
 + v(xb.xbias.a)=0.58 v(xb.xbias.b2)={vdd-1.28} v(xb.xbias.s)=0.05 v(xb.xbias.st)=0
 Vdd vdd 0 {vdd}
+Vbk vbk 0 {2*vl}
 * references: ideal sources through rref, one pair per copy
 Vrha rha 0 {vrefh}
 Vrla rla 0 {vrefl}
@@ -65,7 +71,9 @@ Xa vdd 0 vrefha vrefla outa sensea ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0
 + t5 t0 t0 t0 t0 t0 cal nul t0 clk qa llatune
 Vinj sensea outa dc 0 ac 1
 Cla outa 0 {cload}
-Xbanka outa varactor_bank
+Cbka outa bka 1
+Rbka bka vbk 1G
+Xbanka bka varactor_bank
 * copy B: current injection
 Xb vdd 0 vrefhb vreflb outb senseb ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0
 + t5 t0 t0 t0 t0 t0 cal nul t0 clk qb llatune
@@ -73,10 +81,11 @@ Iinj 0 nb dc 0 ac 1
 Vmy nb outb 0
 Vmx nb senseb 0
 Clb outb 0 {cload}
-Xbankb outb varactor_bank
+Cbkb outb bkb 1
+Rbkb bkb vbk 1G
+Xbankb bkb varactor_bank
 .control
 set num_threads=1
-optran 0 0 0 50n 20u 0
 op
 let vout_v = v(outa)
 echo "vout_v = $&vout_v"

@@ -6,11 +6,16 @@ llatune noise: output noise density of the whole chain at OUT, 10 kHz to 1 MHz
 * benches/post_noise.py, which prints vn_uvrms (10 kHz to 1 MHz) and vn100k_nv (100 kHz).
 * This deck prints ngspice's own integral over the same band as vn_ngspice_uvrms, and the
 * integrated output noise of the largest contributors (noise_<device>_uvrms).
+* The varactor bank's line is coupled to OUT through 1 F and held at OUT's nominal DC level
+* (2 * V(INP), from an ideal source through 1 GOhm): it loads OUT as if joined from 10 Hz up,
+* and the operating point is found by Newton's method, which the bank's model defeats when
+* joined at DC (docs/failures.md). So an unstable loop (a planted fault) is still measured at
+* its equilibrium rather than at a snapshot of its oscillation.
 .param vdd=1.8 vrefh=0.65 vrefl=0.15 rref=5 cload=10e-12 fclk=10e6 code=512
 .param vl={vrefl+(vrefh-vrefl)*code/1024}
 .include benches/varactor_bank.spice
 .nodeset v(out)={2*vl}
-+ v(xbank.w)={2*vl} v(xbank.xvar.p2)={2*vl}
++
 + v(xdut.vlad)={vl} v(xdut.fb)={vl} v(xdut.ibias)={vdd-0.78} v(xdut.xcore.pb)={vdd-0.78}
 + v(xdut.xcore.xbuf.g6)=0.59 v(xdut.xcore.xbuf.x)=0.59 v(xdut.xcore.tp)=0.3 v(xdut.xcore.tn)=0.3
 + v(xdut.xcore.xbuf.pd)={vdd-1.2} v(xdut.xcore.xbuf.pa)={vdd-0.33} v(xdut.xcore.xbuf.pb2)={vdd-0.33}
@@ -19,6 +24,7 @@ llatune noise: output noise density of the whole chain at OUT, 10 kHz to 1 MHz
 + v(xdut.xcore.xbuf.nbc)=0.29 v(xdut.xcore.xbuf.nbp)={vdd-0.34} v(xdut.xcore.xbuf.inn)={vl}
 + v(xdut.xbias.a)=0.58 v(xdut.xbias.b2)={vdd-1.28} v(xdut.xbias.s)=0.05 v(xdut.xbias.st)=0
 Vdd vdd 0 {vdd}
+Vbk vbk 0 {2*vl}
 Vrh rh 0 dc {vrefh} ac 1
 Vrl rl 0 {vrefl}
 Rrh rh vrefh {rref}
@@ -41,10 +47,11 @@ Vclk clk 0 0
 Xdut vdd 0 vrefh vrefl out out ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0
 + t5 t0 t0 t0 t0 t0 cal nul t0 clk q llatune
 Cl out 0 {cload}
-Xbank out varactor_bank
+Cbk out bk 1
+Rbk bk vbk 1G
+Xbank bk varactor_bank
 .control
 set num_threads=1
-optran 0 0 0 50n 20u 0
 noise v(out) Vrh dec 20 10k 1meg 1
 setplot noise1
 wrdata noise.dat onoise_spectrum
