@@ -1,6 +1,8 @@
 llatune trim: the core's open-loop gain with Mz off, and its trim range, step and linearity, at DC
 * The core alone, IBIAS from an ideal 10 uA sink (design review R5: the core's own bench makes
-* IBIAS), OUT loaded with cload and the varactor bank, SENSE joined to OUT at the load.
+* IBIAS), OUT loaded with cload and the varactor bank, SENSE joined to OUT at the load. The bank's
+* line is coupled to OUT through 1 F and held at 0.8 V through 1 GOhm: it carries no DC current
+* either way, and Newton's method then finds each operating point (docs/failures.md).
 * Trim (R2, R5): loop closed, Mz on, CAL = 0; one DC sweep of the trim code 0..63 (B sources decode
 * the swept value into TRIM5..TRIM0, each point starting from the last solution). The input
 * offset V(INP) - V(FB) at each code gives:
@@ -21,7 +23,7 @@ llatune trim: the core's open-loop gain with Mz off, and its trim range, step an
 + v(xdut.xbuf.x)=0.59 v(xdut.tp)=0.3 v(xdut.tn)=0.3 v(xdut.xbuf.pd)={vdd-1.2}
 + v(xdut.xbuf.pa)={vdd-0.33} v(xdut.xbuf.pb2)={vdd-0.33} v(xdut.xbuf.vbn)=0.74 v(xdut.xbuf.vbc)=0.91
 + v(xdut.xbuf.vbp)={vdd-0.9} v(xdut.xbuf.s)=1.0 v(xdut.xbuf.zb)=1.24 v(xdut.xbuf.g11)=0.57
-+ v(xdut.xbuf.nbc)=0.29 v(xdut.xbuf.nbp)={vdd-0.34} v(xbank.w)=0.8 v(xbank.xvar.p2)=0.8
++ v(xdut.xbuf.nbc)=0.29 v(xdut.xbuf.nbp)={vdd-0.34}
 Vdd vdd 0 {vdd}
 Ib ibias 0 10u
 Vinp inp 0 dc 0.4 ac 1
@@ -36,10 +38,12 @@ Vcal cal 0 0
 Vnul nul 0 {vdd}
 Xdut vdd 0 inp out out fb ibias t5 t4 t3 t2 t1 t0 cal nul 0 llatune_core
 Cl out 0 {cload}
-Xbank out varactor_bank
+Cbk out bk 1
+Rbk bk vbk 1G
+Vbk vbk 0 0.8
+Xbank bk varactor_bank
 .control
 set num_threads=1
-optran 0 0 0 50n 20u 0
 save v(out) v(fb) v(inp)
 * --- trim codes 0..63, Mz on, CAL low
 dc Vtc 0 63 1

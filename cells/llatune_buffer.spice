@@ -73,7 +73,8 @@ XTZN  ZB NULLEN ZG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15       $ transmission g
 XTZP  ZB NULLB ZG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15         $ ZB ~1.1 V: the pfet half passes it
 XMZO  ZG NULLB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15        $ Mz off while NULLEN=0
 XRG6  G6 ARST G11 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5          $ G6 reset (ARST): ~2.5 kOhm against ~1 pF; l=0.5 for low leakage into G6 when off
-XMXC  X NULLB G11 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15         $ clamp of X (R7): Ron ~500 Ohm against Cc*dOUT/dt (~0.1 mA) as OUT slews in trim
+XMXC  X NULLB G11 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15     $ clamp of X (R7), with XMXP a transmission gate: OUT slews ~8 V/us in trim,
+XMXP  X NULLEN G11 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15        $ Cc*dOUT/dt ~50 uA; the nfet alone (body effect, ss) let X run 0.52 V above G11
 
 * ---- feedback divider and input switches
 XR1   SENSE FB VSS sky130_fd_pr__res_high_po w=2.85 l=88          $ 10 kOhm; R1||R2 = 5 kOhm, 20 nV/rtHz at OUT

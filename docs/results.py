@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+"""Writes the README's table of results from a signoff run.
+
+Reads build/signoff/llatune/spec/values.csv (every figure that `signoff run signoff/llatune.toml`
+judged: row, where, value, unit, netlist) and the rows' limits from signoff/llatune.limits.toml and
+signoff/llatune.toml, and replaces the text between the README's markers
+"<!-- results: begin -->" and "<!-- results: end -->" with one table line per row: its limit and,
+at each corner, the worst figure (the one nearest its limit or past it) with the number of values,
+and whether the row is met, missed or not measured. The run is named by the date given with --run.
+
+usage: docs/results.py --run "signoff run of 2026-12-25" [--values PATH] [--readme README.md]
+"""
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
+CORNERS = ("tt", "ss", "ff")
+
+
+def rows():
+    out = []
+    for f in ("signoff/llatune.limits.toml", "signoff/llatune.toml"):
+        with open(ROOT / f, "rb") as fh:
+            out += tomllib.load(fh).get("spec", [])
+    return out
+
+
+def margin(spec, v):
+    """Distance inside the limits (negative when outside)."""
+    m = []
+    if "min" in spec:
+        m.append(v - spec["min"])
+    if "max" in spec:
+        m.append(spec["max"] - v)
+    return min(m)
+
+
+def limit_text(spec):
+    u = spec.get("unit", "")
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g} {u}".strip()
+    if "min" in spec:
+        return f">= {spec['min']:g} {u}".strip()
+    return f"<= {spec['max']:g} {u}".strip()
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--run", required=True)
+    ap.add_argument("--values", default=str(ROOT / "build/signoff/llatune/spec/values.csv"))
+    ap.add_argument("--readme", default=str(ROOT / "README.md"))
+    a = ap.parse_args()
+    vals = {}
+    with open(a.values, newline="") as fh:
+        for r in csv.DictReader(fh):
+            corner = r["where"].split()[0]
+            try:
+                v = float(r["value"])
+            except ValueError:
+                sys.exit(f"results.py: unreadable value {r['value']!r} for {r['row']}")
+            vals.setdefault(r["row"], {}).setdefault(corner, []).append(v)
+    lines = [f"Figures of the {a.run} (`signoff run signoff/llatune.toml`), on the schematic; "
+             "at each corner the worst value and, in brackets, how many were judged.", "",
+             "| row | limit | tt | ss | ff | status |", "|---|---|---|---|---|---|"]
+    for spec in rows():
+        name = spec["name"]
+        cells, status = [], "met"
+        got = vals.get(name, {})
+        for c in CORNERS:
+            vs = got.get(c)
+            if not vs:
+                cells.append("—")
+                continue
+            w = min(vs, key=lambda v: margin(spec, v))
+            cells.append(f"{w:.4g} ({len(vs)})")
+            if margin(spec, w) < 0:
+                status = "missed"
+        if not got:
+            status = "not measured"
+        if spec.get("stretch"):
+            status += " (stretch)"
+        lines.append(f"| {name} | {limit_text(spec)} | " + " | ".join(cells) + f" | {status} |")
+    text = Path(a.readme).read_text()
+    if BEGIN not in text or END not in text:
+        sys.exit("results.py: the README has no results markers")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    Path(a.readme).write_text(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,105 @@
+# llatune
+
+llatune is a 10-bit low-noise tuning DAC for the coarse varactor bank of a SKY130 VCO. An R-2R
+ladder of res_high_po between 0.15 V and 0.65 V feeds a gain-of-two two-stage Miller buffer that
+drives 0.3 V to 1.3 V into 10 pF and the varactor bank; at start-up a SystemVerilog SAR trims the
+buffer's input offset through a 6-bit current DAC, reading the open-loop output with a StrongARM
+against VREFH. A beta-multiplier biases it all. Supply 1.62 V to 1.98 V, -40 C to 85 C. Output
+noise is the main figure.
+
+```
+ VREFH 0.65 V ─5Ω─┬──────────────────────────────────────────────┐
+ VREFL 0.15 V ─5Ω─┤                                              │ (comparator reference)
+                  ▼                                              ▼
+ LD[9:0] ─▶ [ llatune_ladder: R-2R,   ] ─VLAD─▶ INP ┌──────────────────┐      ┌──────────────┐
+            [ NMOS switch per ref     ]             │ llatune_core     │─OUT─▶│ 10 pF + 32    │
+                                                    │  folded-cascode  │      │ varactors     │
+ IBIAS 10 µA ◀─[ llatune_bias: beta   ]─────────────│  + Miller, Cc+Mz │◀SENSE┤ (join at load)│
+               [ multiplier + start-up ]            │  divider, FB     │      └──────────────┘
+                          TRIM[5:0] CAL NULLEN ARST ▶│  trim DAC        │──FB (probe)
+                                                    └──────────────────┘
+                      OUT, VREFH ─▶ [ llatune_comparator: StrongARM ] ─CMPOUT─▶┐  ◀─CMPCLK
+ D[9:0] CLK RST_N ─▶ [ llatune_cal: SAR ] ◀───────────────────────────────────┘
+                      ─▶ LD[9:0] TRIM[5:0] CAL NULLEN ARST CMPCLK DONE
+```
+
+## Results
+
+<!-- results: begin -->
+Figures of the signoff run of 2026-12-25, 06:20 UTC, on the working tree of the commit that adds this table (`signoff run signoff/llatune.toml`), on the schematic; at each corner the worst value and, in brackets, how many were judged.
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| phase_margin | >= 55 deg | 81.9 (3) | 83.17 (3) | 78.77 (3) | met |
+| offset | -0.4 to 0.4 mV | 0.1223 (20) | -0.1059 (20) | -0.1162 (20) | met |
+| noise | <= 80 uVrms | 52.4 (1) | 56.4 (1) | 48.22 (1) | met |
+| settling | <= 1500 ns | 196.3 (3) | 287.5 (3) | 134.2 (3) | met |
+| dnl | <= 1 LSB | — | — | — | not measured |
+| supply_current | <= 500 uA | 434.4 (3) | — | — | met |
+| model_dc | <= 0.5 LSB | — | — | — | not measured |
+| inl | <= 1 LSB | — | — | — | not measured (stretch) |
+| noise_100k | <= 50 nV/rtHz | 57.15 (1) | 61.26 (1) | 52.94 (1) | missed (stretch) |
+| open_loop_gain | >= 74 dB | 111.4 (1) | 83.27 (1) | 95.86 (1) | met |
+| trim_range | >= 6 mV | 7.861 (1) | 6.256 (1) | 9.165 (1) | met |
+| trim_step | <= 0.3 mV | 0.2493 (1) | 0.1985 (1) | 0.2907 (1) | met |
+| trim_dnl | <= 0.25 step | 0.003196 (1) | 0.003384 (1) | 0.003132 (1) | met |
+| ladder_dnl | <= 0.7 LSB | 0.1698 (1) | 0.1536 (1) | 0.1926 (1) | met |
+| comparator_decisions | >= 1 | 1 (1) | 1 (1) | 1 (1) | met |
+| bias_current | 5 to 15 uA | 10.74 (1) | 7.329 (1) | 14.97 (1) | met |
+| bias_start_1us | <= 10 us | 2.586 (1) | 3.734 (1) | 2.001 (1) | met |
+| bias_start_100us | <= 10 us | 0 (1) | 0 (1) | 0 (1) | met |
+| startup_branch | <= 100 nA | 53.51 (1) | 31 (1) | 82.4 (1) | met |
+| logic | <= 0 | 0 (1) | — | — | met |
+| headroom | >= 50 mV | 136.2 (3) | 69.98 (3) | 72.45 (3) | met |
+| m6_current | >= 110 uA | 211.6 (3) | 123.6 (3) | 319.2 (3) | met |
+| trim_done | <= 256 | 256 (20) | 256 (20) | 256 (20) | met |
+| trim_x_excursion | <= 300 mV | 30.72 (20) | 72.23 (20) | 26.47 (20) | met |
+<!-- results: end -->
+
+The table is written by `docs/results.py` from the run's `build/signoff/llatune/spec/values.csv`.
+Rows named in the specification come first; the project's own rows follow (open-loop gain, trim
+range, step and linearity, ladder DNL, comparator, bias start-up, logic, headroom, M6's current,
+trim timing and X's excursion). Rows still open stand in `signoff/pending`. The dnl and model_dc
+rows wait for the model; every figure is on the schematic until the core is drawn.
+
+## Using it
+
+```
+make          # the whole chain characterised: signoff run signoff/llatune.toml, then the pending list
+make test     # the tests: pytest of measure/, the SAR's logic bench, then signoff run
+```
+
+Both set up what they use on a fresh machine (a Python venv under `build/` with numpy, matplotlib
+and pytest; the SAR compiled for ngspice's d_cosim). Single benches while designing:
+
+```
+make tables                    # gm/ID tables of the four devices into build/tables/
+make netlist                   # each gm/ID-sized device's width against its budget
+make loop CORNER=ss TEMP=-40   # loop gain by double injection, one corner (CODE=512 by default)
+make cal SEED=7                # start-up trim transient of one mismatch sample
+make trim|noise|step|startup|ladder CORNER=tt
+```
+
+The project needs `signoff`, the machine's sign-off command, on the PATH (with ngspice, Icarus
+Verilog and the sky130A kit under `PDK_ROOT`). Only a last line of `SIGNOFF PASS` from
+`signoff run signoff/llatune.toml` is signed off; `SIGNOFF OPEN` means that all that failed is on
+the pending list. `signoff/llatune.limits.toml` is a locked copy of the specification's limits.
+
+## Rules of use
+
+- `rst_n` stays low until at least 20 us after VDD reaches 1.62 V and VREFH and VREFL are valid:
+  the bias needs up to 10 us to start, and a trim that starts earlier can end on a wrong code with
+  `done = 1`.
+- The 10 MHz clock runs from `rst_n` high until `done` (256 cycles); after `done`, LD follows D
+  combinationally and the clock may stop. A new `rst_n` pulse trims again.
+- Without a clock, or with `rst_n` held low, OUT sits at an open-loop level and `done` stays low.
+- SENSE is the top of the feedback divider: join it to OUT at the load.
+
+## Where things are
+
+`cells/` one SPICE subcircuit per block · `rtl/` the SAR and its cosimulation wrapper ·
+`benches/` ngspice decks and their post scripts, the varactor bank model · `measure/` measurement
+code (tested by `tests/test_measure.py`) · `design/` gm/ID tables and the sizing check ·
+`signoff/` configuration, locked limits and pending list · `tests/` logic bench, planted faults,
+cases · `docs/` review table (`docs/review.md`), design failures (`docs/failures.md`), changes to
+the plan (`docs/plan-changes.md`) · `doc/design_review.rst` the second review's cases.

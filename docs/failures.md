@@ -1,0 +1,106 @@
+# Design failures
+
+Each failure met while building llatune, with its cause and its fix. Figures name the bench and
+corner that showed them (`signoff sim signoff/llatune.toml BENCH --corner C`).
+
+## Blocks
+
+**Comparator gave no decision at ss.** With a pfet_01v8 input pair at 0.65 V, 1.62 V and -40 C the
+pair had about 0.1 V of overdrive; P and N charged too slowly and no decision came in the 50 ns
+phase (comparator bench, ss). Fix: a pfet_01v8_lvt pair. The bench now reads all eleven decisions
+right at every corner (`q_ok = 1`).
+
+**Bias start-up branch leaked.** A pull-up of four long PMOS in series passed more than the 0.1 uA
+budget once the bias ran (the start-up branch's current, startup bench). Fix: ten l = 20 devices
+in series (startup bench, tt: 53.5 nA).
+
+**Bias current of the first cut was 23.6 uA, not 10.** RS had been sized with the weak-inversion
+relation I = n UT ln(K) / RS, which holds only if the NMOS pair is near weak inversion. Fix:
+W/L = 40 on MN1 (and four times that on MN2) and RS retuned (startup bench, tt: 10.7 uA). Open: the spread over corners, 6.7 uA at
+ss to 14 uA at ff, is wider than +-20 %; I7 is sized for the low end (see below).
+
+**SAR logic: reset at time 0, array assignment, bench gap.** The first RTL bench drove reset at
+time 0, which gives no negedge in a two-state simulator, and used an array assignment that Icarus
+rejected; both were faults of the bench, fixed there. A planted fault (the SAR keeping
+a bit on the wrong comparator level) then passed the bench: the bench checked only the final code
+for values that the wrong logic also reached. Fix: all 64 outcomes from both sides; the fault is
+now a [[fault]] entry, caught by the logic row.
+
+**The half-step unit had the wrong sign.** Added to the TP side it moved the trial point up by half
+a step, so the SAR ended a whole step low (residual 0.5 to 1.5 steps). Fix: the unit goes to TN
+while CAL is high (the logic bench models both signs and names the wrong one).
+
+**Simple-mirror first stage: open-loop gain about 71 dB.** The plan's pair into a simple
+nfet_01v8_lvt mirror gave about 71 dB with the 20 kOhm divider on OUT (from the devices' operating
+points), short of the 74 dB that the trim needs (design review R1). Fix: a folded cascode (plan
+change, docs/plan-changes.md); the trim bench reads 111.4 dB at tt, 83.3 dB at ss, 95.9 dB at ff.
+
+**pfet_01v8 current sources had no headroom.** With pfet_01v8 units from PB, VSG was about 1.2 V
+at 10 uA (gm/ID tables) and left nothing at 1.62 V. Fix: every PMOS source copies PB's unit on
+pfet_01v8_lvt w = 8 l = 2.
+
+**Mz's first cut: Rz about 7.5 kOhm.** Mz was too narrow against its replica, so Rz was far above
+the 1.5/gm6 of the plan. Fix: Mz w = 40 l = 0.5 m = 2 against the replica M10 (Rz about 640 Ohm).
+
+**Operating point: the varactor bank's model overflows.** Newton's method on a deck with the
+varactor bank joined to OUT sends the model's internal node to hundreds of volts in some
+iterations, and `cosh` overflows; ngspice reports an error, which voids a run, and the fallbacks
+(gmin stepping, a transient operating point) then either hit the same error or, for an unstable
+loop, stop at a snapshot of its oscillation. Seen in the loop bench at ss, code 512, and in the
+first trim bench at ss. Fixes: in the AC and DC benches (loop, noise, trim) the bank is coupled to
+OUT through 1 F and biased at OUT's nominal level through 1 GOhm, so Newton converges (at ss the
+trim bench still needs gmin stepping) and the bank loads OUT as joined from 10 Hz up; the trim
+bench sweeps the trim code as one DC sweep (each point from the last) and takes the open-loop gain
+at 0.1 Hz with Mz on. The transient benches (step, cal) keep the bank joined and start from their
+own operating point with node sets on the bank; signoff notes that the step bench's operating
+point comes from ngspice's transient fallback (the bench waits 1 us before its first edge).
+With the operating point from Newton instead of the transient fallback, the trim bench's
+open-loop gain at tt moved from 97.0 dB to 111.4 dB (ss 80.1 to 83.3, ff 91.9 to 95.9): the
+gain at this high-impedance node depends on where the fallback stopped.
+
+**Open-loop gain with NULLEN low, loop closed: a false operating point.** With NULLEN = 0 and the
+loop closed the operating point landed on a state with G6 at 0.12 V and OUT at 0.84 V (trim
+bench, ss), giving a nonsense gain. The product never enters that state (NULLEN is low only while
+CAL opens the loop), and no DC current flows in Mz or X's clamp, so the trim bench measures the
+DC gain with Mz on, at 0.1 Hz, below the Miller pole.
+
+## Loop bench, corners (loop bench, codes 0 and 1023)
+
+**XMP1/XMP2 at 13 mV above saturation (tt).** The low-voltage cascode mirror's bottom devices had
+VSD = 0.25 V against a VDSAT of about 0.24 V. Raising VSD to 0.33 V (XRBP 50 -> 66 kOhm) then
+pushed the mirror's cascode XMP3 into triode at ff (-33 mV): with pfet_01v8_lvt, VSG1 - VSD1 is
+smaller than XMP3's VDSAT. Fix: XMP1/XMP2 on pfet_01v8 (VSG about 0.75 V more), which leaves both
+saturated: XMP1 >= 99 mV, XMP3 >= 550 mV at every corner.
+
+**M6 at 82 uA at ss, code 1023.** The bias at ss is 6.7 uA, so I7 (40 units) gave 140 uA, of which
+the divider took 58 uA. Fix: I7 of 52 units (260 uA at tt): M6 keeps 124 uA at ss, code 1023.
+The replica moved with it to 15 uA (M6's density at code 1023, tt). Cost: supply current 434 uA at
+tt against the plan's 380 uA budget (the specification allows 500 uA).
+
+**Input pair in triode at ff, code 0 (-16 mV).** With the pair's wells on their sources, VSG at
+85 C on the ff corner was too small to hold the tail node above TN + VDSAT at INP = 0.15 V; the
+open-loop gain there fell to 64 dB. Fix: the wells on VDD. Body effect lifts S most at INP = 0.15 V
+and least at 0.65 V, where the tail needs the room at ss: the pair now has 229 mV at ff, code 0,
+and the tail 91 mV at ss, code 1023.
+
+## Trim
+
+**Trim range +-5.56 mV at ss.** The pair's wells on VDD lowered the slope factor and raised gm1, so
+the range at ss (-40 C, 1.62 V) fell below +-6 mV. Fix: trim units 10 % wider (w = 0.55): +-6.26 mV
+at ss, and the step at ff 0.291 mV, just under 0.3 mV: range and step both follow absolute
+temperature (design review R2), so the unit is the largest that keeps the ff step under 0.3 mV.
+
+**The SAR read a stale OUT: 3 of 20 seeds outside +-0.4 mV (cal bench, tt).** Offsets from
+-0.63 to 0.21 mV, and 9 of 20 seeds ended on trim code 32. Cause: in trim the open-loop first stage
+drives G6 with only gm1 times the residual, about 50 to 200 nA near the threshold, into about 1 pF.
+From the rail where the previous trial (or reset) left it, G6 needs 4 us or more to reach M6's
+threshold, so the comparator, clocked 3.8 us after the trial bit is set, read OUT before it had
+turned (the waveform of seed 13 shows OUT starting to rise just after the decision on bit 5).
+Fix: a reset of G6 to the replica level G11 (switch XRG6, driven by a new SAR output ARST) from the
+end of each decision to two cycles into the next trial, so that each trial integrates from a few mV
+off the trip point. Cal bench, tt, 20 seeds: offsets from -0.112 to 0.110 mV (half a step).
+
+**X ran 0.52 V above G11 at ss (cal bench, 11 of 60 seeds over the 300 mV row).** As OUT slews
+about 8 V/us in trim, Cc pushes about 50 uA through X's clamp; the clamp was one nfet_01v8 with
+its source at G11 (0.69 V), whose body effect at ss and -40 C left little overdrive. Fix: a
+transmission gate, nfet_01v8_lvt and pfet_01v8 (w = 4 each): 72 mV at most at ss.
