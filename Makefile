@@ -6,7 +6,8 @@
 #   make tables          gm/ID tables of the four devices into build/tables/
 #   make netlist         the sizing check: each gm/ID-sized device against its budget
 #   make loop CORNER=ss TEMP=-40 [CODE=512]   the loop-gain bench at one corner
-#   make cal SEED=7 [CORNER=tt] [CODE=512]    the start-up trim transient of one mismatch sample
+#   make cal SEED=7 [CORNER=tt] [CODE=512]    the start-up trim transient with mismatch: draw SEED
+#                        (signoff sim runs two samples of a draw at least), and the nominal run
 #   make trim|noise|step|startup|ladder CORNER=tt   one bench at one corner
 #
 # Everything is built under build/ (not committed). `signoff` is on the PATH of this machine: it
@@ -62,7 +63,7 @@ loop: venv cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER) $(AT_TEMP) --at code=$(CODE) --out build/make/loop_$(CORNER)
 
 cal: venv cosim
-	signoff sim $(CONFIG) cal --corner $(CORNER) $(AT_TEMP) --at code=$(CODE) --seed $(SEED) --samples 1 --out build/make/cal_$(CORNER)_$(SEED)
+	signoff sim $(CONFIG) cal --corner $(CORNER) $(AT_TEMP) --at code=$(CODE) --seed $(SEED) --samples 2 --out build/make/cal_$(CORNER)_$(SEED)
 
 trim noise step startup ladder: venv cosim
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT_TEMP) --out build/make/$@_$(CORNER)

@@ -76,9 +76,12 @@ and pytest; the SAR compiled for ngspice's d_cosim). Single benches while design
 make tables                    # gm/ID tables of the four devices into build/tables/
 make netlist                   # each gm/ID-sized device's width against its budget
 make loop CORNER=ss TEMP=-40   # loop gain by double injection, one corner (CODE=512 by default)
-make cal SEED=7                # start-up trim transient of one mismatch sample
+make cal SEED=7                # start-up trim transient with mismatch (draw 7: two samples)
 make trim|noise|step|startup|ladder CORNER=tt
 ```
+
+One cal run takes about 15 CPU-seconds (`make cal SEED=7` on 2026-12-25: three runs, 45 s of
+CPU); the whole `signoff run` took about 4 minutes on this machine's 8 cores.
 
 The project needs `signoff`, the machine's sign-off command, on the PATH (with ngspice, Icarus
 Verilog and the sky130A kit under `PDK_ROOT`). Only a last line of `SIGNOFF PASS` from
