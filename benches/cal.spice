@@ -1,6 +1,7 @@
 llatune cal: start-up from a VDD ramp, offset trim by the SAR in cosimulation, then the code
 * VDD and the references ramp from 0 in 1 us; the bias starts by itself. rst_n is released at the
-* rule's minimum: 20 us after VDD reaches 1.62 V (or its final value, if lower). The SAR
+* rule's minimum: twait = 20 us after VDD reaches 1.62 V (or its final value, if lower); a run
+* with --at twait=0 shows what an early release does (second review, case 1). The SAR
 * (rtl/llatune_cal.sv through d_cosim and Icarus; build it with `make cosim`) trims the buffer,
 * closes the loop and passes D = {code} to LD at done. The logic's outputs swing between VSS and
 * VDD as VDD ramps; the clock runs on throughout (10 MHz, edges at 50 ns + k * 100 ns).
@@ -15,7 +16,9 @@ llatune cal: start-up from a VDD ramp, offset trim by the SAR in cosimulation, t
 *                  before (R7: Mz's return, loop still open)
 .param vdd=1.8 vrefh=0.65 vrefl=0.15 rref=5 cload=10e-12 fclk=10e6 code=512
 .param tramp=1u
-.param trel={tramp*min(1.62, vdd)/vdd + 20u}
+.param twait=20u
+.param wait={twait}
+.param trel={tramp*min(1.62, vdd)/vdd + wait}
 .csparam tstop={trel + 256/fclk + 4.5u}
 .include benches/varactor_bank.spice
 

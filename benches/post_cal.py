@@ -12,6 +12,7 @@ $SIGNOFF_FCLK. Clock edges are at 0.5/fclk + k/fclk (benches/cal.spice). Prints
   x_swing_mv    the largest |V(X) - V(G11)| from rst_n's rise to NULLEN's rise
   out_jump_mv   the largest |V(OUT) - V(OUT) just before NULLEN rose| in the 8 cycles after
   cmpclk_after  1 if CMPCLK rose at any time after done, else 0
+  wait_us       from VDD reaching 1.62 V (or 99.9 % of its final value, if lower) to rst_n's rise
 Exits non-zero when the file is missing, a column is short or done never rose.
 """
 import os
@@ -59,6 +60,9 @@ def main():
     if t_null is None:
         sys.exit("post_cal: nullen never rose")
 
+    t_vdd = first_rise(t, w["vdd"], min(1.62, 0.999 * vdd))
+    if t_vdd is None:
+        sys.exit("post_cal: VDD never reached 1.62 V")
     edges = 0.5 / fclk + np.arange(int(t[-1] * fclk) + 2) / fclk
     done_cycle = int(np.sum((edges > t_rel) & (edges <= t_done)))
 
@@ -84,6 +88,7 @@ def main():
     print(f"out_jump_mv = {jump * 1e3:.2f}")
     print(f"cmpclk_after = {0 if after is None else 1}")
     print(f"release_us = {t_rel * 1e6:.4f}")
+    print(f"wait_us = {(t_rel - t_vdd) * 1e6:.2f}")
     print(f"done_us = {t_done * 1e6:.4f}")
 
 

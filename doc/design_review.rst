@@ -14,6 +14,11 @@ holds OUT near 0 V, the comparator says "below", and the top bits are kept whate
 needs. The trim finishes on a wrong code with ``done = 1``. A cal bench that starts from a settled
 supply can't see this.
 
+Shown: the cal bench with ``rst_n`` released at the end of the 1 us ramp (``--at twait=0``,
+ss, code 512, 20 seeds) ended 8 of 20 seeds outside +-0.4 mV, down to -2.0 mV, and no seed below
+trim code 32: bit 5 was kept every time, as the case says. With the release at the rule's minimum
+the same 20 seeds lie within -0.106 to +0.093 mV (signoff sim runs of 2026-12-25).
+
 What stands now:
 
 - the rule: ``rst_n`` stays low until at least 20 us after VDD reaches 1.62 V and the references
@@ -23,10 +28,12 @@ What stands now:
   minimum (20 us after VDD reaches 1.62 V, or its final value when lower); it prints
   ``release_us``, ``done_us`` and ``done_cycle``, and the offset row (20 seeds at every corner)
   is judged on these runs;
-- the project row ``trim_done`` (``cal.done_cycle`` at most 256) holds the timing.
+- the project row ``release_wait`` (``cal.wait_us`` at most 20) keeps the bench at that minimum, so
+  the offset row is judged where the rule is tightest; ``trim_done`` (``cal.done_cycle`` at most
+  256) holds the timing.
 
-In the cal bench at tt the bias is up about 4 us after the ramp starts (the start-up bench gives
-2.6 us from VDD reaching 1.62 V), well inside the 20 us.
+The start-up bench gives the bias within 10 % of its final current 2.6 us (tt) to 3.7 us (ss)
+after VDD reaches 1.62 V, inside the 20 us.
 
 2. LD after ``done`` without the start-up clock
 -----------------------------------------------
@@ -40,7 +47,10 @@ cal runs hold ``d`` fixed.
 What stands now:
 
 - ``ld = done ? d : 512`` is combinational in ``rtl/llatune_cal.sv``, and the header says that the
-  clock may stop after ``done``;
+  clock may stop after ``done``; the README says so, and the datasheet will (pending);
 - the logic bench stops ``clk`` after ``done``, changes ``d`` seven times and checks ``ld`` after
   each change, checks that the state holds with the clock stopped, and that a reset without a clock
-  returns the logic to the trim state; its ``failures`` count is the project row ``logic``.
+  returns the logic to the trim state; its ``failures`` count is the project row ``logic``;
+- a planted fault, ``tests/faults/ld_registered.patch``, makes ``ld`` a register clocked by
+  ``clk``: the logic bench then reports 7 failures (LD stuck at its last value with the clock
+  stopped), and the configuration lists it as a fault that the ``logic`` row must catch.

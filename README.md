@@ -26,7 +26,7 @@ noise is the main figure.
 ## Results
 
 <!-- results: begin -->
-Figures of the signoff run of 2026-12-25, 06:20 UTC, on the working tree of the commit that adds this table (`signoff run signoff/llatune.toml`), on the schematic; at each corner the worst value and, in brackets, how many were judged.
+Figures of the signoff run of 2026-12-25, 06:40 UTC, on the working tree of the commit that adds this table (`signoff run signoff/llatune.toml`), on the schematic; at each corner the worst value and, in brackets, how many were judged.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -53,6 +53,7 @@ Figures of the signoff run of 2026-12-25, 06:20 UTC, on the working tree of the 
 | headroom | >= 50 mV | 136.2 (3) | 69.98 (3) | 72.45 (3) | met |
 | m6_current | >= 110 uA | 211.6 (3) | 123.6 (3) | 319.2 (3) | met |
 | trim_done | <= 256 | 256 (20) | 256 (20) | 256 (20) | met |
+| release_wait | <= 20 us | 20 (20) | 20 (20) | 20 (20) | met |
 | trim_x_excursion | <= 300 mV | 30.72 (20) | 72.23 (20) | 26.47 (20) | met |
 <!-- results: end -->
 

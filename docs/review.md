@@ -2,7 +2,7 @@
 
 The findings of the design review of the plan (R1 to R7, *Design review of the plan of record*),
 each with the bench, row or test that covers it in this project and its latest figure. Figures are
-from the signoff run of 2026-12-25, 06:20 UTC (`signoff run signoff/llatune.toml`, schematic),
+from the signoff run of 2026-12-25, 06:40 UTC (`signoff run signoff/llatune.toml`, schematic),
 worst over tt, ss and ff unless a corner is named.
 
 | finding | covered by | latest figure |
@@ -16,5 +16,6 @@ worst over tt, ss and ff unless a corner is named.
 | R7 Miller capacitor's inner node floats in trim | `cal` bench: row `trim_x_excursion` (largest abs(V(X) - V(G11)) while NULLEN is low, <= 300 mV); `out_jump_mv` printed; offset averaged from 2 us after done | X 72 mV (ss); OUT's move after NULLEN rises 83 mV at most (ss, open loop, before CAL falls) |
 
 Second review of the plan (cases 1 and 2, `doc/design_review.rst`): case 1 by the cal bench's VDD
-ramp and rst_n release at the rule's minimum, with row `trim_done` (256 in all 60 seeded runs);
-case 2 by the logic bench (clock stopped after done, seven changes of D), row `logic` (0 failures).
+ramp and rst_n release at the rule's minimum, rows `release_wait` (20 us in all 60 seeded runs),
+`trim_done` (256 in all 60) and `offset`; case 2 by the logic bench (clock stopped after done,
+seven changes of D), row `logic` (0 failures), with the planted fault `ld_registered` (caught).
