@@ -26,7 +26,7 @@ noise is the main figure.
 ## Results
 
 <!-- results: begin -->
-Figures of the signoff run of 2026-12-25, 06:40 UTC, on the working tree of the commit that adds this table (`signoff run signoff/llatune.toml`), on the schematic; at each corner the worst value and, in brackets, how many were judged.
+Figures of the signoff run that ended 2026-12-25 06:04 UTC, on the sources of commit 697232f (`signoff run signoff/llatune.toml`), on the schematic; at each corner the worst value and, in brackets, how many were judged.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ make trim|noise|step|startup|ladder CORNER=tt
 ```
 
 One cal run takes about 15 CPU-seconds (`make cal SEED=7` on 2026-12-25: three runs, 45 s of
-CPU); the whole `signoff run` took about 4 minutes on this machine's 8 cores.
+CPU); the whole `signoff run` took under 3 minutes on this machine's 8 cores (CI on a clean clone, 2 min 44 s in all).
 
 The project needs `signoff`, the machine's sign-off command, on the PATH (with ngspice, Icarus
 Verilog and the sky130A kit under `PDK_ROOT`). Only a last line of `SIGNOFF PASS` from

@@ -2,7 +2,7 @@
 
 The findings of the design review of the plan (R1 to R7, *Design review of the plan of record*),
 each with the bench, row or test that covers it in this project and its latest figure. Figures are
-from the signoff run of 2026-12-25, 06:40 UTC (`signoff run signoff/llatune.toml`, schematic),
+from the signoff run that ended 2026-12-25 06:04 UTC (`signoff run signoff/llatune.toml`, schematic),
 worst over tt, ss and ff unless a corner is named.
 
 | finding | covered by | latest figure |
