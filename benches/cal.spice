@@ -12,6 +12,8 @@ llatune cal: start-up from a VDD ramp, offset trim by the SAR in cosimulation, t
 *   idd_ua         mean current from VDD plus the current out of VREFH into the ladder, same window
 *   trim_code      the final trim code; done_cycle: the clock edge of done, counted from rst_n
 *   x_swing_mv     the largest |V(X) - V(G11)| while NULLEN is low after rst_n rises (R7)
+*   x_min_v, x_high_margin_v, g11_min_v, g11_high_margin_v   the lowest level of V(X) and of
+*                  V(G11) and their distance below VDD + 0.2 V, over the same window (R10)
 *   out_jump_mv    OUT's largest move in the 8 cycles after NULLEN rises, from its level just
 *                  before (R7: Mz's return, loop still open)
 .param vdd=1.8 vrefh=0.65 vrefl=0.15 rref=5 cload=10e-12 fclk=10e6 code=512

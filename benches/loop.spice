@@ -25,18 +25,14 @@ llatune loop: loop gain of the closed buffer by Middlebrook's double injection a
 .nodeset v(outa)={2*vl} v(sensea)={2*vl} v(nb)={2*vl} v(outb)={2*vl} v(senseb)={2*vl}
 +
 + v(xa.vlad)={vl} v(xa.fb)={vl} v(xa.ibias)={vdd-0.78} v(xa.xcore.pb)={vdd-0.78}
-+ v(xa.xcore.xbuf.g6)=0.59 v(xa.xcore.xbuf.x)=0.59 v(xa.xcore.tp)=0.3 v(xa.xcore.tn)=0.3
-+ v(xa.xcore.xbuf.pd)={vdd-1.2} v(xa.xcore.xbuf.pa)={vdd-0.33} v(xa.xcore.xbuf.pb2)={vdd-0.33}
-+ v(xa.xcore.xbuf.vbn)=0.74 v(xa.xcore.xbuf.vbc)=0.91 v(xa.xcore.xbuf.vbp)={vdd-0.9}
-+ v(xa.xcore.xbuf.s)={vl+0.6} v(xa.xcore.xbuf.zb)=1.24 v(xa.xcore.xbuf.g11)=0.57
-+ v(xa.xcore.xbuf.nbc)=0.29 v(xa.xcore.xbuf.nbp)={vdd-0.34} v(xa.xcore.xbuf.inn)={vl}
++ v(xa.xcore.tp)=0.55 v(xa.xcore.tn)=0.55
++ v(xa.xcore.xbuf.s)={vl+0.7}
++ v(xa.xcore.xbuf.inn)={vl}
 + v(xa.xbias.a)=0.58 v(xa.xbias.b2)={vdd-1.28} v(xa.xbias.s)=0.05 v(xa.xbias.st)=0
 .nodeset v(xb.vlad)={vl} v(xb.fb)={vl} v(xb.ibias)={vdd-0.78} v(xb.xcore.pb)={vdd-0.78}
-+ v(xb.xcore.xbuf.g6)=0.59 v(xb.xcore.xbuf.x)=0.59 v(xb.xcore.tp)=0.3 v(xb.xcore.tn)=0.3
-+ v(xb.xcore.xbuf.pd)={vdd-1.2} v(xb.xcore.xbuf.pa)={vdd-0.33} v(xb.xcore.xbuf.pb2)={vdd-0.33}
-+ v(xb.xcore.xbuf.vbn)=0.74 v(xb.xcore.xbuf.vbc)=0.91 v(xb.xcore.xbuf.vbp)={vdd-0.9}
-+ v(xb.xcore.xbuf.s)={vl+0.6} v(xb.xcore.xbuf.zb)=1.24 v(xb.xcore.xbuf.g11)=0.57
-+ v(xb.xcore.xbuf.nbc)=0.29 v(xb.xcore.xbuf.nbp)={vdd-0.34} v(xb.xcore.xbuf.inn)={vl}
++ v(xb.xcore.tp)=0.55 v(xb.xcore.tn)=0.55
++ v(xb.xcore.xbuf.s)={vl+0.7}
++ v(xb.xcore.xbuf.inn)={vl}
 + v(xb.xbias.a)=0.58 v(xb.xbias.b2)={vdd-1.28} v(xb.xbias.s)=0.05 v(xb.xbias.st)=0
 Vdd vdd 0 {vdd}
 Vbk vbk 0 {2*vl}
@@ -105,39 +101,21 @@ let hrmin = min(hrmin, hr_xm1_mv)
 let hr_xm2_mv = (abs(@m.xa.xcore.xbuf.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
 echo "hr_xm2_mv = $&hr_xm2_mv"
 let hrmin = min(hrmin, hr_xm2_mv)
-let hr_xmp1_mv = (abs(@m.xa.xcore.xbuf.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa.xcore.xbuf.xmp1.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
-echo "hr_xmp1_mv = $&hr_xmp1_mv"
-let hrmin = min(hrmin, hr_xmp1_mv)
-let hr_xmp2_mv = (abs(@m.xa.xcore.xbuf.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa.xcore.xbuf.xmp2.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
-echo "hr_xmp2_mv = $&hr_xmp2_mv"
-let hrmin = min(hrmin, hr_xmp2_mv)
-let hr_xmp3_mv = (abs(@m.xa.xcore.xbuf.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-echo "hr_xmp3_mv = $&hr_xmp3_mv"
-let hrmin = min(hrmin, hr_xmp3_mv)
-let hr_xmp4_mv = (abs(@m.xa.xcore.xbuf.xmp4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xmp4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-echo "hr_xmp4_mv = $&hr_xmp4_mv"
-let hrmin = min(hrmin, hr_xmp4_mv)
+let hr_xm3_mv = (abs(@m.xa.xcore.xbuf.xm3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
+echo "hr_xm3_mv = $&hr_xm3_mv"
+let hrmin = min(hrmin, hr_xm3_mv)
+let hr_xm4_mv = (abs(@m.xa.xcore.xbuf.xm4.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
+echo "hr_xm4_mv = $&hr_xm4_mv"
+let hrmin = min(hrmin, hr_xm4_mv)
+let hr_xm6_mv = (abs(@m.xa.xcore.xbuf.xm6.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
+echo "hr_xm6_mv = $&hr_xm6_mv"
+let hrmin = min(hrmin, hr_xm6_mv)
 let hr_xm7_mv = (abs(@m.xa.xcore.xbuf.xm7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
 echo "hr_xm7_mv = $&hr_xm7_mv"
 let hrmin = min(hrmin, hr_xm7_mv)
 let hr_xmr_mv = (abs(@m.xa.xcore.xbuf.xmr.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xmr.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
 echo "hr_xmr_mv = $&hr_xmr_mv"
 let hrmin = min(hrmin, hr_xmr_mv)
-let hr_xmc1_mv = (abs(@m.xa.xcore.xbuf.xmc1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
-echo "hr_xmc1_mv = $&hr_xmc1_mv"
-let hrmin = min(hrmin, hr_xmc1_mv)
-let hr_xmc2_mv = (abs(@m.xa.xcore.xbuf.xmc2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xmc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
-echo "hr_xmc2_mv = $&hr_xmc2_mv"
-let hrmin = min(hrmin, hr_xmc2_mv)
-let hr_xm6_mv = (abs(@m.xa.xcore.xbuf.xm6.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
-echo "hr_xm6_mv = $&hr_xm6_mv"
-let hrmin = min(hrmin, hr_xm6_mv)
-let hr_xms1_mv = (abs(@m.xa.xcore.xbuf.xms1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xa.xcore.xbuf.xms1.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
-echo "hr_xms1_mv = $&hr_xms1_mv"
-let hrmin = min(hrmin, hr_xms1_mv)
-let hr_xms2_mv = (abs(@m.xa.xcore.xbuf.xms2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xa.xcore.xbuf.xms2.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
-echo "hr_xms2_mv = $&hr_xms2_mv"
-let hrmin = min(hrmin, hr_xms2_mv)
 echo "headroom_mv = $&hrmin"
 ac dec 20 10 1g
 wrdata loop.dat v(sensea) v(outa) i(vmx) i(vmy)

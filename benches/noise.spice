@@ -17,11 +17,9 @@ llatune noise: output noise density of the whole chain at OUT, 10 kHz to 1 MHz
 .nodeset v(out)={2*vl}
 +
 + v(xdut.vlad)={vl} v(xdut.fb)={vl} v(xdut.ibias)={vdd-0.78} v(xdut.xcore.pb)={vdd-0.78}
-+ v(xdut.xcore.xbuf.g6)=0.59 v(xdut.xcore.xbuf.x)=0.59 v(xdut.xcore.tp)=0.3 v(xdut.xcore.tn)=0.3
-+ v(xdut.xcore.xbuf.pd)={vdd-1.2} v(xdut.xcore.xbuf.pa)={vdd-0.33} v(xdut.xcore.xbuf.pb2)={vdd-0.33}
-+ v(xdut.xcore.xbuf.vbn)=0.74 v(xdut.xcore.xbuf.vbc)=0.91 v(xdut.xcore.xbuf.vbp)={vdd-0.9}
-+ v(xdut.xcore.xbuf.s)={vl+0.6} v(xdut.xcore.xbuf.zb)=1.24 v(xdut.xcore.xbuf.g11)=0.57
-+ v(xdut.xcore.xbuf.nbc)=0.29 v(xdut.xcore.xbuf.nbp)={vdd-0.34} v(xdut.xcore.xbuf.inn)={vl}
++ v(xdut.xcore.tp)=0.55 v(xdut.xcore.tn)=0.55
++ v(xdut.xcore.xbuf.s)={vl+0.7}
++ v(xdut.xcore.xbuf.inn)={vl}
 + v(xdut.xbias.a)=0.58 v(xdut.xbias.b2)={vdd-1.28} v(xdut.xbias.s)=0.05 v(xdut.xbias.st)=0
 Vdd vdd 0 {vdd}
 Vbk vbk 0 {2*vl}

@@ -10,6 +10,8 @@ $SIGNOFF_FCLK. Clock edges are at 0.5/fclk + k/fclk (benches/cal.spice). Prints
   done_cycle    the number of rising clock edges after rst_n rises, up to and including the one
                 that set done
   x_swing_mv    the largest |V(X) - V(G11)| from rst_n's rise to NULLEN's rise
+  x_min_v, g11_min_v                  the lowest V(X), V(G11) over the same window
+  x_high_margin_v, g11_high_margin_v  VDD + 0.2 V less the highest V(X), V(G11) there
   out_jump_mv   the largest |V(OUT) - V(OUT) just before NULLEN rose| in the 8 cycles after
   cmpclk_after  1 if CMPCLK rose at any time after done, else 0
   wait_us       from VDD reaching 1.62 V (or 99.9 % of its final value, if lower) to rst_n's rise
@@ -75,6 +77,10 @@ def main():
 
     sel = (t >= t_rel) & (t <= t_null)
     x_swing = float(np.max(np.abs(w["x"][sel] - w["g11"][sel])))
+    levels = {}
+    for name in ("x", "g11"):
+        levels[f"{name}_min_v"] = float(np.min(w[name][sel]))
+        levels[f"{name}_high_margin_v"] = float(np.min(w["vdd"][sel] + 0.2 - w[name][sel]))
     v0 = float(np.interp(t_null - 1e-9, t, w["out"]))
     sel = (t >= t_null) & (t <= t_null + 8 / fclk)
     jump = float(np.max(np.abs(w["out"][sel] - v0)))
@@ -85,6 +91,8 @@ def main():
     print(f"trim_code = {trim}")
     print(f"done_cycle = {done_cycle}")
     print(f"x_swing_mv = {x_swing * 1e3:.2f}")
+    for name, value in levels.items():
+        print(f"{name} = {value:.4f}")
     print(f"out_jump_mv = {jump * 1e3:.2f}")
     print(f"cmpclk_after = {0 if after is None else 1}")
     print(f"release_us = {t_rel * 1e6:.4f}")

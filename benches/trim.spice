@@ -10,20 +10,22 @@ llatune trim: the core's open-loop gain with Mz off, and its trim range, step an
 *   trim_step_mv   |vos(32) - vos(31)|, the major carry
 *   trim_lsb_mv    the mean step, |vos(63) - vos(0)| / 63
 *   trim_dnl       the largest |step / mean step - 1| over all 63 steps (plan: at most 1/4)
-* Open-loop gain (R1), trim code 32, the loop closed at DC to hold the operating point;
-* A0 = v(OUT) / (v(INP) - v(FB)) in a small-signal run at 0.1 Hz, with INP at the level that puts
-* OUT at VREFH (0.65 V, the comparator's trip level) and at 0.80 V (code 512); a0_db is the smaller. The trim runs with Mz off (NULLEN = 0), but no DC
-* current flows in Mz or in X's clamp, so the DC gain is the same with Mz on; the bench holds
-* NULLEN = 1 here because with NULLEN = 0 and the loop closed (a state the product never enters:
-* NULLEN is low only while CAL opens the loop) ngspice's operating point is unreliable
-* (docs/failures.md).
+* Open-loop gain (R1, R9), trim code 32: the loop opened for AC at SENSE (SENSE joined to OUT
+* through 1 GH and held at AC ground by 1 F, so the DC loop stays closed and holds the operating
+* point), OUT loaded at AC by a copy of the divider's two resistors through 1 F, as the divider
+* loads it in trim. A0 = v(OUT) / (v(INP) - v(FB)) at 1 Hz, with INP at the level that puts OUT at
+* VREFH (0.65 V, the comparator's trip level) and at 0.80 V (code 512); a0_db is the smaller.
+* INN is held at FB, so the pair sees a differential input as an offset in series with it would
+* be, and the figure agrees with the loop bench's |T| + 6.02 dB (a closed-loop ratio
+* OUT / (INP - FB) instead also counts the common-mode gain, since INP and INN then move
+* together: 77.0 dB against 74.0 dB at tt, the failures note). The trim runs with Mz off
+* (NULLEN = 0), but no DC current flows in Mz or in X's clamp, so the gain is the same with Mz on;
+* the bench holds NULLEN = 1 here because with NULLEN = 0 and the loop closed (a state the
+* product never enters: NULLEN is low only while CAL opens the loop) ngspice's operating point is
+* unreliable (the failures note).
 .param vdd=1.8 vrefh=0.65 vrefl=0.15 rref=5 cload=10e-12 fclk=10e6
 .include benches/varactor_bank.spice
-.nodeset v(out)=0.8 v(fb)=0.4 v(ibias)={vdd-0.78} v(xdut.pb)={vdd-0.78} v(xdut.xbuf.g6)=0.59
-+ v(xdut.xbuf.x)=0.59 v(xdut.tp)=0.3 v(xdut.tn)=0.3 v(xdut.xbuf.pd)={vdd-1.2}
-+ v(xdut.xbuf.pa)={vdd-0.33} v(xdut.xbuf.pb2)={vdd-0.33} v(xdut.xbuf.vbn)=0.74 v(xdut.xbuf.vbc)=0.91
-+ v(xdut.xbuf.vbp)={vdd-0.9} v(xdut.xbuf.s)=1.0 v(xdut.xbuf.zb)=1.24 v(xdut.xbuf.g11)=0.57
-+ v(xdut.xbuf.nbc)=0.29 v(xdut.xbuf.nbp)={vdd-0.34}
+.nodeset v(out)=0.8 v(fb)=0.4 v(ibias)={vdd-0.78} v(xdut.tp)=0.5 v(xdut.tn)=0.5
 Vdd vdd 0 {vdd}
 Ib ibias 0 10u
 Vinp inp 0 dc 0.4 ac 1
@@ -36,7 +38,12 @@ Bt1 t1 0 V = {vdd}*(floor((v(tc)+0.5)/2) - 2*floor((v(tc)+0.5)/4))
 Bt0 t0 0 V = {vdd}*(floor((v(tc)+0.5)/1) - 2*floor((v(tc)+0.5)/2))
 Vcal cal 0 0
 Vnul nul 0 {vdd}
-Xdut vdd 0 inp out out fb ibias t5 t4 t3 t2 t1 t0 cal nul 0 llatune_core
+Xdut vdd 0 inp out sense fb ibias t5 t4 t3 t2 t1 t0 cal nul 0 llatune_core
+Lbrk out sense 1e9
+Cbrk sense 0 1
+Crep out rep 1
+XRr1 rep repm 0 sky130_fd_pr__res_high_po w=2.85 l=132
+XRr2 repm 0 0 sky130_fd_pr__res_high_po w=2.85 l=132
 Cl out 0 {cload}
 Cbk out bk 1
 Rbk bk vbk 1G
@@ -65,14 +72,14 @@ echo "trim_range_mv = $&trim_range_mv"
 echo "trim_step_mv = $&trim_step_mv"
 echo "trim_lsb_mv = $&trim_lsb_mv"
 echo "trim_dnl = $&trim_dnl"
-* --- open-loop gain, trim code 32, at 0.1 Hz (below the Miller pole with Mz on)
+* --- open-loop gain, trim code 32, at 1 Hz
 alter vtc dc=32
 alter vinp dc=0.325
-ac lin 1 0.1 0.1
+ac lin 1 1 1
 let a0trip = db(v(out)/(v(inp) - v(fb)))
 set a0trip = "$&a0trip"
 alter vinp dc=0.4
-ac lin 1 0.1 0.1
+ac lin 1 1 1
 let a0mid = db(v(out)/(v(inp) - v(fb)))
 let a0trip = $a0trip
 let a0_db = min(a0trip, a0mid)

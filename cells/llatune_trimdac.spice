@@ -1,57 +1,82 @@
 * llatune_trimdac: 6-bit binary current trim DAC of the buffer's first stage.
 *
-* 63 unit pfet_01v8_lvt current cells from PB (about 50 nA each: W/L about
-* 1/110 of PB's 5 uA unit, w=8 l=2), in binary groups; each group is steered by its bit to TP
-* (bit = 1, raises OUT in open loop) or to TN. Moving one unit from TN to TP
-* moves the input-referred offset by one step, 0.22 mV at tt (trim bench); the
-* step follows absolute temperature (design review R2): 0.20 mV at ss (-40 C) and
-* 0.29 mV at ff (85 C), so the unit is the largest that keeps the ff step under
-* 0.3 mV, and the range at ss is then +-6.26 mV. One more unit goes to TN only while CAL is high:
-* it lowers the open-loop OUT by half a step, so that the SAR, which keeps a
-* trial bit while OUT is below VREFH, ends on the nearest code instead of the
-* one below it; with CAL low it is dumped to VSS so that it stays saturated.
-* Long units (l=15) keep their gm, and so their noise, low: the 63 units carry
-* about 3 uA at gm/ID ~5.
-* A group of 2^b units is one instance with m=2^b: its mismatch is one draw of
-* the whole group's area, as the sum of independent units would be.
+* 63 unit current sinks in binary groups, each group steered by its bit to TN (bit = 1: pulls
+* M6's gate down, raises OUT in open loop) or to TP (the mirror's diode side, which lowers OUT).
+* A unit is two nfet_01v8 w=0.5 l=20 in series under one gate VBT: nfet_01v8 has the kit's
+* smallest threshold mismatch (3.36 mV.um), and the long stack puts a unit of about 35 nA in
+* moderate inversion, so that one unit's current varies by about 0.6 % (sigma) and the major
+* carry 31 to 32 holds its step over the seeds (design review R11). The units sit below TP and
+* TN (0.37 to 0.6 V over the corners), where a unit's 0.1 V of saturation leaves headroom.
+* VBT comes from a diode of 18 such units, fed by a copy of PB's unit at 1/8 of its width (0.6 uA
+* at tt): unit current = PB's unit current / 8 / 18 (design review R5: the buffer keeps the only
+* diode of IBIAS, this block copies PB). The input-referred step is 2 * unit / gm1; gm1 of the
+* weak-inversion pair falls with temperature, so the step grows from ss (-40 C) to ff (85 C).
+* One more unit sinks from TP only while CAL is high: it lowers the open-loop OUT by half a step,
+* so that the SAR, which keeps a trial bit while OUT is below VREFH, ends on the nearest code;
+* with CAL low it sinks from VDD so that it stays saturated.
+* A group of 2^b units is one pair of instances with m=2^b: its mismatch is one draw of the
+* whole group's area, as the sum of independent units would be.
 
 .subckt llatune_trimdac VDD VSS PB TP TN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL
-XU5  D5 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=15 m=32 mult=32   $ 32 unit(s) of ~50 nA
-XSP5 D5 TRIM5 TP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15     $ to TP when TRIM5=1; TP sits near 0.25 V
-XSN5 D5 TB5 TN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15       $ to TN when TRIM5=0
+* ---- bias of the units
+XMBT  VBT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=1 mult=1     $ 1/8 of PB's unit (w=32 l=2): 0.6 uA at tt
+XDBA VBT VBT DB1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=18 mult=18  $ diode of 18 units
+XDBB DB1 VBT DB2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=18 mult=18
+XDBC DB2 VBT DB3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=18 mult=18
+XDBD DB3 VBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=18 mult=18
+XU5A D5 VBT U51 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=32 mult=32  $ 32 unit(s)
+XU5B U51 VBT U52 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=32 mult=32
+XU5C U52 VBT U53 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=32 mult=32
+XU5D U53 VBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=32 mult=32
+XSN5 D5 TRIM5 TN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15     $ from TN when TRIM5=1
+XSP5 D5 TB5 TP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15       $ from TP when TRIM5=0
 XIN5 TB5 TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XIP5 TB5 TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XU4  D4 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=15 m=16 mult=16   $ 16 unit(s) of ~50 nA
-XSP4 D4 TRIM4 TP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15     $ to TP when TRIM4=1; TP sits near 0.25 V
-XSN4 D4 TB4 TN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15       $ to TN when TRIM4=0
+XU4A D4 VBT U41 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=16 mult=16  $ 16 unit(s)
+XU4B U41 VBT U42 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=16 mult=16
+XU4C U42 VBT U43 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=16 mult=16
+XU4D U43 VBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=16 mult=16
+XSN4 D4 TRIM4 TN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15     $ from TN when TRIM4=1
+XSP4 D4 TB4 TP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15       $ from TP when TRIM4=0
 XIN4 TB4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XIP4 TB4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XU3  D3 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=15 m=8 mult=8   $ 8 unit(s) of ~50 nA
-XSP3 D3 TRIM3 TP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15     $ to TP when TRIM3=1; TP sits near 0.25 V
-XSN3 D3 TB3 TN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15       $ to TN when TRIM3=0
+XU3A D3 VBT U31 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=8 mult=8  $ 8 unit(s)
+XU3B U31 VBT U32 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=8 mult=8
+XU3C U32 VBT U33 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=8 mult=8
+XU3D U33 VBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=8 mult=8
+XSN3 D3 TRIM3 TN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15     $ from TN when TRIM3=1
+XSP3 D3 TB3 TP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15       $ from TP when TRIM3=0
 XIN3 TB3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XIP3 TB3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XU2  D2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=15 m=4 mult=4   $ 4 unit(s) of ~50 nA
-XSP2 D2 TRIM2 TP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15     $ to TP when TRIM2=1; TP sits near 0.25 V
-XSN2 D2 TB2 TN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15       $ to TN when TRIM2=0
+XU2A D2 VBT U21 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=4 mult=4  $ 4 unit(s)
+XU2B U21 VBT U22 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=4 mult=4
+XU2C U22 VBT U23 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=4 mult=4
+XU2D U23 VBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=4 mult=4
+XSN2 D2 TRIM2 TN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15     $ from TN when TRIM2=1
+XSP2 D2 TB2 TP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15       $ from TP when TRIM2=0
 XIN2 TB2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XIP2 TB2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XU1  D1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=15 m=2 mult=2   $ 2 unit(s) of ~50 nA
-XSP1 D1 TRIM1 TP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15     $ to TP when TRIM1=1; TP sits near 0.25 V
-XSN1 D1 TB1 TN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15       $ to TN when TRIM1=0
+XU1A D1 VBT U11 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=2 mult=2  $ 2 unit(s)
+XU1B U11 VBT U12 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=2 mult=2
+XU1C U12 VBT U13 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=2 mult=2
+XU1D U13 VBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=2 mult=2
+XSN1 D1 TRIM1 TN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15     $ from TN when TRIM1=1
+XSP1 D1 TB1 TP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15       $ from TP when TRIM1=0
 XIN1 TB1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XIP1 TB1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XU0  D0 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=15 m=1 mult=1   $ 1 unit(s) of ~50 nA
-XSP0 D0 TRIM0 TP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15     $ to TP when TRIM0=1; TP sits near 0.25 V
-XSN0 D0 TB0 TN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15       $ to TN when TRIM0=0
+XU0A D0 VBT U01 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=1 mult=1  $ 1 unit(s)
+XU0B U01 VBT U02 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=1 mult=1
+XU0C U02 VBT U03 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=1 mult=1
+XU0D U03 VBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=1 mult=1
+XSN0 D0 TRIM0 TN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15     $ from TN when TRIM0=1
+XSP0 D0 TB0 TP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15       $ from TP when TRIM0=0
 XIN0 TB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XIP0 TB0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-* half-step unit: TN while CAL, else VSS
-XUH  DH PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=15 m=1 mult=1     $ one unit = half a step
-XSPH DH CAL TN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XSDH DH CALB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XICN CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XICP CALB CAL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-CWTP TP VSS 30f   $ wire: TP across the trim DAC
-CWTN TN VSS 30f   $ wire: TN across the trim DAC
+* ---- half-step unit: from TP while CAL, else from VDD
+XUHA DH VBT UH1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=1 mult=1  $ one unit = half a step
+XUHB UH1 VBT UH2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=1 mult=1
+XUHC UH2 VBT UH3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=1 mult=1
+XUHD UH3 VBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=1 mult=1
+XSPH  DH CAL TP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XSDH  DH CAL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15       $ from VDD while CAL is low
 .ends llatune_trimdac
