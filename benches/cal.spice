@@ -23,6 +23,7 @@ llatune cal: start-up from a VDD ramp, offset trim by the SAR in cosimulation, t
 .param trel={tramp*min(1.62, vdd)/vdd + wait}
 .csparam tstop={trel + 256/fclk + 4.5u}
 .include benches/varactor_bank.spice
+.include cells/llatune.spice
 
 * ---- supplies and references, ramped together
 Vdd vdd 0 PWL(0 0 {tramp} {vdd})

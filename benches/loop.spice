@@ -8,11 +8,9 @@ llatune loop: loop gain of the closed buffer by Middlebrook's double injection a
 * The break lies between OUT, where the 10 pF and the varactor bank hang, and SENSE, the top of the
 * feedback divider, which the user joins to OUT at the load. The code comes in on LD9..LD0 from
 * {code}; trim code 32 (middle), CAL = 0, NULLEN = 1, comparator clock stopped low.
-* Printed from the operating point of copy A (benches/post_loop.py prints the loop figures):
-*   i_m6_ua      M6's drain current; i_m7_ua I7's; i_div_ua = I7 - M6, the divider's (design review R3)
-*   headroom_mv  least |VDS| - |VDSAT| over the buffer's saturated devices, the replica source
-*                XMR included (R3, R6); hr_<device>_mv each of them
-*   vout_v       OUT at this code
+* Printed: vout_v, OUT at this code (copy A's operating point); benches/post_loop.py prints the
+* loop figures. The devices' operating points (M6's current, headroom) come from the op bench,
+* which instantiates the schematic blocks, since an extracted core's devices are renumbered.
 * The varactor bank's line is coupled to OUT through 1 F and held at OUT's nominal DC level
 * (2 * V(INP), from an ideal source through 1 GOhm): it loads OUT as if joined from 10 Hz up,
 * and the operating point is found by Newton's method, which the bank's model defeats when
@@ -21,6 +19,7 @@ llatune loop: loop gain of the closed buffer by Middlebrook's double injection a
 .param vdd=1.8 vrefh=0.65 vrefl=0.15 rref=5 cload=10e-12 fclk=10e6 code=512
 .param vl={vrefl+(vrefh-vrefl)*code/1024}
 .include benches/varactor_bank.spice
+.include cells/llatune.spice
 .csparam vhi={vdd}
 .nodeset v(outa)={2*vl} v(sensea)={2*vl} v(nb)={2*vl} v(outb)={2*vl} v(senseb)={2*vl}
 +
@@ -85,38 +84,6 @@ set num_threads=1
 op
 let vout_v = v(outa)
 echo "vout_v = $&vout_v"
-let i_m6_ua = @m.xa.xcore.xbuf.xm6.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
-let i_m7_ua = abs(@m.xa.xcore.xbuf.xm7.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
-let i_div_ua = i_m7_ua - i_m6_ua
-echo "i_m6_ua = $&i_m6_ua"
-echo "i_m7_ua = $&i_m7_ua"
-echo "i_div_ua = $&i_div_ua"
-let hrmin = 1e4
-let hr_xmt_mv = (abs(@m.xa.xcore.xbuf.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-echo "hr_xmt_mv = $&hr_xmt_mv"
-let hrmin = min(hrmin, hr_xmt_mv)
-let hr_xm1_mv = (abs(@m.xa.xcore.xbuf.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-echo "hr_xm1_mv = $&hr_xm1_mv"
-let hrmin = min(hrmin, hr_xm1_mv)
-let hr_xm2_mv = (abs(@m.xa.xcore.xbuf.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-echo "hr_xm2_mv = $&hr_xm2_mv"
-let hrmin = min(hrmin, hr_xm2_mv)
-let hr_xm3_mv = (abs(@m.xa.xcore.xbuf.xm3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
-echo "hr_xm3_mv = $&hr_xm3_mv"
-let hrmin = min(hrmin, hr_xm3_mv)
-let hr_xm4_mv = (abs(@m.xa.xcore.xbuf.xm4.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
-echo "hr_xm4_mv = $&hr_xm4_mv"
-let hrmin = min(hrmin, hr_xm4_mv)
-let hr_xm6_mv = (abs(@m.xa.xcore.xbuf.xm6.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
-echo "hr_xm6_mv = $&hr_xm6_mv"
-let hrmin = min(hrmin, hr_xm6_mv)
-let hr_xm7_mv = (abs(@m.xa.xcore.xbuf.xm7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-echo "hr_xm7_mv = $&hr_xm7_mv"
-let hrmin = min(hrmin, hr_xm7_mv)
-let hr_xmr_mv = (abs(@m.xa.xcore.xbuf.xmr.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xa.xcore.xbuf.xmr.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-echo "hr_xmr_mv = $&hr_xmr_mv"
-let hrmin = min(hrmin, hr_xmr_mv)
-echo "headroom_mv = $&hrmin"
 ac dec 20 10 1g
 wrdata loop.dat v(sensea) v(outa) i(vmx) i(vmy)
 .endc

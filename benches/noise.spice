@@ -14,6 +14,7 @@ llatune noise: output noise density of the whole chain at OUT, 10 kHz to 1 MHz
 .param vdd=1.8 vrefh=0.65 vrefl=0.15 rref=5 cload=10e-12 fclk=10e6 code=512
 .param vl={vrefl+(vrefh-vrefl)*code/1024}
 .include benches/varactor_bank.spice
+.include cells/llatune.spice
 .nodeset v(out)={2*vl}
 +
 + v(xdut.vlad)={vl} v(xdut.fb)={vl} v(xdut.ibias)={vdd-0.78} v(xdut.xcore.pb)={vdd-0.78}

@@ -4,7 +4,10 @@ Reads noise.dat (ngspice wrdata of onoise_spectrum: frequency, V/rtHz) from $SIG
 prints vn_uvrms (10 kHz to 1 MHz, measure.integrate_noise) and vn100k_nv (measure.spot at
 100 kHz). From noise_contributions.txt (ngspice's integrated noise of each device, V rms, as
 `print all` wrote it) it prints, as notes, the six largest contributors with their share of the
-noise power. A missing or unreadable file exits non-zero.
+noise power, and each block's share (ladder, divider, pair, mirror, second stage, trim DAC,
+bias), grouped by the schematic's instance names; on an extracted core, whose devices are
+renumbered, the core's devices that no name places are summed as "core, unplaced". A missing or
+unreadable file exits non-zero.
 """
 import os
 import re
@@ -13,6 +16,18 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from measure import integrate_noise, read_wrdata, spot  # noqa: E402
 
+
+# block: patterns of the device's instance path (schematic names), first match wins
+BLOCKS = [
+    ("ladder", (".xlad.",)),
+    ("bias", (".xbias.", ".xbuf.xmpb.", ".xbuf.xrpb")),
+    ("divider", (".xbuf.xr1", ".xbuf.xr2", ".xbuf.xsfb.", ".xbuf.xsin.")),
+    ("pair", (".xbuf.xm1.", ".xbuf.xm2.", ".xbuf.xmt.")),
+    ("mirror", (".xbuf.xm3.", ".xbuf.xm4.")),
+    ("second stage", (".xbuf.",)),
+    ("trim DAC", (".xtd.",)),
+    ("core, unplaced", (".xcore.",)),
+]
 
 PARTS = {"id", "1overf", "rd", "rs", "rg", "igs", "igd", "igb", "corl"}
 
@@ -55,6 +70,13 @@ def main():
     total = sum(v * v for v in c.values())
     for name, v in sorted(c.items(), key=lambda kv: -kv[1])[:6]:
         print(f"note: {name}: {v * 1e6:.2f} uVrms, {100 * v * v / total:.1f} % of the power")
+    share = {}
+    for name, v in c.items():
+        path = "." + name.lower()
+        block = next((b for b, pats in BLOCKS if any(p in path for p in pats)), "other")
+        share[block] = share.get(block, 0.0) + v * v
+    for block, p in sorted(share.items(), key=lambda kv: -kv[1]):
+        print(f"note: block {block}: {100 * p / total:.1f} % of the power")
 
 
 if __name__ == "__main__":

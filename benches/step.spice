@@ -11,6 +11,7 @@ llatune step: settling after a 256-code step up from the row's code and back dow
 .param vl={vrefl+(vrefh-vrefl)*code/1024}
 .param t1=1u t2=6u tstop=11u
 .include benches/varactor_bank.spice
+.include cells/llatune.spice
 .nodeset v(out)={2*vl}
 + v(xbank.w)={2*vl} v(xbank.xvar.p2)={2*vl}
 + v(xdut.vlad)={vl} v(xdut.fb)={vl} v(xdut.ibias)={vdd-0.78} v(xdut.xcore.pb)={vdd-0.78}
