@@ -42,8 +42,15 @@ Xdut vdd 0 inp out sense fb ibias t5 t4 t3 t2 t1 t0 cal nul 0 llatune_core
 Lbrk out sense 1e9
 Cbrk sense 0 1
 Crep out rep 1
-XRr1 rep repm 0 sky130_fd_pr__res_high_po w=2.85 l=132
-XRr2 repm 0 0 sky130_fd_pr__res_high_po w=2.85 l=132
+* a copy of the divider (eight units) as OUT's AC load
+XRr0 rep r1 0 sky130_fd_pr__res_high_po w=2.85 l=33
+XRr1 r1 r2 0 sky130_fd_pr__res_high_po w=2.85 l=33
+XRr2 r2 r3 0 sky130_fd_pr__res_high_po w=2.85 l=33
+XRr3 r3 r4 0 sky130_fd_pr__res_high_po w=2.85 l=33
+XRr4 r4 r5 0 sky130_fd_pr__res_high_po w=2.85 l=33
+XRr5 r5 r6 0 sky130_fd_pr__res_high_po w=2.85 l=33
+XRr6 r6 r7 0 sky130_fd_pr__res_high_po w=2.85 l=33
+XRr7 r7 0 0 sky130_fd_pr__res_high_po w=2.85 l=33
 Cl out 0 {cload}
 Cbk out bk 1
 Rbk bk vbk 1G

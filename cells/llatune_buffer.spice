@@ -57,8 +57,18 @@ XMXC  X NULLB XR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15      $ clamp of X (R
 XMXP  X NULLEN XR VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
 
 * ---- feedback divider and input switches
-XR1   SENSE FB VSS sky130_fd_pr__res_high_po w=2.85 l=132         $ 10 kOhm; R1||R2 = 5 kOhm, 20 nV/rtHz at OUT
-XR2   FB VSS VSS sky130_fd_pr__res_high_po w=2.85 l=132           $ 10 kOhm, equal unit
+* R1 and R2 (15 kOhm each, four equal units in series: drawn interdigitated A B B A A B B A
+* between two dummies). 15 kOhm, not the plan's 10: with 10 the open-loop gain at ff fell to 73.2 dB
+* (trim bench), under the 74 dB of design review R1 (the failures note); R1||R2 = 7.5 kOhm gives
+* 24 nV/rtHz at OUT at 85 C.
+XR1A  SENSE R1B VSS sky130_fd_pr__res_high_po w=2.85 l=33
+XR1B  R1B R1C VSS sky130_fd_pr__res_high_po w=2.85 l=33
+XR1C  R1C R1D VSS sky130_fd_pr__res_high_po w=2.85 l=33
+XR1D  R1D FB VSS sky130_fd_pr__res_high_po w=2.85 l=33
+XR2A  FB R2B VSS sky130_fd_pr__res_high_po w=2.85 l=33
+XR2B  R2B R2C VSS sky130_fd_pr__res_high_po w=2.85 l=33
+XR2C  R2C R2D VSS sky130_fd_pr__res_high_po w=2.85 l=33
+XR2D  R2D VSS VSS sky130_fd_pr__res_high_po w=2.85 l=33
 XCFF  SENSE FB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 mult=4             $ ~1 pF: cancels the pole of 5 kOhm with INN's capacitance
 XSFB  FB CALB INN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15         $ FB->INN, open in CAL; Ron ~300 ohm (2 nV/rtHz)
 XSIN  INP CAL INN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15         $ INP->INN, closed in CAL
