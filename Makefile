@@ -8,7 +8,10 @@
 #   make loop CORNER=ss TEMP=-40 [CODE=512]   the loop-gain bench at one corner
 #   make cal SEED=7 [CORNER=tt] [CODE=512]    the start-up trim transient with mismatch: draw SEED
 #                        (signoff sim runs two samples of a draw at least), and the nominal run
-#   make trim|noise|step|startup|ladder CORNER=tt   one bench at one corner
+#   make trim|noise|step|startup|ladder|op|drift CORNER=tt   one bench at one corner
+#   make layout          the core drawn (layout/llatune_core.py): build/layout/llatune_core.gds
+#   make layout-png      the layout's picture, doc/llatune_core_layout.png
+#   make core            signoff run of the drawn core alone (DRC, LVS, extraction, its row)
 #
 # Everything is built under build/ (not committed). `signoff` is on the PATH of this machine: it
 # is the project's sign-off, and only a last line of SIGNOFF PASS is signed off.
@@ -24,14 +27,16 @@ PY      := $(VENV)/bin/python
 PYTHON3 ?= python3
 
 COSIM   := build/rtl/llatune_cal_cosim.vvp
+GDS     := build/layout/llatune_core.gds
 TABLES  := $(foreach d,nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt,build/tables/$(d).csv)
 AT_TEMP := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all venv tables netlist cosim logic pytest test signoff loop cal trim noise step startup ladder clean
+.PHONY: all venv tables netlist cosim layout layout-png core logic pytest test signoff loop cal trim noise step startup ladder op drift clean
 
-all: venv cosim
-	signoff run $(CONFIG)
-	@echo "--- signoff/pending"; cat signoff/pending
+all: venv cosim layout
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	signoff run signoff/llatune_core.toml || status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -50,22 +55,33 @@ cosim: $(COSIM)
 $(COSIM): rtl/llatune_cal.sv rtl/llatune_cal_cosim.sv benches/cosim_build.sh
 	benches/cosim_build.sh
 
+layout: $(GDS)
+$(GDS): layout/*.py layout/*.tcl | venv
+	$(PY) layout/llatune_core.py
+
+layout-png: layout
+	$(PY) doc/plot_layout.py
+
+core: venv layout
+	signoff run signoff/llatune_core.toml
+
 logic:
 	tests/logic/run.sh
 
 pytest: venv
 	$(PY) -m pytest -q tests
 
-test: pytest logic cosim
-	signoff run $(CONFIG)
+test: pytest logic cosim layout
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	signoff run signoff/llatune_core.toml || status=$$?; exit $$status
 
-loop: venv cosim
+loop: venv cosim layout
 	signoff sim $(CONFIG) loop --corner $(CORNER) $(AT_TEMP) --at code=$(CODE) --out build/make/loop_$(CORNER)
 
-cal: venv cosim
+cal: venv cosim layout
 	signoff sim $(CONFIG) cal --corner $(CORNER) $(AT_TEMP) --at code=$(CODE) --seed $(SEED) --samples 2 --out build/make/cal_$(CORNER)_$(SEED)
 
-trim noise step startup ladder: venv cosim
+trim noise step startup ladder op drift: venv cosim layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT_TEMP) --out build/make/$@_$(CORNER)
 
 clean:

@@ -14,7 +14,7 @@ llatune loop: loop gain of the closed buffer by Middlebrook's double injection a
 * The varactor bank's line is coupled to OUT through 1 F and held at OUT's nominal DC level
 * (2 * V(INP), from an ideal source through 1 GOhm): it loads OUT as if joined from 10 Hz up,
 * and the operating point is found by Newton's method, which the bank's model defeats when
-* joined at DC (docs/failures.md). So an unstable loop (a planted fault) is still measured at
+* joined at DC (Design failures). So an unstable loop (a planted fault) is still measured at
 * its equilibrium rather than at a snapshot of its oscillation.
 .param vdd=1.8 vrefh=0.65 vrefl=0.15 rref=5 cload=10e-12 fclk=10e6 code=512
 .param vl={vrefl+(vrefh-vrefl)*code/1024}
@@ -25,13 +25,9 @@ llatune loop: loop gain of the closed buffer by Middlebrook's double injection a
 +
 + v(xa.vlad)={vl} v(xa.fb)={vl} v(xa.ibias)={vdd-0.78} v(xa.xcore.pb)={vdd-0.78}
 + v(xa.xcore.tp)=0.55 v(xa.xcore.tn)=0.55
-+ v(xa.xcore.xbuf.s)={vl+0.7}
-+ v(xa.xcore.xbuf.inn)={vl}
 + v(xa.xbias.a)=0.58 v(xa.xbias.b2)={vdd-1.28} v(xa.xbias.s)=0.05 v(xa.xbias.st)=0
 .nodeset v(xb.vlad)={vl} v(xb.fb)={vl} v(xb.ibias)={vdd-0.78} v(xb.xcore.pb)={vdd-0.78}
 + v(xb.xcore.tp)=0.55 v(xb.xcore.tn)=0.55
-+ v(xb.xcore.xbuf.s)={vl+0.7}
-+ v(xb.xcore.xbuf.inn)={vl}
 + v(xb.xbias.a)=0.58 v(xb.xbias.b2)={vdd-1.28} v(xb.xbias.s)=0.05 v(xb.xbias.st)=0
 Vdd vdd 0 {vdd}
 Vbk vbk 0 {2*vl}

@@ -9,7 +9,7 @@ llatune noise: output noise density of the whole chain at OUT, 10 kHz to 1 MHz
 * The varactor bank's line is coupled to OUT through 1 F and held at OUT's nominal DC level
 * (2 * V(INP), from an ideal source through 1 GOhm): it loads OUT as if joined from 10 Hz up,
 * and the operating point is found by Newton's method, which the bank's model defeats when
-* joined at DC (docs/failures.md). So an unstable loop (a planted fault) is still measured at
+* joined at DC (Design failures). So an unstable loop (a planted fault) is still measured at
 * its equilibrium rather than at a snapshot of its oscillation.
 .param vdd=1.8 vrefh=0.65 vrefl=0.15 rref=5 cload=10e-12 fclk=10e6 code=512
 .param vl={vrefl+(vrefh-vrefl)*code/1024}
@@ -19,8 +19,6 @@ llatune noise: output noise density of the whole chain at OUT, 10 kHz to 1 MHz
 +
 + v(xdut.vlad)={vl} v(xdut.fb)={vl} v(xdut.ibias)={vdd-0.78} v(xdut.xcore.pb)={vdd-0.78}
 + v(xdut.xcore.tp)=0.55 v(xdut.xcore.tn)=0.55
-+ v(xdut.xcore.xbuf.s)={vl+0.7}
-+ v(xdut.xcore.xbuf.inn)={vl}
 + v(xdut.xbias.a)=0.58 v(xdut.xbias.b2)={vdd-1.28} v(xdut.xbias.s)=0.05 v(xdut.xbias.st)=0
 Vdd vdd 0 {vdd}
 Vbk vbk 0 {2*vl}

@@ -16,8 +16,6 @@ llatune step: settling after a 256-code step up from the row's code and back dow
 + v(xbank.w)={2*vl} v(xbank.xvar.p2)={2*vl}
 + v(xdut.vlad)={vl} v(xdut.fb)={vl} v(xdut.ibias)={vdd-0.78} v(xdut.xcore.pb)={vdd-0.78}
 + v(xdut.xcore.tp)=0.55 v(xdut.xcore.tn)=0.55
-+ v(xdut.xcore.xbuf.s)={vl+0.7}
-+ v(xdut.xcore.xbuf.inn)={vl}
 + v(xdut.xbias.a)=0.58 v(xdut.xbias.b2)={vdd-1.28} v(xdut.xbias.s)=0.05 v(xdut.xbias.st)=0
 Vdd vdd 0 {vdd}
 Vrh rh 0 {vrefh}

@@ -2,7 +2,7 @@ llatune trim: the core's open-loop gain with Mz off, and its trim range, step an
 * The core alone, IBIAS from an ideal 10 uA sink (design review R5: the core's own bench makes
 * IBIAS), OUT loaded with cload and the varactor bank, SENSE joined to OUT at the load. The bank's
 * line is coupled to OUT through 1 F and held at 0.8 V through 1 GOhm: it carries no DC current
-* either way, and Newton's method then finds each operating point (docs/failures.md).
+* either way, and Newton's method then finds each operating point (Design failures).
 * Trim (R2, R5): loop closed, Mz on, CAL = 0; one DC sweep of the trim code 0..63 (B sources decode
 * the swept value into TRIM5..TRIM0, each point starting from the last solution). The input
 * offset V(INP) - V(FB) at each code gives:

@@ -18,7 +18,7 @@
 * units at 10 uA); pfet_01v8 would need about 1.2 V of VSG (gm/ID tables) and leave no headroom
 * at 1.62 V.
 
-.subckt llatune_buffer VDD VSS INP OUT SENSE FB IBIAS PB TP TN CAL NULLEN ARST
+.subckt llatune_buffer VDD VSS INP OUT SENSE FB IBIAS PB TP TN CAL NULLEN ARST X G11
 
 * ---- bias: the only diode for IBIAS, and its filtered gate PB
 XMPB  IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=2 mult=2 $ diode, 10 uA from the bias block; gm/ID ~8, VSG ~0.69 V; L=2 for mirror accuracy
@@ -29,11 +29,11 @@ XCPB  PB VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30                 $ ~1.8 pF from
 XMT   S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=12 mult=12     $ 60 uA tail (12 units)
 XM1   TN INP S VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=6 m=24 mult=24    $ INP side into TN: W.L = 1024 um2 (sigma VT 0.34 mV); l=4 for gm/gds; well on VDD
 XM2   TP INN S VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=6 m=24 mult=24    $ INN side into TP; matched to XM1
-XM3   TP TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=6 m=6 mult=6     $ mirror diode, 30 uA, gm/ID ~12: VGS ~0.54 V leaves the pair saturated at INP = 0.15 V, ff
-XM4   TN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=6 m=6 mult=6     $ mirror output; matched to XM3
+XM3   TP TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=4 m=4 mult=4     $ mirror diode, 30 uA, gm/ID ~12: VGS ~0.54 V leaves the pair saturated at INP = 0.15 V, ff
+XM4   TN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=4 m=4 mult=4     $ mirror output; matched to XM3
 
 * ---- stage 2
-XM6   OUT TN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 m=12 mult=12   $ M6, gm/ID ~14
+XM6   OUT TN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 m=24 mult=24   $ M6, gm/ID ~14
 XM7   OUT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=52 mult=52    $ I7 = 52 units (R3)
 * ---- Miller compensation and nulling
 XCC   OUT X sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=6 mult=6             $ Cc ~6 pF
@@ -41,13 +41,13 @@ XMZ   X ZG TN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=2 mult=2     $ triode
 * replica: M11 at M6's density at code 1023 (15 uA on 1/12 of M6), M10 a copy of Mz's gate drive
 XMR   ZB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=3 mult=3      $ 15 uA
 XM10  ZB ZB G11 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=1 mult=1      $ diode; Mz's gate = VGS11 + VGS10
-XM11  G11 G11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 m=1 mult=1   $ 1/12 of M6 at 15 uA: M6's density at code 1023
+XM11  G11 G11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 m=2 mult=2   $ 1/12 of M6 at 15 uA: M6's density at code 1023
 * X's clamp reference XR: MF a copy of M10 (gate on ZB), MD a copy of M11, so XR sits at G11's
 * level with 15 uA standing; MF sources and MD sinks Cc*dOUT/dt while OUT slews in trim (R10).
 * It stays on after trim so that the open clamp switch sees no voltage (an off switch to a node
 * at VSS leaked into X, and through Mz into TN, at ff and 85 C).
 XMF   VDD ZB XR VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=1 mult=1      $ follower, copy of XM10
-XMD   XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 m=1 mult=1     $ diode, copy of XM11
+XMD   XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 m=2 mult=2     $ diode, copy of XM11
 * NULLEN switches: Mz's gate follows ZB when NULLEN=1, else VSS; X clamped to XR when NULLEN=0
 XTZN  ZB NULLEN ZG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15       $ transmission gate to Mz's gate
 XTZP  ZB NULLB ZG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15         $ ZB ~1.1 V: the pfet half passes it

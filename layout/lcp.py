@@ -20,6 +20,7 @@ GRID = 0.005
 M1, V1, M2, V2, M3, V3, M4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
 PITCH = 6.0          # divider bars, centre to centre
 ORDER = "DABBAABBAD"
+MIM_Y = 4.0          # the MIMs' lower edge: y from 0 to MIM_Y is left for the core's wires
 
 
 def snap(v):
@@ -85,8 +86,11 @@ def place_mim(top, lib, instance, ox, oy, top_net, bot_net, ports):
     cy = (y0 + y1) / 2 + dy
     rect(top, M3, x1 + dx - 1.0, cy - 1.5, x1 + dx + 4.0, cy + 1.5)
     ports[bot_net] = (*M3, (x1 + dx + 1.0, cy - 1.5, x1 + dx + 4.0, cy + 1.5))
-    # top plate: the largest met4 shape; its port is a pad at its centre
-    big = max((p for p in cell.polygons if (p.layer, p.datatype) == M4), key=lambda p: p.area())
+    # top plate: the lowest unit's met4 plate (the largest shapes are the units' plates; the
+    # generator joins them along the column); its port is a pad at its centre
+    m4 = [p for p in cell.polygons if (p.layer, p.datatype) == M4]
+    amax = max(p.area() for p in m4)
+    big = min((p for p in m4 if p.area() > 0.9 * amax), key=lambda p: p.bounding_box()[0][1])
     (px0, py0), (px1, py1) = big.bounding_box()
     cx, cyy = (px0 + px1) / 2 + dx, (py0 + py1) / 2 + dy
     ports[top_net] = (*M4, (cx - 2.0, cyy - 2.0, cx + 2.0, cyy + 2.0))
@@ -96,9 +100,9 @@ def place_mim(top, lib, instance, ox, oy, top_net, bot_net, ports):
 def draw(lib):
     top = gdstk.Cell("llatune_lcp")
     ports = {}
-    box = place_mim(top, lib, "lcp_cc", 0.0, 0.0, "OUT", "X", ports)
-    box = place_mim(top, lib, "lcp_cff", box[2] + 6.0, 0.0, "SENSE", "FB", ports)
-    box = place_mim(top, lib, "lcp_cpb", box[2] + 6.0, 0.0, "PB", "VDD", ports)
+    box = place_mim(top, lib, "lcp_cc", 0.0, MIM_Y, "OUT", "X", ports)
+    box = place_mim(top, lib, "lcp_cff", box[2] + 6.0, MIM_Y, "SENSE", "FB", ports)
+    box = place_mim(top, lib, "lcp_cpb", box[2] + 6.0, MIM_Y, "PB", "VDD", ports)
     # MIM ports must not clash with the divider's: the divider's own pads take other names
     mim_ports = dict(ports)
     ports.clear()
@@ -109,7 +113,7 @@ def draw(lib):
     rdiv = find_cell(lib, "lcp_rdiv")
     end = pads(rdiv, M1)                   # bottom pad, top pad
     (rx0, ry0), (rx1, ry1) = rdiv.bounding_box()
-    oy = -20.0 - ry1                        # bars' top 20 um under the MIMs
+    oy = -20.0 - ry1                        # bars' top 20 um under y = 0
     bars = []
     for i, kind in enumerate(ORDER):
         x = 4.0 + i * PITCH

@@ -11,7 +11,7 @@
 //   cal      1: loop open, both inputs on the mid-ladder tap, half-step unit on
 //   nullen   0: Mz off and node X clamped; 1: Mz biased
 //   cmpclk   comparator clock, one-cycle pulse per bit
-//   arst     1: the buffer's first-stage output G6 is held at the replica's level G11
+//   arst     1: the first-stage output (M6's gate, TN) is held at the replica's level G11
 //   done     1: trim finished, ld follows d
 //
 // Sequence (edge n = the n-th rising clk edge after rst_n goes high;
@@ -19,10 +19,10 @@
 //   reset      cal = 1, nullen = 0, trim = 0, cmpclk = 0, arst = 1, done = 0, ld = 512
 //   bits 5..0  40 cycles each; bit b = 5 - i owns cycles 40i+1 .. 40i+40:
 //                edge 40i+1   the trial bit b is set (and the previous bit decided)
-//                edge 40i+3   arst falls: G6 leaves the replica's level and integrates
+//                edge 40i+3   arst falls: TN leaves the replica's level and integrates
 //                             the first stage's imbalance for 36 cycles
 //                edge 40i+39  cmpclk rises; the comparator decides on this edge and holds Q
-//                edge 40i+40  cmpclk falls; arst rises (i < 5), holding G6 across the
+//                edge 40i+40  cmpclk falls; arst rises (i < 5), holding TN across the
 //                             change of trial bit
 //                edge 40i+41  end of the bit's last cycle: the bit is kept if cmp = 0,
 //                             cleared if cmp = 1
@@ -33,11 +33,13 @@
 //              the clock may stop.
 // The order keeps the amplifier from ever being closed without Mz: loop open
 // before Mz off (reset), Mz on before loop closed.
-// Why arst: in trim the open-loop first stage drives G6 with only gm1 times the
-// residual offset, about 50 nA at half a trim step, into about 1 pF; from a rail
-// G6 needs longer than a bit's 4 us to reach M6's threshold, and the comparator
-// then reads a stale OUT. Each trial therefore starts with G6 at the replica's
-// copy of M6's gate voltage, a few mV from the trip point (docs/failures.md).
+// Why arst: in trim the open-loop first stage drives M6's gate (TN) with only gm1
+// times the residual offset, about 40 nA at half a trim step, into a few pF;
+// from a rail TN needs longer than a bit's 4 us to come back, and the comparator
+// then reads a stale OUT. Each trial therefore starts with TN held at G11, the
+// level at which M6 carries the replica's current density; OUT is then wherever
+// I7 and the divider put it (not near the trip point), and the trial's 36 free
+// cycles let the first stage's imbalance take it to one side (Design failures).
 //
 // Reset rule: rst_n must stay low until at least 20 us after VDD reaches 1.62 V
 // and the references are valid (the bias needs up to 10 us to start).
@@ -94,7 +96,7 @@ module llatune_cal (
                 mask <= mask_next;
             end
 
-            // G6 held from the end of each bit's decision to two cycles into the next trial
+            // TN held from the end of each bit's decision to two cycles into the next trial
             if (tick == 6'(BIT_CYCLES - 1) && cnt < 9'(T_NULLEN - 1)) arst <= 1'b1;
             if (tick == 6'd2)                                      arst <= 1'b0;
 

@@ -8,7 +8,7 @@ signoff/llatune.toml, and replaces the text between the README's markers
 at each corner, the worst figure (the one nearest its limit or past it) with the number of values,
 and whether the row is met, missed or not measured. The run is named by the date given with --run.
 
-usage: docs/results.py --run "signoff run that ended 2026-12-25 06:04 UTC" [--values PATH] [--readme README.md]
+usage: doc/results.py --run "signoff run that ended 2026-12-25 06:04 UTC" [--values PATH] [--readme README.md]
 """
 import argparse
 import csv

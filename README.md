@@ -57,7 +57,7 @@ Figures of the signoff run that ended 2026-12-25 06:04 UTC, on the sources of co
 | trim_x_excursion | <= 300 mV | 30.72 (20) | 72.23 (20) | 26.47 (20) | met |
 <!-- results: end -->
 
-The table is written by `docs/results.py` from the run's `build/signoff/llatune/spec/values.csv`.
+The table is written by `doc/results.py` from the run's `build/signoff/llatune/spec/values.csv`.
 Rows named in the specification come first; the project's own rows follow (open-loop gain, trim
 range, step and linearity, ladder DNL, comparator, bias start-up, logic, headroom, M6's current,
 trim timing and X's excursion). Rows still open stand in `signoff/pending`. The dnl and model_dc

@@ -33,7 +33,7 @@ while CAL is high (the logic bench models both signs and names the wrong one).
 **Simple-mirror first stage: open-loop gain about 71 dB.** The plan's pair into a simple
 nfet_01v8_lvt mirror gave about 71 dB with the 20 kOhm divider on OUT (from the devices' operating
 points), short of the 74 dB that the trim needs (design review R1). Fix: a folded cascode (plan
-change, docs/plan-changes.md); the trim bench reads 111.4 dB at tt, 83.3 dB at ss, 95.9 dB at ff.
+change, Changes to the plan of record); the trim bench reads 111.4 dB at tt, 83.3 dB at ss, 95.9 dB at ff.
 
 **pfet_01v8 current sources had no headroom.** With pfet_01v8 units from PB, VSG was about 1.2 V
 at 10 uA (gm/ID tables) and left nothing at 1.62 V. Fix: every PMOS source copies PB's unit on
