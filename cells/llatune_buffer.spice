@@ -2,50 +2,51 @@
 *
 * Stage 1, as the specification gives it: a pfet_01v8_lvt pair (L >= 0.35 um) into an
 * nfet_01v8_lvt mirror load. TP is the mirror's diode side, TN its output and M6's gate; the trim
-* DAC steers its units into TP and TN (current into TP raises OUT).
+* DAC sinks its units from TP and TN (a unit taken from TN raises OUT, one from TP lowers it).
 * Stage 2: the common-source nfet_01v8_lvt M6 with the pfet source I7, which carries M6 and the
 * divider. Cc (cap_mim_m3_1) runs from OUT to X and the triode nfet_01v8_lvt Mz from X to M6's
 * gate (TN). Mz's gate comes from a replica of M6 (M11, at M6's density at code 1023) under a copy
 * of Mz (M10).
 * CAL: FB->INN open, INP->INN closed. NULLEN low: Mz's gate to VSS, and X clamped to XR, a
 * push-pull copy of the replica's G11 level (MF sources, MD sinks) that carries Cc*dOUT/dt while
-* OUT slews in trim (design review R10); MF is off once NULLEN is high.
+* OUT slews in trim (design review R10); XR stays biased after trim.
 * ARST high (in trim, across each change of trial bit): TN held at G11, the level at which M6
 * carries the replica's current density; OUT then starts each trial from a level set by I7 and
 * the divider, not near VREFH (the comparator reads OUT only at the trial's end).
 * The buffer holds the only diode for IBIAS; PB is its filtered gate voltage, given to the trim
-* DAC. All pfet sources here copy PB's unit: pfet_01v8_lvt w=8 l=2, 5 uA each (the diode is two
-* units at 10 uA); pfet_01v8 would need about 1.2 V of VSG (gm/ID tables) and leave no headroom
-* at 1.62 V.
+* DAC. All pfet sources here copy PB's unit: pfet_01v8_lvt w=32 l=2, 5 uA each (the diode is two
+* units at 10 uA), at a density low enough for the tail's headroom at ss; pfet_01v8 would need
+* about 1.2 V of VSG (gm/ID tables) and leave no headroom at 1.62 V.
+* X and G11 are ports so that the core names them (the cal bench probes them on the drawn core).
 
 .subckt llatune_buffer VDD VSS INP OUT SENSE FB IBIAS PB TP TN CAL NULLEN ARST X G11
 
 * ---- bias: the only diode for IBIAS, and its filtered gate PB
-XMPB  IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=2 mult=2 $ diode, 10 uA from the bias block; gm/ID ~8, VSG ~0.69 V; L=2 for mirror accuracy
-XRPB  IBIAS PB VSS sky130_fd_pr__res_high_po w=0.69 l=20          $ ~10 kOhm against CPB: filters the bias block's noise on PB
+XMPB  IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=2 mult=2 $ diode, 10 uA from the bias block (two PB units); L=2 for mirror accuracy
+XRPB  IBIAS PB VSS sky130_fd_pr__res_high_po w=0.69 l=20          $ ~9 kOhm: with CPB and the gates on PB, a pole at 2.8 MHz (AC from IBIAS to PB, tt)
 XCPB  PB VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30                 $ ~1.8 pF from PB to VDD
 
 * ---- stage 1: tail, pair, mirror
-XMT   S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=12 mult=12     $ 60 uA tail (12 units)
-XM1   TN INP S VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=6 m=24 mult=24    $ INP side into TN: W.L = 1024 um2 (sigma VT 0.34 mV); l=4 for gm/gds; well on VDD
+XMT   S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=12 mult=12     $ 60 uA tail (12 units); 87 mV above saturation at ss, INP = 0.65 V (op bench)
+XM1   TN INP S VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=6 m=24 mult=24    $ INP side into TN: W.L = 2304 um2 (sigma VT 0.23 mV); l=6 for gm/gds; well on VDD
 XM2   TP INN S VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=6 m=24 mult=24    $ INN side into TP; matched to XM1
-XM3   TP TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=4 m=4 mult=4     $ mirror diode, 30 uA, gm/ID ~12: VGS ~0.54 V leaves the pair saturated at INP = 0.15 V, ff
+XM3   TP TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=4 m=4 mult=4     $ mirror diode, 30 uA, gm/ID ~12: VGS about 0.57 V (tt) leaves the pair saturated at INP = 0.15 V, ff (op bench: 90 mV)
 XM4   TN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=4 m=4 mult=4     $ mirror output; matched to XM3
 
 * ---- stage 2
-XM6   OUT TN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 m=24 mult=24   $ M6, gm/ID ~14
-XM7   OUT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=52 mult=52    $ I7 = 52 units (R3)
+XM6   OUT TN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 m=24 mult=24   $ M6, weak inversion for gm6; 145 uA (ss, code 1023) to 419 uA (ff, code 0), op bench
+XM7   OUT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=52 mult=52    $ I7 = 52 units, 260 uA at tt: M6 keeps 145 uA at ss, code 1023 (R3)
 * ---- Miller compensation and nulling
-XCC   OUT X sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=6 mult=6             $ Cc ~6 pF
-XMZ   X ZG TN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=2 mult=2     $ triode, Rz ~1.5/gm6 set by its W/L against XM10
+XCC   OUT X sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=6 mult=6             $ Cc ~9 pF: phase margin 64 deg or more (loop bench, drawn core)
+XMZ   X ZG TN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=2 mult=2     $ triode, its resistance set by its W/L against XM10 (drawn as 4 fingers of w=20)
 * replica: M11 at M6's density at code 1023 (15 uA on 1/12 of M6), M10 a copy of Mz's gate drive
-XMR   ZB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=3 mult=3      $ 15 uA
+XMR   ZB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=3 mult=3      $ 15 uA at tt
 XM10  ZB ZB G11 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=1 mult=1      $ diode; Mz's gate = VGS11 + VGS10
-XM11  G11 G11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 m=2 mult=2   $ 1/12 of M6 at 15 uA: M6's density at code 1023
+XM11  G11 G11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 m=2 mult=2   $ 1/12 of M6 at 15 uA: M6's density at about 180 uA (code 1023 at tt)
 * X's clamp reference XR: MF a copy of M10 (gate on ZB), MD a copy of M11, so XR sits at G11's
 * level with 15 uA standing; MF sources and MD sinks Cc*dOUT/dt while OUT slews in trim (R10).
-* It stays on after trim so that the open clamp switch sees no voltage (an off switch to a node
-* at VSS leaked into X, and through Mz into TN, at ff and 85 C).
+* It stays on after trim (15 uA) so that XR is always defined and the open clamp switch sees only
+* the small difference between TN's and G11's levels.
 XMF   VDD ZB XR VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=1 mult=1      $ follower, copy of XM10
 XMD   XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 m=2 mult=2     $ diode, copy of XM11
 * NULLEN switches: Mz's gate follows ZB when NULLEN=1, else VSS; X clamped to XR when NULLEN=0
@@ -53,7 +54,7 @@ XTZN  ZB NULLEN ZG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15       $ transmission g
 XTZP  ZB NULLB ZG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15         $ ZB ~1.1 V: the pfet half passes it
 XMZO  ZG NULLB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15        $ Mz off while NULLEN=0
 XRG6  TN ARST G11 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5          $ M6's gate reset (ARST); l=0.5 for low leakage into TN when off
-XMXC  X NULLB XR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15      $ clamp of X (R7), with XMXP a transmission gate
+XMXC  X NULLB XR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15      $ clamp of X (R7, R10), with XMXP a transmission gate: X stays 0.36 V or more above VSS in trim (cal bench, 60 seeds)
 XMXP  X NULLEN XR VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
 
 * ---- feedback divider and input switches
@@ -69,8 +70,8 @@ XR2A  FB R2B VSS sky130_fd_pr__res_high_po w=2.85 l=33
 XR2B  R2B R2C VSS sky130_fd_pr__res_high_po w=2.85 l=33
 XR2C  R2C R2D VSS sky130_fd_pr__res_high_po w=2.85 l=33
 XR2D  R2D VSS VSS sky130_fd_pr__res_high_po w=2.85 l=33
-XCFF  SENSE FB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 mult=4             $ ~1 pF: cancels the pole of 5 kOhm with INN's capacitance
-XSFB  FB CALB INN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15         $ FB->INN, open in CAL; Ron ~300 ohm (2 nV/rtHz)
+XCFF  SENSE FB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 mult=4             $ ~7 pF: with R1 = R2, matches the pair's ~7 pF of gate at INN (a compensated divider)
+XSFB  FB CALB INN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15         $ FB->INN, open in CAL; Ron ~300 ohm
 XSIN  INP CAL INN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15         $ INP->INN, closed in CAL
 
 * ---- local inverters (digital levels VDD/VSS)

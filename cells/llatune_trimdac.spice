@@ -2,25 +2,29 @@
 *
 * 63 unit current sinks in binary groups, each group steered by its bit to TN (bit = 1: pulls
 * M6's gate down, raises OUT in open loop) or to TP (the mirror's diode side, which lowers OUT).
-* A unit is two nfet_01v8 w=0.5 l=20 in series under one gate VBT: nfet_01v8 has the kit's
-* smallest threshold mismatch (3.36 mV.um), and the long stack puts a unit of about 35 nA in
-* moderate inversion, so that one unit's current varies by about 0.6 % (sigma) and the major
-* carry 31 to 32 holds its step over the seeds (design review R11). The units sit below TP and
-* TN (0.37 to 0.6 V over the corners), where a unit's 0.1 V of saturation leaves headroom.
-* VBT comes from a diode of 18 such units, fed by a copy of PB's unit at 1/8 of its width (0.6 uA
-* at tt): unit current = PB's unit current / 8 / 18 (design review R5: the buffer keeps the only
-* diode of IBIAS, this block copies PB). The input-referred step is 2 * unit / gm1; gm1 of the
-* weak-inversion pair falls with temperature, so the step grows from ss (-40 C) to ff (85 C).
+* A unit is four nfet_01v8 w=1 l=20 in series under one gate VBT (l=20 is the kit's longest
+* bin): nfet_01v8 has the kit's smallest threshold mismatch (3.36 mV.um), and the 80 um2 stack
+* keeps the steps over the seeds: trim bench, 20 seeds a corner, step 0.19 to 0.29 mV, trim DNL
+* at most 0.09 step, range at least 6.18 mV (ss) (design review R11). The units sit below TP and TN
+* (0.37 to 0.6 V over the corners), which leaves them saturated.
+* VBT: a diode of 18 units fed at VBA by a copy of PB's unit at 4.5/32 of its width (0.7 uA at
+* tt), so a unit carries about 39 nA; the diode copies PB (design review R5: the buffer keeps the
+* only diode of IBIAS). XHLP, a follower from VBA, drives the 82 units' gates (about 50 pF): a
+* diode alone charged them in 45 us at ss, while the trim starts 20 us after power-up, and 6 of 60
+* seeds trimmed on a half-settled VBT (Design failures); with XHLP VBT settles in about 6 us at ss.
+* XPDN gives XHLP a standing current. The input-referred step is 2 * unit / gm1.
 * One more unit sinks from TP only while CAL is high: it lowers the open-loop OUT by half a step,
 * so that the SAR, which keeps a trial bit while OUT is below VREFH, ends on the nearest code;
 * with CAL low it sinks from VDD so that it stays saturated.
-* A group of 2^b units is one pair of instances with m=2^b: its mismatch is one draw of the
-* whole group's area, as the sum of independent units would be.
+* A group of 2^b units is four instances with m=2^b: its mismatch is one draw of the whole
+* group's area, as the sum of independent units would be.
 
 .subckt llatune_trimdac VDD VSS PB TP TN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL
 * ---- bias of the units
-XMBT  VBT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=1 mult=1     $ 1/8 of PB's unit (w=32 l=2): 0.6 uA at tt
-XDBA VBT VBT DB1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=18 mult=18  $ diode of 18 units
+XMBT  VBA PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=2 m=1 mult=1   $ 4.5/32 of PB's unit (w=32 l=2): 0.7 uA at tt
+XHLP  VDD VBA VBT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1                 $ helper: drives the units' gates
+XPDN  VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1                    $ the helper's standing current
+XDBA VBA VBT DB1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=18 mult=18  $ diode of 18 units
 XDBB DB1 VBT DB2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=18 mult=18
 XDBC DB2 VBT DB3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=18 mult=18
 XDBD DB3 VBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=18 mult=18

@@ -43,7 +43,7 @@ DEVICES = {
     "nfet_01v8": [0.15, 0.5, 1, 2, 4],
     "nfet_01v8_lvt": [0.15, 0.5, 1, 2, 4],
     "pfet_01v8": [0.15, 0.5, 1, 2, 4],
-    "pfet_01v8_lvt": [0.35, 0.5, 1, 2, 4],   # the kit's pfet_01v8_lvt starts at L = 0.35 um
+    "pfet_01v8_lvt": [0.35, 0.5, 1, 2, 4, 6],   # the kit's pfet_01v8_lvt starts at L = 0.35 um
 }
 QUANTS = ["id", "gm", "gds", "cgg", "cgso", "cgdo"]
 

@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
 """Writes the README's table of results from a signoff run.
 
-Reads build/signoff/llatune/spec/values.csv (every figure that `signoff run signoff/llatune.toml`
-judged: row, where, value, unit, netlist) and the rows' limits from signoff/llatune.limits.toml and
-signoff/llatune.toml, and replaces the text between the README's markers
+Reads build/signoff/llatune/spec/values.csv and build/signoff/llatune_core/spec/values.csv (every
+figure that `signoff run signoff/llatune.toml` and `signoff run signoff/llatune_core.toml` judged:
+row, where, value, unit, netlist) and the rows' limits from the two configurations and their
+locked limits files, and replaces the text between the README's markers
 "<!-- results: begin -->" and "<!-- results: end -->" with one table line per row: its limit and,
 at each corner, the worst figure (the one nearest its limit or past it) with the number of values,
-and whether the row is met, missed or not measured. The run is named by the date given with --run.
+whether the row is met, missed or not measured, and the netlist column as signoff wrote it. The
+runs are named by the text given with --run.
 
-usage: doc/results.py --run "signoff run that ended 2026-12-25 06:04 UTC" [--values PATH] [--readme README.md]
+usage: doc/results.py --run "signoff runs that ended 2026-12-25 08:40 UTC on 1234567" [--readme README.md]
 """
 import argparse
 import csv
@@ -21,11 +23,15 @@ BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 CORNERS = ("tt", "ss", "ff")
 
 
+CONFIGS = ("llatune", "llatune_core")
+
+
 def rows():
     out = []
-    for f in ("signoff/llatune.limits.toml", "signoff/llatune.toml"):
-        with open(ROOT / f, "rb") as fh:
-            out += tomllib.load(fh).get("spec", [])
+    for name in CONFIGS:
+        for f in (f"signoff/{name}.limits.toml", f"signoff/{name}.toml"):
+            with open(ROOT / f, "rb") as fh:
+                out += tomllib.load(fh).get("spec", [])
     return out
 
 
@@ -51,21 +57,26 @@ def limit_text(spec):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--run", required=True)
-    ap.add_argument("--values", default=str(ROOT / "build/signoff/llatune/spec/values.csv"))
     ap.add_argument("--readme", default=str(ROOT / "README.md"))
     a = ap.parse_args()
-    vals = {}
-    with open(a.values, newline="") as fh:
-        for r in csv.DictReader(fh):
-            corner = r["where"].split()[0]
-            try:
-                v = float(r["value"])
-            except ValueError:
-                sys.exit(f"results.py: unreadable value {r['value']!r} for {r['row']}")
-            vals.setdefault(r["row"], {}).setdefault(corner, []).append(v)
-    lines = [f"Figures of the {a.run} (`signoff run signoff/llatune.toml`), on the schematic; "
-             "at each corner the worst value and, in brackets, how many were judged.", "",
-             "| row | limit | tt | ss | ff | status |", "|---|---|---|---|---|---|"]
+    vals, nets = {}, {}
+    for name in CONFIGS:
+        path = ROOT / "build/signoff" / name / "spec/values.csv"
+        if not path.is_file():
+            sys.exit(f"results.py: {path} not found: run signoff run signoff/{name}.toml first")
+        with open(path, newline="") as fh:
+            for r in csv.DictReader(fh):
+                corner = r["where"].split()[0]
+                try:
+                    v = float(r["value"])
+                except ValueError:
+                    sys.exit(f"results.py: unreadable value {r['value']!r} for {r['row']}")
+                vals.setdefault(r["row"], {}).setdefault(corner, []).append(v)
+                nets.setdefault(r["row"], set()).add(r["netlist"])
+    lines = [f"Figures of the {a.run} (`signoff run signoff/llatune.toml` and "
+             "`signoff run signoff/llatune_core.toml`); at each corner the worst value and, in "
+             "brackets, how many were judged; the netlist column as signoff wrote it.", "",
+             "| row | limit | tt | ss | ff | status | netlist |", "|---|---|---|---|---|---|---|"]
     for spec in rows():
         name = spec["name"]
         cells, status = [], "met"
@@ -83,7 +94,8 @@ def main():
             status = "not measured"
         if spec.get("stretch"):
             status += " (stretch)"
-        lines.append(f"| {name} | {limit_text(spec)} | " + " | ".join(cells) + f" | {status} |")
+        net = ", ".join(sorted(nets.get(name, ()))) or "—"
+        lines.append(f"| {name} | {limit_text(spec)} | " + " | ".join(cells) + f" | {status} | {net} |")
     text = Path(a.readme).read_text()
     if BEGIN not in text or END not in text:
         sys.exit("results.py: the README has no results markers")

@@ -12,10 +12,11 @@ Floorplan (x to the right, y up):
     units of group 0 and of the half step in the two central rows.
   - the schematic's groups are m=N instances with one inner node each (U51, U52, U53 ...), so the
     three inner nodes of a group's N stacks are joined by met2 tracks over B, C and D; the group's
-    drain (D5..D0, DH, VBT) by met2 tracks over A. The gates (VBT) are one met1 bar along a row.
+    drain (D5..D0, DH, VBA) by met2 tracks over A. The gates (VBT) are one met1 bar along a row.
   - left of the array, one slice per bit: XSN, XSP, the inverter (XIN, XIP), then the half unit's
-    switches, then XMBT; device terminals go down (source/drain) or up (gate) on met2 to met3
-    tracks; TN, TP, VSS and VDD are met2 buses at the left, the ports are met3 pads.
+    switches, then the bias (XHLP, XPDN, XMBT); device terminals go down (source/drain) or up
+    (gate) on met2 to met3 tracks; TN, TP, VSS and VDD are met2 buses at the left, the ports
+    are met3 pads.
 """
 import os
 import subprocess
@@ -152,10 +153,10 @@ NROWS = NUNITS + 2
 JOG = (-0.315, 0.005)  # met1 strip across a row, relative to the device origin
 GBAR_Y = 0.62  # via1 on the gate bar, relative to the device origin
 
-DRAIN_NETS = ["D5", "D4", "D3", "D2", "D1", "D0", "DH", "VBT"]
+DRAIN_NETS = ["D5", "D4", "D3", "D2", "D1", "D0", "DH", "VBT", "VBA"]
 MULTI = ["G5", "G4", "G3", "G2", "G1", "DB"]  # groups whose inner nodes are joined by tracks
 DRAIN_OF = {"G5": "D5", "G4": "D4", "G3": "D3", "G2": "D2", "G1": "D1", "G0": "D0",
-            "GH": "DH", "DB": "VBT"}
+            "GH": "DH", "DB": "VBA"}  # the diode's top drain is VBA (XMBT, XHLP's gate)
 
 
 def colx(c):
@@ -308,9 +309,14 @@ def slices_spec():
                 [("ltd_nsw", 3.0, "DH", "TP", "CAL", "VSS"),        # XSPH: from TP while CAL
                  ("ltd_psw", 10.0, "DH", "VDD", "CAL", "VDD")],     # XSDH: from VDD while CAL low
                 ["DH", "TP", "VSS", "VDD"], ["CAL"], []))
+    # bias: XMBT feeds VBA (the diode's top); XHLP, gate on VBA, drives VBT (the units' gates);
+    # XPDN, a diode on VBT, gives the helper its standing current. VBA and VBT have a track
+    # below and above the slice, each taken to the net's met2 track in the array.
     out.append(("SB",
-                [("ltd_pbt", 9.0, "VBT", "VDD", "PB", "VDD")],      # XMBT
-                ["VBT", "VDD"], ["PB"], []))
+                [("ltd_hlp", 1.0, "VDD", "VBT", "VBA", "VSS"),      # XHLP
+                 ("ltd_pdn", 4.6, "VBT", "VSS", "VBT", "VSS"),      # XPDN
+                 ("ltd_pbt", 9.0, "VBA", "VDD", "PB", "VDD")],      # XMBT
+                ["VBA", "VBT", "VDD", "VSS"], ["PB", "VBA", "VBT"], []))
     return out
 
 
@@ -322,7 +328,8 @@ def draw(lib):
     cells = {c.name: c for c in lib.cells}
     top = gdstk.Cell(CELL)
     d = Drawer(top)
-    devs = {n: Dev(cells[n]) for n in ("ltd_unit", "ltd_nsw", "ltd_pinv", "ltd_psw", "ltd_pbt")}
+    devs = {n: Dev(cells[n]) for n in ("ltd_unit", "ltd_nsw", "ltd_pinv", "ltd_psw", "ltd_pbt",
+                                       "ltd_hlp", "ltd_pdn")}
     unit = devs["ltd_unit"]
     ports = {}
 
@@ -362,7 +369,7 @@ def draw(lib):
     # ---- slices
     x0 = -15.0
     y = 8.0
-    drain_conn = {}  # drain net -> y of its met3 track
+    drain_conn = {}  # drain net -> y of its met3 tracks
     bus_y = {n: [] for n in BUSES}
     for name, devices, below, above, conns in slices_spec():
         h = max(devs[c].bbox[3] for c, *_ in devices)
@@ -399,7 +406,7 @@ def draw(lib):
             elif net in DRAIN_NETS:
                 tx = track_x(1, DRAIN_NETS.index(net))
                 d.via2(tx, yt)
-                drain_conn[net] = yt
+                drain_conn.setdefault(net, []).append(yt)
                 xhi = max(xhi, tx)
             elif net in ya and net not in yb:
                 xp = x0 + PORT_PAD_DX
@@ -414,7 +421,7 @@ def draw(lib):
             continue
         lo, hi = min(ys), max(ys)
         if net in drain_conn:
-            lo, hi = min(lo, drain_conn[net]), max(hi, drain_conn[net])
+            lo, hi = min([lo] + drain_conn[net]), max([hi] + drain_conn[net])
         d.vline(M2, x, lo - 0.19, hi + 0.19, 0.3)
 
     # ---- buses and their pads; VSS bus to the ring

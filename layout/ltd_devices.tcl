@@ -27,8 +27,12 @@ ltd_gen 40 sky130_fd_pr__nfet_01v8 ltd_nsw w 0.5 l 0.15 nf 1 guard 1
 ltd_gen 60 sky130_fd_pr__pfet_01v8 ltd_pinv w 1 l 0.15 nf 1 guard 1
 # Half unit's switch from VDD (XSDH) w=0.5 l=0.15.
 ltd_gen 80 sky130_fd_pr__pfet_01v8 ltd_psw w 0.5 l 0.15 nf 1 guard 1
-# XMBT: copy of PB's unit at 1/8 width, pfet_01v8_lvt w=4 l=2.
-ltd_gen 100 sky130_fd_pr__pfet_01v8_lvt ltd_pbt w 4 l 2 nf 1 guard 1
+# XMBT: copy of PB's unit at 4.5/32 of its width, pfet_01v8_lvt w=4.5 l=2.
+ltd_gen 100 sky130_fd_pr__pfet_01v8_lvt ltd_pbt w 4.5 l 2 nf 1 guard 1
+# XHLP: the helper that drives the units' gates (VBT), nfet_01v8_lvt w=2 l=1, p-tap guard ring.
+ltd_gen 120 sky130_fd_pr__nfet_01v8_lvt ltd_hlp w 2 l 1 nf 1 guard 1
+# XPDN: the helper's standing current, nfet_01v8 w=0.5 l=1, p-tap guard ring.
+ltd_gen 140 sky130_fd_pr__nfet_01v8 ltd_pdn w 0.5 l 1 nf 1 guard 1
 
 gds write $out
 quit -noprompt

@@ -13,7 +13,7 @@ noise is the main figure.
                   ▼                                              ▼
  LD[9:0] ─▶ [ llatune_ladder: R-2R,   ] ─VLAD─▶ INP ┌──────────────────┐      ┌──────────────┐
             [ NMOS switch per ref     ]             │ llatune_core     │─OUT─▶│ 10 pF + 32    │
-                                                    │  folded-cascode  │      │ varactors     │
+                                                    │  pair + mirror   │      │ varactors     │
  IBIAS 10 µA ◀─[ llatune_bias: beta   ]─────────────│  + Miller, Cc+Mz │◀SENSE┤ (join at load)│
                [ multiplier + start-up ]            │  divider, FB     │      └──────────────┘
                           TRIM[5:0] CAL NULLEN ARST ▶│  trim DAC        │──FB (probe)
@@ -57,17 +57,46 @@ Figures of the signoff run that ended 2026-12-25 06:04 UTC, on the sources of co
 | trim_x_excursion | <= 300 mV | 30.72 (20) | 72.23 (20) | 26.47 (20) | met |
 <!-- results: end -->
 
-The table is written by `doc/results.py` from the run's `build/signoff/llatune/spec/values.csv`.
-Rows named in the specification come first; the project's own rows follow (open-loop gain, trim
-range, step and linearity, ladder DNL, comparator, bias start-up, logic, headroom, M6's current,
-trim timing and X's excursion). Rows still open stand in `signoff/pending`. The dnl and model_dc
-rows wait for the model; every figure is on the schematic until the core is drawn.
+The table is written by `doc/results.py` from the runs' `build/signoff/llatune/spec/values.csv` and
+`build/signoff/llatune_core/spec/values.csv`. Rows named in the specification come first; the
+project's own rows follow (open-loop gain, trim range, step and linearity, ladder DNL, comparator,
+bias start-up, logic, headroom, M6's current, trim timing, the levels of X and G11 in trim, the
+drift after trim), then the drawn core's locked row. Rows still open stand in `signoff/pending`;
+the dnl and model_dc rows wait for the model.
+
+Every bench that runs the core (trim, loop, noise, step, cal, drift) simulates its extracted
+netlist (`build/extracted/llatune_core.spice`, capacitance only); the op bench, which reads device
+operating points by name, builds the core from the schematic buffer and trim DAC. The netlist
+column is signoff's own word: in this configuration (kind `models`) it writes `configured` when
+every block of a bench has its netlist from the configuration and `schematic` when any block is
+simulated from its SPICE file; the ladder, the comparator and the bias are not drawn, so the
+whole-chain rows read `schematic` although the core in them is the extracted one (each run's
+`cells.spice` under `build/signoff/llatune/spec/` holds the netlist that was simulated).
+
+## The drawn core
+
+![llatune_core](doc/llatune_core_layout.png)
+
+`llatune_core` (the buffer and its trim DAC) is drawn by `layout/llatune_core.py`
+(`make layout`): four parts, each a gdstk module placing the kit's Magic-generated device cells
+and drawing its own wires: the input stage (`layout/lin.py`: the pair common-centroid, ABBA over
+BAAB, with dummies and an n-tap ring; the mirror interdigitated), the output stage
+(`layout/lout.py`: M6 with its replica M11 and MD beside it in one row, M7, Mz), the trim DAC
+(`layout/ltd.py`: one array of stacked units, each binary group about the array's centre, a ring
+of dummies) and the passives (`layout/lcp.py`: Cc, CFF and CPB as MIM columns, the divider
+interdigitated A B B A A B B A between dummies). The top script places them and wires them (met3
+across the channels, met4 up and down), and labels every port and the probed nets TP, TN, PB, X,
+G11 and XR. Area: SIZE_TEXT. `signoff run signoff/llatune_core.toml` runs KLayout's and Magic's
+DRC, LVS, the extraction, the core's own phase-margin row at every corner and a planted layout
+fault (one unit of the pair drawn on the other side, caught by LVS). The picture is made by
+`doc/plot_layout.py` (`make layout-png`).
 
 ## Using it
 
 ```
-make          # the whole chain characterised: signoff run signoff/llatune.toml, then the pending list
-make test     # the tests: pytest of measure/, the SAR's logic bench, then signoff run
+make          # the whole chain characterised: both signoff runs, then the pending list
+make test     # the tests: pytest of measure/, the SAR's logic bench, the layout, then
+              # signoff run signoff/llatune.toml and signoff run signoff/llatune_core.toml
 ```
 
 Both set up what they use on a fresh machine (a Python venv under `build/` with numpy, matplotlib
@@ -78,7 +107,10 @@ make tables                    # gm/ID tables of the four devices into build/tab
 make netlist                   # each gm/ID-sized device's width against its budget
 make loop CORNER=ss TEMP=-40   # loop gain by double injection, one corner (CODE=512 by default)
 make cal SEED=7                # start-up trim transient with mismatch (draw 7: two samples)
-make trim|noise|step|startup|ladder CORNER=tt
+make trim|noise|step|startup|ladder|op|drift CORNER=tt
+make layout                    # the core drawn: build/layout/llatune_core.gds
+make layout-png                # its picture, doc/llatune_core_layout.png
+make core                      # signoff run signoff/llatune_core.toml
 ```
 
 One cal run takes about 15 CPU-seconds (`make cal SEED=7` on 2026-12-25: three runs, 45 s of
@@ -102,8 +134,10 @@ the pending list. `signoff/llatune.limits.toml` is a locked copy of the specific
 ## Where things are
 
 `cells/` one SPICE subcircuit per block · `rtl/` the SAR and its cosimulation wrapper ·
-`benches/` ngspice decks and their post scripts, the varactor bank model · `measure/` measurement
-code (tested by `tests/test_measure.py`) · `design/` gm/ID tables and the sizing check ·
-`signoff/` configuration, locked limits and pending list · `tests/` logic bench, planted faults,
-cases · `docs/` review table (`docs/review.md`), design failures (`docs/failures.md`), changes to
-the plan (`docs/plan-changes.md`) · `doc/design_review.rst` the second review's cases.
+`benches/` ngspice decks and their post scripts, the drift bench, the varactor bank model ·
+`layout/` the core's drawing (parts and top script, their Magic device scripts) · `measure/`
+measurement code (tested by `tests/test_measure.py`) · `design/` gm/ID tables and the sizing check
+· `signoff/` configurations, locked limits and pending list · `tests/` logic bench, planted
+faults, cases · `doc/` review table (`doc/review.md`), design failures (`doc/failures.md`),
+changes to the plan (`doc/plan-changes.md`), the second review's cases (`doc/design_review.rst`),
+the results table's generator and the layout picture with its generator.

@@ -1,57 +1,86 @@
 # Changes to the plan of record
 
 Where a simulation showed the plan of record (the architecture document) wrong, the design moved
-and the change is listed here with the run that showed it. No limit of the specification moved.
+and the change is listed here with the run that showed it. No limit of the specification moved,
+and the specification's own choices (its blocks, devices and techniques) stand.
 
-## 1. First stage: folded cascode instead of a simple mirror
+## 1. First stage: the specification's pair into a mirror (the fold withdrawn)
 
-Plan: a pfet_01v8_lvt pair into a simple nfet_01v8_lvt mirror, whose drains are TP and TN.
-Found: about 71 dB of open-loop gain with the 20 kOhm divider on OUT, short of the 74 dB that the
-trim needs (design review R1); see the failures note.
-Now: the pfet_01v8_lvt pair (w = 20, l = 1, m = 8 per side, W.L = 160 um2, above the 120 um2 of the
-budget and L above 0.35 um) folds into nfet_01v8 current sinks with nfet_01v8_lvt cascodes and a
-low-voltage cascode mirror (pfet_01v8 bottom, pfet_01v8_lvt cascodes). TP and TN are the folding
-nodes, so the trim DAC still steers into TP and TN as the plan has it. Trim bench: 111.4 / 83.3 /
-95.9 dB at tt / ss / ff. The specification's wording of "an nfet_01v8_lvt mirror load" now
-describes the cascodes of the fold, not a mirror; the pair stays saturated from 0.15 V to 0.65 V
-(loop bench headroom at codes 0 and 1023 at every corner).
+The first landing folded the pair into nfet_01v8 sinks under a cascode mirror, on a gain figure
+that turned out to count the common-mode gain (Design failures, second landing). The first stage
+is now the specification's: a pfet_01v8_lvt pair (w = 16, l = 6, 24 fingers a side, W.L = 2304 um2)
+into an nfet_01v8_lvt mirror (w = 11, l = 4, 4 fingers a side); TP is the mirror's diode side,
+TN its output and M6's gate. The open-loop gain, measured with the loop opened at AC, is 76.1 /
+76.7 / 74.6 dB at tt / ss / ff (trim bench) against the 74 dB of design review R1, with the
+changes below.
 
 ## 2. Input pair wells on VDD
 
-Plan: the well tie "chosen for" the pair's saturation at INP = 0.15 V. With the wells on the
-sources the pair was in triode at ff, code 0; on VDD, body effect raises VSG most where it is
-needed (loop bench: 229 mV above saturation at ff, code 0; the tail 91 mV at ss, code 1023).
+Plan: the well tie "chosen for" the pair's saturation at INP = 0.15 V. With the wells on VDD the
+body effect lifts the common source most where it is needed (INP = 0.15 V); the op bench reads the
+pair at least 90 mV above saturation at ff, code 0.
 
-## 3. I7 of 260 uA and the replica at 15 uA
+## 3. PB's family at a quarter of the plan's density
 
-Plan: I7 about 200 uA, replica 10 uA, supply budget 380 uA. With the bias at 6.7 uA at ss, 200 uA
-nominal left M6 82 uA at code 1023 (loop bench, ss), against the plan's own 110 uA. Now 52 units
-(260 uA at tt, 182 uA at ss), and the replica at M6's density at code 1023 at tt (15 uA). Supply
-current after trim: 434 uA at tt (cal bench, code 512), above the plan's 380 uA budget and under
-the specification's 500 uA.
+Plan: 5 uA units from PB, sized for headroom at 1.62 V. Found: the tail in triode at ss, code 1023
+(Design failures). Now every PMOS source of PB (the diode, the tail, I7, the replica's source and
+the trim DAC's feed) copies a unit of pfet_01v8_lvt w = 32 l = 2 (drawn as two w = 16 fingers).
 
-## 4. A reset of G6 during trim (new port ARST)
+## 4. The divider at 2 x 15 kOhm
+
+Plan: R1 = R2 = 10 kOhm (20 nV/rtHz at OUT). Found: with 10 kOhm the open-loop gain at ff was
+73.2 dB (trim bench), under 74 dB. Now R1 = R2 = 15 kOhm, each four equal units (w = 2.85, l = 33)
+drawn interdigitated with dummies: 24 nV/rtHz at OUT at 85 C, and 74.6 dB at ff. CFF is four MIM
+units (7 pF), matched to the pair's gate capacitance at INN; Cc is six units (9 pF).
+
+## 5. Trim DAC: nfet_01v8 units from a local diode
+
+Plan: 63 unit current cells from PB. Found: PMOS units copying PB drift with temperature against
+the pair's gm1 and, at PB's density, mismatch too much for the step and DNL rows over 20 seeds
+(Design failures). Now each unit is four nfet_01v8 w = 1 l = 20 in series under one gate VBT,
+sinking from TN (bit = 1, raises OUT) or TP; VBT is a diode of 18 units fed from PB at 1/8 of its
+unit. IBIAS still has one owner (design review R5): the trim DAC copies PB and keeps a diode of its
+own only for its units. The half-step unit sinks from TP while CAL is high.
+
+## 6. X's clamp reference XR (design review R10)
+
+Plan: X clamped to the replica's copy of M6's gate voltage. Now X is clamped to XR, a push-pull
+copy of the replica (MF, a copy of M10 with its gate on ZB, sources; MD, a copy of M11, sinks),
+which carries Cc * dOUT/dt while OUT slews in trim; it stays on after trim (15 uA). ARST still
+resets M6's gate to G11.
+
+## 7. A reset of M6's gate during trim (port ARST)
 
 Plan: the SAR sets a trial bit and clocks the comparator 38 cycles later, with the first stage
-integrating freely. Found: the first stage's imbalance near the threshold (50 to 200 nA) needs more
-than the bit's 4 us to bring G6 from a rail to M6's threshold; 3 of 20 seeds ended outside
-+-0.4 mV (cal bench, tt). Now `llatune_cal` has an output `arst`, high in reset and from the cycle
-after each comparator decision to two cycles into the next trial (edges 40i+40 to 40i+43, i < 5),
-never at a decision and never after the last bit. In `llatune_buffer` it closes a switch from G6 to
-G11, the replica's copy of M6's gate voltage. Ports: `llatune_buffer` and `llatune_core` end in
-`... CAL NULLEN ARST`; the top `llatune` has `... CAL NULLEN ARST CMPCLK CMPOUT`; the cosimulation
-wrapper's output vector is {done, cmpclk, arst, nullen, cal, trim[5:0], ld[9:0]}. Cal bench, tt,
-20 seeds: offsets within +-0.112 mV.
+integrating freely. Found (first landing): the first stage's imbalance near the threshold needs
+more than a bit's 4 us to bring M6's gate back from a rail. Now `llatune_cal` has an output `arst`,
+high in reset and from the cycle after each comparator decision to two cycles into the next trial;
+in `llatune_buffer` it closes a switch from TN to G11. Ports: `llatune_buffer` ends in
+`... CAL NULLEN ARST X G11`, `llatune_core` in `... CAL NULLEN ARST`, the top `llatune` in
+`... CAL NULLEN ARST CMPCLK CMPOUT`.
 
-## 5. The top is a signoff cell
+## 8. X and G11 are nets of the core
 
-Plan: `llatune` (top, not a signoff cell). The benches instantiate the top by name, and signoff
-supplies a deck's cells only when they are cells of its configuration; so `llatune` is listed as
-a cell whose stand-in bench is `loop`, and `llatune_buffer` and `llatune_trimdac` are cells too so
-that `llatune_core` can be built from them.
+So that the cal bench's probes of X and G11 name the same nets on the schematic and on the
+extracted core, the buffer brings them out as ports and the core joins them by name; the drawing
+labels them (with TP, TN, PB and XR).
 
-## 6. Reset rule for rst_n
+## 9. Signoff cells and configurations
+
+The core is drawn: `llatune_core` has its layout in `signoff/llatune.toml` and a configuration of
+its own, `signoff/llatune_core.toml` (DRC, LVS, extraction, the locked core_phase_margin row and a
+planted layout fault). The top `llatune` is no listed cell: the decks include
+`cells/llatune.spice`. The buffer and the trim DAC stay listed so that the op bench can build the
+core from their schematics and read its devices' operating points.
+
+## 10. Reset rule for rst_n
 
 Plan: no minimum time for `rst_n` low after power-up. Rule now (second review, case 1): `rst_n`
 stays low until at least 20 us after VDD reaches 1.62 V and the references are valid. The cal bench
 releases it at exactly that minimum after a 1 us ramp; the RTL header and the README state it.
+
+## 11. Supply current
+
+Plan: 380 uA. The cal bench reads 438 uA at tt, code 0 (the drawn core), under the
+specification's 500 uA: I7 of 52 units (260 uA at tt, so that M6 keeps 110 uA at ss, code 1023),
+a 60 uA tail, the replica and XR's 30 uA.
