@@ -11,8 +11,9 @@
 * tt), so a unit carries about 39 nA; the diode copies PB (design review R5: the buffer keeps the
 * only diode of IBIAS). XHLP, a follower from VBA, drives the 82 units' gates (about 50 pF): a
 * diode alone charged them in 45 us at ss, while the trim starts 20 us after power-up, and 6 of 60
-* seeds trimmed on a half-settled VBT (Design failures); with XHLP VBT settles in about 6 us at ss.
-* XPDN gives XHLP a standing current. The input-referred step is 2 * unit / gm1.
+* seeds trimmed on a half-settled VBT (Design failures); with XHLP VBT settles in about 9 us at ss.
+* XPDN gives XHLP a standing current; the MOS capacitor XCBA on VBA makes the diode-follower loop
+* settle instead of ring. The input-referred step is 2 * unit / gm1.
 * One more unit sinks from TP only while CAL is high: it lowers the open-loop OUT by half a step,
 * so that the SAR, which keeps a trial bit while OUT is below VREFH, ends on the nearest code;
 * with CAL low it sinks from VDD so that it stays saturated.
@@ -24,6 +25,7 @@
 XMBT  VBA PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=2 m=1 mult=1   $ 4.5/32 of PB's unit (w=32 l=2): 0.7 uA at tt
 XHLP  VDD VBA VBT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1                 $ helper: drives the units' gates
 XPDN  VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1                    $ the helper's standing current
+XCBA  VSS VBA VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=15                  $ ~2 pF on VBA: VBA's pole well under VBT's, or the loop rings (Design failures)
 XDBA VBA VBT DB1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=18 mult=18  $ diode of 18 units
 XDBB DB1 VBT DB2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=18 mult=18
 XDBC DB2 VBT DB3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 m=18 mult=18

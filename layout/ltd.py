@@ -14,7 +14,8 @@ Floorplan (x to the right, y up):
     three inner nodes of a group's N stacks are joined by met2 tracks over B, C and D; the group's
     drain (D5..D0, DH, VBA) by met2 tracks over A. The gates (VBT) are one met1 bar along a row.
   - left of the array, one slice per bit: XSN, XSP, the inverter (XIN, XIP), then the half unit's
-    switches, then the bias (XHLP, XPDN, XMBT); device terminals go down (source/drain) or up
+    switches, then the bias (XHLP, XPDN, XMBT), and above the port pads the MOS capacitor XCBA
+    on VBA (w=15 l=15, one finger, its own p-tap ring); device terminals go down (source/drain) or up
     (gate) on met2 to met3 tracks; TN, TP, VSS and VDD are met2 buses at the left, the ports
     are met3 pads.
 """
@@ -329,7 +330,7 @@ def draw(lib):
     top = gdstk.Cell(CELL)
     d = Drawer(top)
     devs = {n: Dev(cells[n]) for n in ("ltd_unit", "ltd_nsw", "ltd_pinv", "ltd_psw", "ltd_pbt",
-                                       "ltd_hlp", "ltd_pdn")}
+                                       "ltd_hlp", "ltd_pdn", "ltd_cba")}
     unit = devs["ltd_unit"]
     ports = {}
 
@@ -414,6 +415,27 @@ def draw(lib):
                 xlo = min(xlo, xp)
             d.hline(M3, yt, xlo - 0.2, xhi + 0.2, TRACK_W)
         y = snap(y + SLICE_PITCH)
+
+    # ---- XCBA, the MOS capacitor on VBA (gate VBA; drain, source and ring on VSS), in the free
+    # corner left of the array above the port pads, next to XMBT and XHLP. Its gate goes up to a
+    # met3 track that joins VBA's met2 track in the array; drain, source and ring join on one met2
+    # line that ends on the array's p-tap ring (VSS).
+    cba = devs["ltd_cba"]
+    ypads = y - SLICE_PITCH + 6.0 + 1.0 + 2.2 * 3 + PAD / 2  # top of the highest port pad
+    cx = snap(ring_xl - 0.3 - 1.0 - cba.bbox[2])
+    cy = snap(ypads + 2.0 - cba.bbox[1])
+    pc = Placed(d, cba, cx, cy)
+    sl, sr, gd = pc.sd("L"), pc.sd("R"), pc.guard()
+    d.hline(M2, cy, gd[0] - 0.14, ring_xl + 0.14, 0.32)
+    d.via1(ring_xl, cy)
+    gx, gy = pc.gate()
+    yt = snap(cy + cba.bbox[3] + 0.8)
+    d.vline(M2, gx, gy - 0.16, yt + 0.185, STUB_W)
+    d.via2(gx, yt)
+    tx = track_x(1, DRAIN_NETS.index("VBA"))
+    d.hline(M3, yt, gx - 0.2, tx + 0.2, TRACK_W)
+    d.via2(tx, yt)
+    drain_conn.setdefault("VBA", []).append(yt)
 
     # ---- array tracks (met2) for drains and inner nodes
     for (net, x), ys in vias.items():

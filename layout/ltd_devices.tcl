@@ -33,6 +33,9 @@ ltd_gen 100 sky130_fd_pr__pfet_01v8_lvt ltd_pbt w 4.5 l 2 nf 1 guard 1
 ltd_gen 120 sky130_fd_pr__nfet_01v8_lvt ltd_hlp w 2 l 1 nf 1 guard 1
 # XPDN: the helper's standing current, nfet_01v8 w=0.5 l=1, p-tap guard ring.
 ltd_gen 140 sky130_fd_pr__nfet_01v8 ltd_pdn w 0.5 l 1 nf 1 guard 1
+# XCBA: MOS capacitor on VBA (gate VBA; drain, source and body on VSS), nfet_01v8 w=15 l=15,
+# one finger (about 17 x 17 um with its p-tap guard ring, it fills the free corner above the pads).
+ltd_gen 160 sky130_fd_pr__nfet_01v8 ltd_cba w 15 l 15 nf 1 guard 1
 
 gds write $out
 quit -noprompt

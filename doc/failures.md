@@ -169,6 +169,29 @@ there), and the cal bench's probes v(xdut.xcore.xbuf.x) and v(xdut.xcore.xbuf.g1
 Fix: node sets only on the core's own nets; X and G11 brought out of the buffer as ports, so that
 they are nets of the core, labelled in its drawing.
 
+**6 of 60 seeds trimmed wrong on the drawn core: offsets to -2.86 mV at ss.** The first whole
+run on the extracted core (`signoff run signoff/llatune.toml`) read offsets of -2.86 to +2.80 mV
+on 6 ss seeds, all with trim codes 48 or 15 where the schematic found 24 to 38. The trial at code
+48 of seed 5 showed M6's gate drifting at about 10 mV/us, as on an imbalance of under one step:
+the trim DAC's units were not yet at their final current. Cause: VBT, the gate of 82 units of
+80 um2 (about 50 pF), was charged by the diode's own 0.5 uA; it reached 99 % of its value 36 us
+after VDD's ramp at ss (99.9 % at 45 us), while the trim starts 20 us after. Fix: a follower
+(XHLP) from the diode's drain drives VBT, with a small standing current (XPDN): VBT within 0.1 %
+in 6 us at ss (9 us once XCBA, below, was added) (a power-up transient of the core and bias, schematic); the cal bench at ss, 20
+seeds on the schematic: offsets -0.05 to +0.15 mV. The diode's drain now sits a follower's VGS
+above VBT, which left XMBT less room at ss and cut the trim range there to 5.5 mV; XMBT at 4.5/32
+of PB's unit (from 4/32) gives 6.18 mV at ss and a step of at most 0.283 mV at ff.
+
+**The follower that drives VBT rang: settling 4.3 us at ff, one ff seed at +0.415 mV.** The
+second whole run on the drawn core read a 1.6 mV wobble on OUT about 3 us after a step (step
+bench, ff, code 767: 3.4 and 4.3 us against 1.5 us) and one offset just outside +-0.4 mV at ff. The
+diode's drain VBA and the follower's output VBT made a loop with two slow poles (VBA's high
+impedance, VBT's 50 pF): a bench of the trim DAC alone, TN stepped by 0.3 V at ff, showed VBT
+swinging from 0.69 to 0.92 V and not settled 20 us later. Fix: a MOS capacitor of about 2 pF
+(XCBA, nfet_01v8 w = 15 l = 15) on VBA: the same step moves VBT by 0.4 mV; VBT still settles in
+9 us at ss from power-up. Step bench, ff, schematic: 425 to 435 ns; cal bench, ff, 20 seeds,
+schematic: offsets -0.07 to +0.19 mV.
+
 ## The drawn core
 
 **The generator's MIM arrays joined only along a column.** An nx = 3, ny = 2 array of Cc units
