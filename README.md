@@ -26,35 +26,41 @@ noise is the main figure.
 ## Results
 
 <!-- results: begin -->
-Figures of the signoff run that ended 2026-12-25 06:04 UTC, on the sources of commit 697232f (`signoff run signoff/llatune.toml`), on the schematic; at each corner the worst value and, in brackets, how many were judged.
+Figures of the signoff runs of .ci/run on a clean clone of commit a05f768, ended 2026-12-25 10:27 UTC (`signoff run signoff/llatune.toml` and `signoff run signoff/llatune_core.toml`); at each corner the worst value and, in brackets, how many were judged; the netlist column as signoff wrote it.
 
-| row | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| phase_margin | >= 55 deg | 81.9 (3) | 83.17 (3) | 78.77 (3) | met |
-| offset | -0.4 to 0.4 mV | 0.1223 (20) | -0.1059 (20) | -0.1162 (20) | met |
-| noise | <= 80 uVrms | 52.4 (1) | 56.4 (1) | 48.22 (1) | met |
-| settling | <= 1500 ns | 196.3 (3) | 287.5 (3) | 134.2 (3) | met |
-| dnl | <= 1 LSB | — | — | — | not measured |
-| supply_current | <= 500 uA | 434.4 (3) | — | — | met |
-| model_dc | <= 0.5 LSB | — | — | — | not measured |
-| inl | <= 1 LSB | — | — | — | not measured (stretch) |
-| noise_100k | <= 50 nV/rtHz | 57.15 (1) | 61.26 (1) | 52.94 (1) | missed (stretch) |
-| open_loop_gain | >= 74 dB | 111.4 (1) | 83.27 (1) | 95.86 (1) | met |
-| trim_range | >= 6 mV | 7.861 (1) | 6.256 (1) | 9.165 (1) | met |
-| trim_step | <= 0.3 mV | 0.2493 (1) | 0.1985 (1) | 0.2907 (1) | met |
-| trim_dnl | <= 0.25 step | 0.003196 (1) | 0.003384 (1) | 0.003132 (1) | met |
-| ladder_dnl | <= 0.7 LSB | 0.1698 (1) | 0.1536 (1) | 0.1926 (1) | met |
-| comparator_decisions | >= 1 | 1 (1) | 1 (1) | 1 (1) | met |
-| bias_current | 5 to 15 uA | 10.74 (1) | 7.329 (1) | 14.97 (1) | met |
-| bias_start_1us | <= 10 us | 2.586 (1) | 3.734 (1) | 2.001 (1) | met |
-| bias_start_100us | <= 10 us | 0 (1) | 0 (1) | 0 (1) | met |
-| startup_branch | <= 100 nA | 53.51 (1) | 31 (1) | 82.4 (1) | met |
-| logic | <= 0 | 0 (1) | — | — | met |
-| headroom | >= 50 mV | 136.2 (3) | 69.98 (3) | 72.45 (3) | met |
-| m6_current | >= 110 uA | 211.6 (3) | 123.6 (3) | 319.2 (3) | met |
-| trim_done | <= 256 | 256 (20) | 256 (20) | 256 (20) | met |
-| release_wait | <= 20 us | 20 (20) | 20 (20) | 20 (20) | met |
-| trim_x_excursion | <= 300 mV | 30.72 (20) | 72.23 (20) | 26.47 (20) | met |
+| row | limit | tt | ss | ff | status | netlist |
+|---|---|---|---|---|---|---|
+| phase_margin | >= 55 deg | 68.92 (3) | 72.52 (3) | 63.7 (3) | met | schematic |
+| offset | -0.4 to 0.4 mV | 0.2091 (20) | 0.1903 (20) | 0.222 (20) | met | schematic |
+| noise | <= 80 uVrms | 49.09 (1) | 51.21 (1) | 46.32 (1) | met | schematic |
+| settling | <= 1500 ns | 613.1 (3) | 815.8 (3) | 442.8 (3) | met | schematic |
+| dnl | <= 1 LSB | — | — | — | not measured | — |
+| supply_current | <= 500 uA | 440.5 (3) | — | — | met | schematic |
+| model_dc | <= 0.5 LSB | — | — | — | not measured | — |
+| inl | <= 1 LSB | — | — | — | not measured (stretch) | — |
+| noise_100k | <= 50 nV/rtHz | 50.28 (1) | 53.72 (1) | 46.66 (1) | missed (stretch) | schematic |
+| open_loop_gain | >= 74 dB | 76.1 (1) | 76.71 (1) | 74.62 (1) | met | configured |
+| trim_range | >= 6 mV | 7.178 (20) | 6.071 (20) | 7.751 (20) | met | configured |
+| trim_step | <= 0.3 mV | 0.2679 (20) | 0.2227 (20) | 0.2845 (20) | met | configured |
+| trim_dnl | <= 0.25 step | 0.07788 (20) | 0.08594 (20) | 0.07199 (20) | met | configured |
+| ladder_dnl | <= 0.7 LSB | 0.1698 (1) | 0.1536 (1) | 0.1926 (1) | met | schematic |
+| comparator_decisions | >= 1 | 1 (1) | 1 (1) | 1 (1) | met | schematic |
+| bias_current | 5 to 15 uA | 10.74 (1) | 7.329 (1) | 14.97 (1) | met | schematic |
+| bias_start_1us | <= 10 us | 2.586 (1) | 3.734 (1) | 2.001 (1) | met | schematic |
+| bias_start_100us | <= 10 us | 0 (1) | 0 (1) | 0 (1) | met | schematic |
+| startup_branch | <= 100 nA | 53.51 (1) | 31 (1) | 82.4 (1) | met | schematic |
+| logic | <= 0 | 0 (1) | — | — | met | configured |
+| headroom | >= 50 mV | 223 (3) | 87.08 (3) | 90.14 (3) | met | schematic |
+| m6_current | >= 110 uA | 239.9 (3) | 144.9 (3) | 356.7 (3) | met | schematic |
+| trim_done | <= 256 | 256 (20) | 256 (20) | 256 (20) | met | schematic |
+| release_wait | <= 20 us | 20 (20) | 20 (20) | 20 (20) | met | schematic |
+| trim_x_excursion | <= 300 mV | 224.7 (20) | 270 (20) | 142 (20) | met | schematic |
+| trim_x_low | >= -0.2 V | 0.3827 (20) | 0.4458 (20) | 0.3462 (20) | met | schematic |
+| trim_x_high | >= 0 V | 1.432 (20) | 1.21 (20) | 1.649 (20) | met | schematic |
+| trim_g11_low | >= -0.2 V | 0.2655 (20) | 0.2666 (20) | 0.3145 (20) | met | schematic |
+| trim_g11_high | >= 0 V | 1.434 (20) | 1.24 (20) | 1.641 (20) | met | schematic |
+| drift | <= 0.4 mV | 0.7083 (20) | — | — | missed (stretch) | schematic |
+| core_phase_margin | >= 55 deg | 75.51 (3) | 74.42 (3) | 73 (3) | met | layout |
 <!-- results: end -->
 
 The table is written by `doc/results.py` from the runs' `build/signoff/llatune/spec/values.csv` and
@@ -86,7 +92,7 @@ BAAB, with dummies and an n-tap ring; the mirror interdigitated), the output sta
 of dummies) and the passives (`layout/lcp.py`: Cc, CFF and CPB as MIM columns, the divider
 interdigitated A B B A A B B A between dummies). The top script places them and wires them (met3
 across the channels, met4 up and down), and labels every port and the probed nets TP, TN, PB, X,
-G11 and XR. Area: SIZE_TEXT. `signoff run signoff/llatune_core.toml` runs KLayout's and Magic's
+G11 and XR. Area: 391 x 305 um, 119,178 um2 (`llatune_core.area_um2` of the same run). `signoff run signoff/llatune_core.toml` runs KLayout's and Magic's
 DRC, LVS, the extraction, the core's own phase-margin row at every corner and a planted layout
 fault (one unit of the pair drawn on the other side, caught by LVS). The picture is made by
 `doc/plot_layout.py` (`make layout-png`).
@@ -113,8 +119,10 @@ make layout-png                # its picture, doc/llatune_core_layout.png
 make core                      # signoff run signoff/llatune_core.toml
 ```
 
-One cal run takes about 15 CPU-seconds (`make cal SEED=7` on 2026-12-25: three runs, 45 s of
-CPU); the whole `signoff run` took under 3 minutes on this machine's 8 cores (CI on a clean clone, 2 min 44 s in all).
+On the drawn core one cal run takes about 3.5 to 4.5 minutes of one core (60 of them run eight
+at a time in the CI run named above), over the plan's budget of 3 CPU-minutes; `.ci/run` on a
+clean clone took 37 min 56 s in all on this machine's 8 cores (the `signoff run` of the chain
+2162 s of it), over the 30 minutes that the issue set. Both stay open.
 
 The project needs `signoff`, the machine's sign-off command, on the PATH (with ngspice, Icarus
 Verilog and the sky130A kit under `PDK_ROOT`). Only a last line of `SIGNOFF PASS` from

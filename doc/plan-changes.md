@@ -40,7 +40,9 @@ the pair's gm1 and, at PB's density, mismatch too much for the step and DNL rows
 (Design failures). Now each unit is four nfet_01v8 w = 1 l = 20 in series under one gate VBT,
 sinking from TN (bit = 1, raises OUT) or TP; VBT is a diode of 18 units fed from PB at 1/8 of its
 unit. IBIAS still has one owner (design review R5): the trim DAC copies PB and keeps a diode of its
-own only for its units. The half-step unit sinks from TP while CAL is high.
+own only for its units. A follower (XHLP, with a MOS capacitor on its input node) drives the
+units' gates, so that they settle within 9 us of power-up at ss, before the trim starts. The
+half-step unit sinks from TP while CAL is high.
 
 ## 6. X's clamp reference XR (design review R10)
 
@@ -81,6 +83,6 @@ releases it at exactly that minimum after a 1 us ramp; the RTL header and the RE
 
 ## 11. Supply current
 
-Plan: 380 uA. The cal bench reads 438 uA at tt, code 0 (the drawn core), under the
-specification's 500 uA: I7 of 52 units (260 uA at tt, so that M6 keeps 110 uA at ss, code 1023),
+Plan: 380 uA. The cal bench reads at most 440.5 uA at tt (the drawn core, the CI run named in
+the README), under the specification's 500 uA: I7 of 52 units (260 uA at tt, so that M6 keeps 110 uA at ss, code 1023),
 a 60 uA tail, the replica and XR's 30 uA.
