@@ -12,6 +12,10 @@
 #   make layout          the core drawn (layout/llatune_core.py): build/layout/llatune_core.gds
 #   make layout-png      the layout's picture, doc/llatune_core_layout.png
 #   make core            signoff run of the drawn core alone (DRC, LVS, extraction, its row)
+#   make model CORNER=tt the model's block runs at one corner (signoff sim, bench `model`, nominal):
+#                        build/model/<corner>/params, and the OpenVAF build build/model/llatune.osdi
+#   make flow            the SAR through the stock OpenROAD flow (flow/run.sh): DRC and slacks
+#   make datasheet       doc/datasheet.md and doc/plots/ from the last `make` (both signoff runs)
 #
 # Everything is built under build/ (not committed). `signoff` is on the PATH of this machine: it
 # is the project's sign-off, and only a last line of SIGNOFF PASS is signed off.
@@ -31,7 +35,7 @@ GDS     := build/layout/llatune_core.gds
 TABLES  := $(foreach d,nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt,build/tables/$(d).csv)
 AT_TEMP := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all venv tables netlist cosim layout layout-png core logic pytest test signoff loop cal trim noise step startup ladder op drift clean
+.PHONY: all venv tables netlist cosim layout layout-png core logic pytest test signoff loop cal trim noise step startup ladder op drift model flow datasheet clean
 
 all: venv cosim layout
 	status=0; signoff run $(CONFIG) || status=$$?; \
@@ -83,6 +87,19 @@ cal: venv cosim layout
 
 trim noise step startup ladder op drift: venv cosim layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT_TEMP) --out build/make/$@_$(CORNER)
+
+model: venv cosim layout
+	rm -rf build/model/$(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)/sim
+	cp build/model/$(CORNER)/sim/spec/model/$(CORNER)/params build/model/$(CORNER)/params
+	openvaf model/llatune.va -o build/model/llatune.osdi
+	@echo "make model: build/model/$(CORNER)/params, build/model/llatune.osdi"
+
+flow:
+	SIGNOFF_DIR=build/flow/run flow/run.sh
+
+datasheet: venv
+	$(PY) doc/datasheet.py
 
 clean:
 	rm -rf build

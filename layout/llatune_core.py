@@ -15,7 +15,8 @@ This script runs the generators, places the parts and draws the wires between th
 horizontal runs on met3 in the channels between the parts (the parts use met3 inside), vertical
 runs on met4 (no part but lcp's MIM plates uses met4), a via3 at every corner, and via stacks
 down to the parts' pads. Every port of the core is labelled on met4 in the top cell, and so are
-the inner nets that benches probe (TP, TN, PB, X, G11, XR). Writes build/layout/llatune_core.gds.
+the inner nets that benches probe (TP, TN, PB, X, G11, XR). Writes build/layout/llatune_core.gds,
+then extracts it for simulation (layout/pex.py: build/layout/llatune_core_pex.spice).
 """
 import os
 import subprocess
@@ -317,6 +318,9 @@ def main():
     (x0, y0), (x1, y1) = t.cell.bounding_box()
     print(f"llatune_core: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2 "
           f"-> {OUT / 'llatune_core.gds'}")
+    # the core's own extraction for simulation, from the GDS just written
+    import pex
+    pex.main()
 
 
 if __name__ == "__main__":

@@ -66,18 +66,57 @@ Figures of the signoff runs of .ci/run on a clean clone of commit a05f768, ended
 The table is written by `doc/results.py` from the runs' `build/signoff/llatune/spec/values.csv` and
 `build/signoff/llatune_core/spec/values.csv`. Rows named in the specification come first; the
 project's own rows follow (open-loop gain, trim range, step and linearity, ladder DNL, comparator,
-bias start-up, logic, headroom, M6's current, trim timing, the levels of X and G11 in trim, the
-drift after trim), then the drawn core's locked row. Rows still open stand in `signoff/pending`;
-the dnl and model_dc rows wait for the model.
+bias start-up, logic and its reset test, headroom, M6's current, trim timing, the levels of X and
+G11 in trim, the model's calibration record, the flow's DRC and slacks, the drift after trim),
+then the drawn core's locked row. Rows still open stand in `signoff/pending`.
 
-Every bench that runs the core (trim, loop, noise, step, cal, drift) simulates its extracted
-netlist (`build/extracted/llatune_core.spice`, capacitance only); the op bench, which reads device
-operating points by name, builds the core from the schematic buffer and trim DAC. The netlist
-column is signoff's own word: in this configuration (kind `models`) it writes `configured` when
-every block of a bench has its netlist from the configuration and `schematic` when any block is
-simulated from its SPICE file; the ladder, the comparator and the bias are not drawn, so the
-whole-chain rows read `schematic` although the core in them is the extracted one (each run's
-`cells.spice` under `build/signoff/llatune/spec/` holds the netlist that was simulated).
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from the same runs by
+`doc/datasheet.py` (`make datasheet`, after `make`): pins, rules of use, modes, every row at every
+corner with its margin, the drift, the area, the departures from the specification, and its plots
+in `doc/plots/`.
+
+Every bench that runs the core (trim, loop, noise, step, cal, drift, model, model_cal) simulates
+its extracted netlist: `build/layout/llatune_core_pex.spice`, written by `layout/pex.py` (Magic,
+every capacitance, parallel fingers merged into one instance with M and mult; signoff matches it
+against the schematic). The op bench, which reads device operating points by name, builds the
+core from the schematic buffer and trim DAC. The netlist column is signoff's own word: in this
+configuration (kind `models`) it writes `configured` when every block of a bench has its netlist
+from the configuration and `schematic` when any block is simulated from its SPICE file; the
+ladder, the comparator and the bias are not drawn, so the whole-chain rows read `schematic`
+although the core in them is the extracted one (each run's `cells.spice` under
+`build/signoff/llatune/spec/` holds the netlist that was simulated).
+
+## The model
+
+`model/llatune.va` is the Verilog-A model of the whole analog top, continuous-time, its pins as
+`cells/llatune.spice`'s: the ladder as its network (each series resistor, each 2R leg, each
+switch's on-resistance, the termination; the 5 ohm references are the bench's), the buffer as the
+divider's gain with a finite open-loop gain, the offset against trim code (six weights and the
+half-step unit), the offset's change with the input level, two poles (Mz biased, Mz off), the
+output resistance and the input noise (white and 1/f), and the comparator. Its parameters come
+from block runs on transistors (`model/fit.py`): the ladder at codes 341 and 682 (every element's
+value from its voltage and current), the core's trim sweep, closed-loop INP sweep, open-loop AC,
+output impedance and noise. `make model CORNER=tt` runs them through `signoff sim` into
+`build/model/tt/params` and builds `build/model/llatune.osdi` with OpenVAF.
+
+The bench `model` (`benches/model.py`) does the same at every corner and mismatch sample and
+runs the model over all 1024 codes (rows dnl and inl, measured LSB); at each corner's nominal run
+it also runs the whole transistor chain with the extracted core at 16 codes (both sides of
+255/256, 511/512 and 767/768 among them) and prints the largest difference (row model_dc). The
+bench `model_cal` (`benches/model_cal.py`) runs the SAR in d_cosim around the model over native
+offsets across the whole trim range in quarter steps (257 trims at each corner); its row counts
+the trims that end beyond half a step plus the transistors' residual. A planted slip in the
+ladder, one unit of the MSB's leg 6 % short (`tests/faults/msb_leg_unit_short.patch`), is caught
+by the dnl row.
+
+## The logic through the flow
+
+`flow/run.sh` runs the kit's stock OpenROAD flow (sky130hd, slow and fast corners) on
+`rtl/llatune_cal.sv` into `build/flow/`, then times the routed block one corner at a time with
+OpenSTA and the routed parasitics, with 5 % derates: setup at ss -40 C 1.60 V and hold at ff
+-40 C 1.95 V, at 100 ns (the 10 MHz start-up clock) and at 20 ns (50 MHz, the fastest clock the
+logic is closed for; the trim's accuracy is specified at 10 MHz). It prints the routed DRC
+violations (the router's and KLayout's) and the four slacks; `make flow` runs it alone.
 
 ## The drawn core
 
@@ -114,7 +153,11 @@ make netlist                   # each gm/ID-sized device's width against its bud
 make loop CORNER=ss TEMP=-40   # loop gain by double injection, one corner (CODE=512 by default)
 make cal SEED=7                # start-up trim transient with mismatch (draw 7: two samples)
 make trim|noise|step|startup|ladder|op|drift CORNER=tt
-make layout                    # the core drawn: build/layout/llatune_core.gds
+make layout                    # the core drawn: build/layout/llatune_core.gds, and its
+                               # extraction build/layout/llatune_core_pex.spice
+make model CORNER=tt           # the model's block runs at one corner and its OpenVAF build
+make flow                      # the SAR through the OpenROAD flow: DRC and slacks
+make datasheet                 # doc/datasheet.md and doc/plots/ from the last `make`
 make layout-png                # its picture, doc/llatune_core_layout.png
 make core                      # signoff run signoff/llatune_core.toml
 ```
@@ -137,15 +180,23 @@ the pending list. `signoff/llatune.limits.toml` is a locked copy of the specific
 - The 10 MHz clock runs from `rst_n` high until `done` (256 cycles); after `done`, LD follows D
   combinationally and the clock may stop. A new `rst_n` pulse trims again.
 - Without a clock, or with `rst_n` held low, OUT sits at an open-loop level and `done` stays low.
+- `rst_n` is released in step with CLK: from a register on CLK, or with CLK stopped. Its
+  release reaches every register of the SAR at once (no synchroniser inside); a release within a
+  register's recovery time of a rising edge can leave the count and the trial bit apart, and the
+  trim then ends on code 0 with `done = 1` (found by the flow's timing of rst_n; the flow's
+  constraints time rst_n as such an input).
 - SENSE is the top of the feedback divider: join it to OUT at the load.
 
 ## Where things are
 
 `cells/` one SPICE subcircuit per block · `rtl/` the SAR and its cosimulation wrapper ·
+`model/` the Verilog-A model and its fit from block runs · `flow/` the OpenROAD flow's
+configuration, constraints and timing script ·
 `benches/` ngspice decks and their post scripts, the drift bench, the varactor bank model ·
 `layout/` the core's drawing (parts and top script, their Magic device scripts) · `measure/`
 measurement code (tested by `tests/test_measure.py`) · `design/` gm/ID tables and the sizing check
 · `signoff/` configurations, locked limits and pending list · `tests/` logic bench, planted
 faults, cases · `doc/` review table (`doc/review.md`), design failures (`doc/failures.md`),
 changes to the plan (`doc/plan-changes.md`), the second review's cases (`doc/design_review.rst`),
-the results table's generator and the layout picture with its generator.
+the results table's generator, the datasheet and its generator, the layout picture with its
+generator.

@@ -215,3 +215,62 @@ taken from the passives' own y (MIM_Y); DRC and LVS clean.
 schematic, but once the core is drawn every bench simulates its extracted netlist. Fix: the fault
 is planted in the drawing (the switch MZO's gate on NULLEN), where the phase margin row catches it
 (-54 deg at tt).
+
+## The model
+
+**The model sat 0.14 LSB off the transistors at every code (model bench, tt).** The offset taken
+from the core's block run was placed at the output level measured there, but in the model that
+level drove OUT through the output resistance, which carries the divider's 26 uA: 0.33 V lost,
+made up by 35 uV at the input. Fix: the model's `vmid` is the unloaded level, V(OUT) (1 +
+rout / Rdiv).
+
+**Then 0.21 LSB off, the other way.** The divider's ratio had been fitted from the slope of OUT
+against INP (closed-loop gain 1.999917 at tt), but the slope also holds the offset's change with
+the input level; the divider itself is 2.0000 (V(SENSE) / V(FB)). Fix: the ratio from the
+operating point, the slope's remainder as an offset that moves with VLAD. dc_error 0.10 LSB at
+tt.
+
+**At ff the model missed by 1.12 LSB at code 0 (model_dc 0.5).** At 85 C and 1.98 V the chain's
+output bends near 0.3 V: the input-referred error along the INP sweep rises from 0 at 0.4 V to
+0.81 mV at 0.15 V, steeply below 0.3 V. Little of it is the finite gain: the loaded open-loop
+gain falls from 6366 at INP = 0.4 V to 3285 at 0.15 V (an AC run of the core at ff, trim code
+34), which accounts for about 0.07 mV; the rest is the pair's offset moving as its input nears
+0.15 V, where the first stage's headroom is least at ff (90 mV, op bench). A straight line can't
+follow it. Fix: that error as a fifth-order polynomial in VLAD (largest misfit 25 uV); dc_error
+at ff 0.03 LSB (model bench run by hand). The bend is the circuit's own: it shows as the model's
+INL at ff, 1.38 LSB on the nominal run, over the stretch row's 1 LSB.
+
+**The whole chain's DC sweep over 1024 codes took 11 minutes (model bench, tt).** 641 of the 1024
+points needed gmin stepping on the unmerged extracted core, where the same deck with the cells in
+another order needed it twice. Fix: an operating point at each of the 16 codes that the row
+judges, on the merged extraction (Changes to the plan of record, section 12).
+
+**The SAR around the model mis-trimmed 137 of 257 cases (model_cal, tt).** In the first model,
+ARST only set the target of the open-loop state to zero; the state itself still moved through
+the Mz-off pole (3.8 us at tt), so in ARST's 0.3 us it fell by about 8 % and each trial began
+where the last one ended, sometimes at the rail. The transistors' ARST switch returns M6's gate
+to G11 at once. Fix: while ARST is high the state returns within 1 ns (tarst). Then 0 failures
+at every corner, but at ss 94 trims ended one code from an ideal SAR's: in CAL the model's OUT
+came out of ARST at about 0.51 V, not VREFH, because its unloaded level drove the divider
+through the output resistance. Fix: in CAL the level is V(VREFH) (1 + rout / (r1 + r2)); at ss
+then 0 failures and 0 codes apart from the ideal SAR (model_cal bench, ss, run by signoff sim).
+
+**One of 150 model runs lost its trim sweep (model bench, ss sample 43).** ngspice's notes on
+stderr ("Starting dynamic gmin stepping") were merged into the same pipe as the printed tables
+and broke a table's header line. Fix: the block runs read stdout alone, and the log keeps both.
+
+**The Mz fault stopped reaching the simulation again.** With the project's own extraction named
+as the core's netlist, signoff first matches it against the schematic; the fault drawn in the
+layout alone no longer matched and the loop bench gave no value, which catches nothing. Fix: the
+planted slip is made in the schematic and the drawing alike, as a designer's slip would be, so the
+extraction matches and the phase margin row sees Mz off.
+
+## Stretch rows missed
+
+**The trimmed offset moves with temperature (stretch row drift, 0.4 mV).** A die trimmed at one
+end of -40 C to 85 C and read at the other (drift bench, 20 seeds at tt) moves by up to 0.50 mV
+on the merged extraction (`signoff run signoff/llatune.toml` of 2026-12-25 12:37 UTC on this
+machine, 3 of 20 seeds over 0.4 mV; 0.71 mV on the unmerged extraction in the CI run of
+f71d5dc). The trim DAC's nfet_01v8 units and the offset they cancel (the pair's and the mirror's
+mismatch) follow temperature differently; no attempt to match them was made. The row gates
+nothing; the datasheet gives the figure.

@@ -86,3 +86,52 @@ releases it at exactly that minimum after a 1 us ramp; the RTL header and the RE
 Plan: 380 uA. The cal bench reads at most 440.5 uA at tt (the drawn core, the CI run named in
 the README), under the specification's 500 uA: I7 of 52 units (260 uA at tt, so that M6 keeps 110 uA at ss, code 1023),
 a 60 uA tail, the replica and XR's 30 uA.
+
+## 12. The core's extraction for simulation: parallel fingers merged
+
+The plan simulated signoff's own extraction of the drawn core, one instance per finger: 802
+transistors and resistors, where the schematic has about 60. One start-up transient on it took
+3.5 to 4.5 CPU-minutes, and CI 38 to 40 minutes on 8 cores, over the 30 that the model's issue
+sets. `layout/pex.py` (run by `make layout` after the drawing) extracts the same GDS with Magic,
+every capacitance kept (cthresh 0), but with `ext2spice merge conservative`, which joins fingers
+with the same terminals, W and L into one instance with M = the count; beside M it writes
+mult = M, so that the kit's mismatch (which scales with 1/sqrt(W L mult)) keeps each merged
+device's spread at its fingers' average, as the schematic's m = N mult = N does. The netlist has
+113 instances and 461 capacitors; signoff takes it as the core's `extracted` netlist and matches
+it against the schematic (`signoff run signoff/llatune_core.toml --only drc,lvs,pex`: 100
+devices and 16 ports match, 5754 fF of wiring). One cal run at tt on it took 37 s
+(`signoff sim signoff/llatune.toml cal --corner tt --at code=512`), the model bench's nominal run
+at tt 18 s.
+
+## 13. The Verilog-A model: what it holds beyond the plan
+
+The plan named the model's parts: the ladder's network with each switch's on-resistance and the
+5 ohm references, the buffer's gain, offset, trim weights, pole and output resistance, and its
+noise. Against the whole transistor chain (the model bench's 16 codes) two more terms proved
+needed, each recorded in Design failures:
+- the output level `vmid` at which the offset is taken is the unloaded one: the core's output
+  resistance (about 13 kOhm open loop, tt) carries the divider's current;
+- the change of the offset with the input level, as a fifth-order polynomial of VLAD fitted to
+  the core's closed-loop INP sweep: the pair's common-mode rejection, which at ff (85 C) bends
+  OUT by 1.1 LSB at code 0 as the input nears 0.15 V.
+The model's trim, comparator and CAL behaviour (open loop with Mz off, the half-step unit, ARST,
+the comparator tracking while CMPCLK is high) serve the calibration bench `model_cal`.
+
+## 14. The flow's second clock: 50 MHz
+
+The issue asks for timing at 10 MHz and at the fastest clock the SAR may see. The trim's accuracy
+is specified at 10 MHz only (each bit's 40 cycles let OUT recover from a rail); the project sets
+the fastest clock the logic must survive at 50 MHz, so that a faster clock can never break the
+state machine. The flow is routed once, constrained at 50 MHz, and timed at both periods
+(`flow/run.sh`).
+
+## 15. rst_n released in step with CLK
+
+The SAR resets every register directly from rst_n, with no synchroniser. Constraining it for the
+OpenROAD flow showed what an asynchronous release can do: if it falls within a register's
+recovery time of a rising edge, the count may step while the trial mask stays cleared, no trial
+bit is ever set, and the trim ends on code 0 with done = 1. The rule of use is that rst_n rises
+in step with CLK (from a register on CLK, or with CLK stopped); the flow's constraints time
+rst_n as an input clocked by CLK (recovery and removal in the flow's slack rows). A two-flop
+synchroniser inside would move every edge of the sequence by two clocks, and the specification's
+256 cycles with it; it was not added.
