@@ -15,7 +15,8 @@
 #   make model CORNER=tt the model's block runs at one corner (signoff sim, bench `model`, nominal):
 #                        build/model/<corner>/params, and the OpenVAF build build/model/llatune.osdi
 #   make flow            the SAR through the stock OpenROAD flow (flow/run.sh): DRC and slacks
-#   make datasheet       doc/datasheet.md and doc/plots/ from the last `make` (both signoff runs)
+#   make datasheet       doc/datasheet.md and doc/plots/ from the last `make` (both signoff runs;
+#                        runs them first when build/signoff holds none)
 #
 # Everything is built under build/ (not committed). `signoff` is on the PATH of this machine: it
 # is the project's sign-off, and only a last line of SIGNOFF PASS is signed off.
@@ -99,6 +100,9 @@ flow:
 	SIGNOFF_DIR=build/flow/run flow/run.sh
 
 datasheet: venv
+	@if [ ! -f build/signoff/llatune/report.json ] || [ ! -f build/signoff/llatune_core/report.json ]; then \
+	    echo "make datasheet: no signoff runs under build/signoff: running them first (make all)"; \
+	    $(MAKE) all; fi
 	$(PY) doc/datasheet.py
 
 clean:

@@ -910,11 +910,16 @@ def generate(a, runs_dir, out, tmp_plots):
       "(25.6 us at 10 MHz); DONE rises on the 256th.")
     w("3. After DONE the clock may stop: every registered output holds, and LD follows D "
       "without a clock edge.")
-    w("4. A new RST_N pulse trims again. RST_N is asynchronous: in reset LD is 512 whatever D "
-      "is (LD = DONE ? D : 512), and OUT is not valid (the loop is open) until DONE rises again. "
-      "After a release with the clock stopped the logic stays in the reset state until the "
-      "clock runs.")
-    w("5. Join SENSE to OUT at the load, so that the feedback divider senses the level the "
+    w("4. A new RST_N pulse trims again. RST_N asserts asynchronously: in reset LD is 512 "
+      "whatever D is (LD = DONE ? D : 512), and OUT is not valid (the loop is open) until DONE "
+      "rises again. After a release with the clock stopped the logic stays in the reset state "
+      "until the clock runs.")
+    w("5. Release RST_N in step with CLK: from a register on CLK, or with CLK stopped. The SAR "
+      "has no reset synchroniser, and a release within a register's recovery time of a rising "
+      "edge can end the trim on code 0 with DONE high (Changes to the plan of record, section "
+      "15). The clock may run at up to 50 MHz without breaking the sequence (the flow rows); the "
+      "trim's accuracy is specified at 10 MHz.")
+    w("6. Join SENSE to OUT at the load, so that the feedback divider senses the level the "
       "varactors see.")
     w("")
     cal_row = {r["name"]: r for r in rows_main}

@@ -60,6 +60,8 @@ def magic(tcl, out, env=None):
     """Runs one part's device script through Magic in batch; out is the GDS it writes."""
     rc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
     out.parent.mkdir(parents=True, exist_ok=True)
+    if out.exists():
+        out.unlink()    # a file left by an earlier build must not pass for this run's
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl), str(out)],
                          cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL,
                          env=dict(os.environ, **(env or {})))

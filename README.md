@@ -26,23 +26,23 @@ noise is the main figure.
 ## Results
 
 <!-- results: begin -->
-Figures of the signoff runs of .ci/run on a clean clone of commit a05f768, ended 2026-12-25 10:27 UTC (`signoff run signoff/llatune.toml` and `signoff run signoff/llatune_core.toml`); at each corner the worst value and, in brackets, how many were judged; the netlist column as signoff wrote it.
+Figures of the signoff runs of .ci/run on a clean clone of commit 718ad05, ended 2026-12-25 13:23 UTC (`signoff run signoff/llatune.toml` and `signoff run signoff/llatune_core.toml`); at each corner the worst value and, in brackets, how many were judged; the netlist column as signoff wrote it.
 
 | row | limit | tt | ss | ff | status | netlist |
 |---|---|---|---|---|---|---|
-| phase_margin | >= 55 deg | 68.92 (3) | 72.52 (3) | 63.7 (3) | met | schematic |
-| offset | -0.4 to 0.4 mV | 0.2091 (20) | 0.1903 (20) | 0.222 (20) | met | schematic |
-| noise | <= 80 uVrms | 49.09 (1) | 51.21 (1) | 46.32 (1) | met | schematic |
-| settling | <= 1500 ns | 613.1 (3) | 815.8 (3) | 442.8 (3) | met | schematic |
-| dnl | <= 1 LSB | — | — | — | not measured | — |
+| phase_margin | >= 55 deg | 68.58 (3) | 72.17 (3) | 63.41 (3) | met | schematic |
+| offset | -0.4 to 0.4 mV | 0.2069 (20) | 0.1888 (20) | 0.2403 (20) | met | schematic |
+| noise | <= 80 uVrms | 49.11 (1) | 51.25 (1) | 46.33 (1) | met | schematic |
+| settling | <= 1500 ns | 614.5 (3) | 816.2 (3) | 444 (3) | met | schematic |
+| dnl | <= 1 LSB | 0.3174 (50) | 0.3259 (50) | 0.3312 (50) | met | schematic |
 | supply_current | <= 500 uA | 440.5 (3) | — | — | met | schematic |
-| model_dc | <= 0.5 LSB | — | — | — | not measured | — |
-| inl | <= 1 LSB | — | — | — | not measured (stretch) | — |
-| noise_100k | <= 50 nV/rtHz | 50.28 (1) | 53.72 (1) | 46.66 (1) | missed (stretch) | schematic |
+| model_dc | <= 0.5 LSB | 0.0073 (1) | 0.0053 (1) | 0.0303 (1) | met | schematic |
+| inl | <= 1 LSB | 0.563 (50) | 0.4544 (50) | 1.557 (50) | missed (stretch) | schematic |
+| noise_100k | <= 50 nV/rtHz | 50.29 (1) | 53.73 (1) | 46.66 (1) | missed (stretch) | schematic |
 | open_loop_gain | >= 74 dB | 76.1 (1) | 76.71 (1) | 74.62 (1) | met | configured |
-| trim_range | >= 6 mV | 7.178 (20) | 6.071 (20) | 7.751 (20) | met | configured |
-| trim_step | <= 0.3 mV | 0.2679 (20) | 0.2227 (20) | 0.2845 (20) | met | configured |
-| trim_dnl | <= 0.25 step | 0.07788 (20) | 0.08594 (20) | 0.07199 (20) | met | configured |
+| trim_range | >= 6 mV | 7.158 (20) | 6.071 (20) | 7.731 (20) | met | configured |
+| trim_step | <= 0.3 mV | 0.2718 (20) | 0.2312 (20) | 0.2971 (20) | met | configured |
+| trim_dnl | <= 0.25 step | 0.08233 (20) | 0.09779 (20) | 0.07681 (20) | met | configured |
 | ladder_dnl | <= 0.7 LSB | 0.1698 (1) | 0.1536 (1) | 0.1926 (1) | met | schematic |
 | comparator_decisions | >= 1 | 1 (1) | 1 (1) | 1 (1) | met | schematic |
 | bias_current | 5 to 15 uA | 10.74 (1) | 7.329 (1) | 14.97 (1) | met | schematic |
@@ -54,13 +54,20 @@ Figures of the signoff runs of .ci/run on a clean clone of commit a05f768, ended
 | m6_current | >= 110 uA | 239.9 (3) | 144.9 (3) | 356.7 (3) | met | schematic |
 | trim_done | <= 256 | 256 (20) | 256 (20) | 256 (20) | met | schematic |
 | release_wait | <= 20 us | 20 (20) | 20 (20) | 20 (20) | met | schematic |
-| trim_x_excursion | <= 300 mV | 224.7 (20) | 270 (20) | 142 (20) | met | schematic |
-| trim_x_low | >= -0.2 V | 0.3827 (20) | 0.4458 (20) | 0.3462 (20) | met | schematic |
-| trim_x_high | >= 0 V | 1.432 (20) | 1.21 (20) | 1.649 (20) | met | schematic |
-| trim_g11_low | >= -0.2 V | 0.2655 (20) | 0.2666 (20) | 0.3145 (20) | met | schematic |
-| trim_g11_high | >= 0 V | 1.434 (20) | 1.24 (20) | 1.641 (20) | met | schematic |
-| drift | <= 0.4 mV | 0.7083 (20) | — | — | missed (stretch) | schematic |
-| core_phase_margin | >= 55 deg | 75.51 (3) | 74.42 (3) | 73 (3) | met | layout |
+| trim_x_excursion | <= 300 mV | 220.9 (20) | 273.1 (20) | 140.1 (20) | met | schematic |
+| trim_x_low | >= -0.2 V | 0.3925 (20) | 0.4452 (20) | 0.3501 (20) | met | schematic |
+| trim_x_high | >= 0 V | 1.437 (20) | 1.208 (20) | 1.652 (20) | met | schematic |
+| trim_g11_low | >= -0.2 V | 0.2665 (20) | 0.2615 (20) | 0.3125 (20) | met | schematic |
+| trim_g11_high | >= 0 V | 1.432 (20) | 1.239 (20) | 1.643 (20) | met | schematic |
+| logic_reset | <= 0 | 0 (1) | — | — | met | configured |
+| model_cal | <= 0 | 0 (1) | 0 (1) | 0 (1) | met | schematic |
+| flow_drc | <= 0 | 0 (1) | — | — | met | configured |
+| flow_setup_10mhz | >= 0 ns | 58.48 (1) | — | — | met | configured |
+| flow_hold_10mhz | >= 0 ns | 0.2232 (1) | — | — | met | configured |
+| flow_setup_50mhz | >= 0 ns | 10.47 (1) | — | — | met | configured |
+| flow_hold_50mhz | >= 0 ns | 0.2232 (1) | — | — | met | configured |
+| drift | <= 0.4 mV | 0.4993 (20) | — | — | missed (stretch) | schematic |
+| core_phase_margin | >= 55 deg | 75.08 (3) | 74.06 (3) | 72.59 (3) | met | layout |
 <!-- results: end -->
 
 The table is written by `doc/results.py` from the runs' `build/signoff/llatune/spec/values.csv` and
@@ -68,7 +75,9 @@ The table is written by `doc/results.py` from the runs' `build/signoff/llatune/s
 project's own rows follow (open-loop gain, trim range, step and linearity, ladder DNL, comparator,
 bias start-up, logic and its reset test, headroom, M6's current, trim timing, the levels of X and
 G11 in trim, the model's calibration record, the flow's DRC and slacks, the drift after trim),
-then the drawn core's locked row. Rows still open stand in `signoff/pending`.
+then the drawn core's locked row. `signoff/pending` is empty: no row is open. The stretch rows
+missed (inl at ff, noise_100k, drift) gate nothing; their causes are in the datasheet's
+departures and in `doc/failures.md`.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from the same runs by
 `doc/datasheet.py` (`make datasheet`, after `make`): pins, rules of use, modes, every row at every
@@ -162,10 +171,11 @@ make layout-png                # its picture, doc/llatune_core_layout.png
 make core                      # signoff run signoff/llatune_core.toml
 ```
 
-On the drawn core one cal run takes about 3.5 to 4.5 minutes of one core (60 of them run eight
-at a time in the CI run named above), over the plan's budget of 3 CPU-minutes; `.ci/run` on a
-clean clone took 37 min 56 s in all on this machine's 8 cores (the `signoff run` of the chain
-2162 s of it), over the 30 minutes that the issue set. Both stay open.
+On the drawn core's merged extraction one cal run takes about 40 s of one core (37 s at tt,
+code 512, `signoff sim`), and the model bench's nominal run about 18 s. `.ci/run` on a clean
+clone of commit 718ad05 took 21 min 35 s on this machine's 8 cores, with an empty HOME: pytest 26
+passed, `signoff run signoff/llatune.toml` SIGNOFF PASS (spec 34 of 34 items in 570 s, the four
+planted faults caught in 596 s), `signoff run signoff/llatune_core.toml` SIGNOFF PASS.
 
 The project needs `signoff`, the machine's sign-off command, on the PATH (with ngspice, Icarus
 Verilog and the sky130A kit under `PDK_ROOT`). Only a last line of `SIGNOFF PASS` from
