@@ -111,14 +111,14 @@ DEPARTURES = [
         "refs": [("failures.md", "The trimmed offset moves with temperature (stretch row drift, 0.4 mV)")],
     },
     {
-        "title": "rst_n released in step with CLK",
-        "row": None,
-        "text": "The SAR has no reset synchroniser: rst_n's release reaches every register at "
-                "once, so it must come from a register on CLK or with CLK stopped. A release "
-                "within a register's recovery time of a rising edge can leave the count and the "
-                "trial bit apart and end the trim on code 0 with done = 1. The flow times rst_n "
-                "as such an input (recovery and removal slack in the flow rows).",
-        "refs": [("plan-changes.md", "15. rst_n released in step with CLK")],
+        "title": "A reset synchroniser in the SAR, and five cycles from the loop's closing to done",
+        "row": "trim_done",
+        "text": "rst_n's release reaches the SAR's state through two flops on CLK, so that a "
+                "power-on reset that knows nothing of CLK is safe. To keep DONE within 256 cycles "
+                "of RST_N, DONE now rises five cycles after CAL falls instead of seven; Mz still "
+                "gets eight cycles before the loop closes.",
+        "refs": [("plan-changes.md", "15. A reset synchroniser in the SAR"),
+                 ("failures.md", "An asynchronous release of rst_n could end the trim on code 0")],
     },
 ]
 
@@ -914,11 +914,10 @@ def generate(a, runs_dir, out, tmp_plots):
       "whatever D is (LD = DONE ? D : 512), and OUT is not valid (the loop is open) until DONE "
       "rises again. After a release with the clock stopped the logic stays in the reset state "
       "until the clock runs.")
-    w("5. Release RST_N in step with CLK: from a register on CLK, or with CLK stopped. The SAR "
-      "has no reset synchroniser, and a release within a register's recovery time of a rising "
-      "edge can end the trim on code 0 with DONE high (Changes to the plan of record, section "
-      "15). The clock may run at up to 50 MHz without breaking the sequence (the flow rows); the "
-      "trim's accuracy is specified at 10 MHz.")
+    w("5. RST_N may rise at any time: its release reaches the SAR's state through two flops on "
+      "CLK, so the sequence starts on the third rising edge (Changes to the plan of record, "
+      "section 15). The clock may run at up to 50 MHz without breaking the sequence (the flow "
+      "rows); the trim's accuracy is specified at 10 MHz.")
     w("6. Join SENSE to OUT at the load, so that the feedback divider senses the level the "
       "varactors see.")
     w("")
@@ -940,9 +939,10 @@ def generate(a, runs_dir, out, tmp_plots):
     w("|---|---|---|---|---|---|---|---|---|---|")
     w("| reset | RST_N low (no clock needed) | 1: loop open, inputs on the mid-ladder tap | 0: Mz "
       "off, X clamped | 1: M6's gate at G11 | 0 | 0 | 0 | 512 | not valid (open loop) |")
-    w("| trim | RST_N high, clock running, DONE low | 1 until edge 249 | 1 from edge 241 | low while "
+    w("| trim | RST_N high, clock running, DONE low (edges counted from RST_N's rise; the first "
+      "two release the reset synchroniser) | 1 until edge 251 | 1 from edge 243 | low while "
       "each trial integrates, high from each decision to two cycles into the next | one-cycle "
-      "pulse at edges 40i + 39, i = 0..5 | bits 5..0 tried in turn, 40 cycles each | 0, 1 at edge "
+      "pulse at edges 40i + 41, i = 0..5 | bits 5..0 tried in turn, 40 cycles each | 0, 1 at edge "
       "256 | 512 | not valid |")
     w("| run | DONE high | 0: loop closed | 1 | 0 | 0 | held | 1 | D | 2 x ladder |")
     w("| clock stopped | DONE high, CLK stopped | 0 | 1 | 0 | 0 | held | 1 | D (combinational) | "

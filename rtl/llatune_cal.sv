@@ -3,7 +3,8 @@
 //
 // Ports
 //   clk      start-up clock, 10 MHz nominal; may be stopped once done = 1
-//   rst_n    asynchronous, active low; reset is the trim state
+//   rst_n    active low; asserts asynchronously, releases through a two-flop
+//            synchroniser on clk (any release time is safe); reset is the trim state
 //   d[9:0]   user code
 //   cmp      StrongARM Q: 1 when OUT is above VREFH (trim code up raises OUT)
 //   ld[9:0]  code to the ladder: ld = done ? d : 512, combinational in d
@@ -15,20 +16,22 @@
 //   done     1: trim finished, ld follows d
 //
 // Sequence (edge n = the n-th rising clk edge after rst_n goes high;
-// cycle n = the clock period that edge n starts)
+// cycle n = the clock period that edge n starts; edges 1 and 2 release the
+// synchroniser, so the sequence proper starts on edge 3)
 //   reset      cal = 1, nullen = 0, trim = 0, cmpclk = 0, arst = 1, done = 0, ld = 512
-//   bits 5..0  40 cycles each; bit b = 5 - i owns cycles 40i+1 .. 40i+40:
-//                edge 40i+1   the trial bit b is set (and the previous bit decided)
-//                edge 40i+3   arst falls: TN leaves the replica's level and integrates
+//   bits 5..0  40 cycles each; bit b = 5 - i owns cycles 40i+3 .. 40i+42:
+//                edge 40i+3   the trial bit b is set (and the previous bit decided)
+//                edge 40i+5   arst falls: TN leaves the replica's level and integrates
 //                             the first stage's imbalance for 36 cycles
-//                edge 40i+39  cmpclk rises; the comparator decides on this edge and holds Q
-//                edge 40i+40  cmpclk falls; arst rises (i < 5), holding TN across the
+//                edge 40i+41  cmpclk rises; the comparator decides on this edge and holds Q
+//                edge 40i+42  cmpclk falls; arst rises (i < 5), holding TN across the
 //                             change of trial bit
-//                edge 40i+41  end of the bit's last cycle: the bit is kept if cmp = 0,
+//                edge 40i+43  end of the bit's last cycle: the bit is kept if cmp = 0,
 //                             cleared if cmp = 1
-//   edge 241   bit 0 decided; nullen = 1 (Mz biased, clamp on X released)
-//   edge 249   cal = 0 (loop closed, half-step unit off), eight cycles after nullen
-//   edge 256   done = 1: ld = d
+//   edge 243   bit 0 decided; nullen = 1 (Mz biased, clamp on X released)
+//   edge 251   cal = 0 (loop closed, half-step unit off), eight cycles after nullen
+//   edge 256   done = 1: ld = d (five cycles after cal, so the code is set within
+//              256 cycles of rst_n as the specification asks)
 //   after      the state holds and cmpclk stays low until the next rst_n low;
 //              the clock may stop.
 // The order keeps the amplifier from ever being closed without Mz: loop open
@@ -61,11 +64,23 @@ module llatune_cal (
 );
 
     localparam int unsigned BIT_CYCLES = 40;    // per bit: OUT recovers from a rail
-    localparam int unsigned T_NULLEN   = 240;   // edge count before the edge that sets nullen
-    localparam int unsigned T_CAL_OFF  = 248;   // eight cycles after nullen
-    localparam int unsigned T_DONE     = 255;   // done on edge 256
+    localparam int unsigned T_NULLEN   = 240;   // count before the edge that sets nullen (243)
+    localparam int unsigned T_CAL_OFF  = 248;   // eight cycles after nullen (edge 251)
+    localparam int unsigned T_DONE     = 253;   // done on edge 256, the synchroniser's two included
 
-    logic [8:0] cnt;    // rising edges seen since reset release (stops at 256)
+    // rst_n clears the state at once (asynchronously); its release reaches the state
+    // through two flops on clk, which hold the state at its reset values (synchronously)
+    // for two more edges: a release at any time (a power-on reset knows nothing of clk)
+    // never leaves registers apart
+    logic [1:0] rsync;
+    logic       rst_q_n;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) rsync <= 2'b00;
+        else        rsync <= {rsync[0], 1'b1};
+    end
+    assign rst_q_n = rsync[1];
+
+    logic [8:0] cnt;    // rising edges seen since the synchroniser let go (stops at done)
     logic [5:0] tick;   // cnt mod 40
     logic [5:0] mask;   // one-hot: bit under trial, 0 when none
 
@@ -73,7 +88,17 @@ module llatune_cal (
     assign mask_next = (cnt == 9'd0) ? 6'b100000 : (mask >> 1);
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n) begin               // asynchronous clear
+            cnt    <= '0;
+            tick   <= '0;
+            mask   <= '0;
+            trim   <= '0;
+            cal    <= 1'b1;
+            nullen <= 1'b0;
+            cmpclk <= 1'b0;
+            arst   <= 1'b1;
+            done   <= 1'b0;
+        end else if (!rst_q_n) begin    // the same values, held until the synchroniser lets go
             cnt    <= '0;
             tick   <= '0;
             mask   <= '0;

@@ -46,6 +46,9 @@ module tb_llatune_cal;
     assign cmp = (stuck < 0) ? cmp_q : stuck[0];
 
     // ---------------- monitors ----------------
+    // The SAR's reset releases through two flops on clk: the sequence proper starts on
+    // the third rising edge after rst_n goes high, so the RTL's edge n is SYNC + n here.
+    localparam integer SYNC = 2;
     integer edges = 0;          // rising clk edges since rst_n went high
     integer e_nullen, e_cal0, e_done, n_pulses, e_pulse [0:15];
     integer e_trial [0:5];      // edge at which each trial bit was first seen set
@@ -78,12 +81,14 @@ module tb_llatune_cal;
                 if (edges - e_pulse[n_pulses-1] != 1) bad_width = bad_width + 1;
             for (int b = 0; b < 6; b++)
                 if (trim[5-b] && e_trial[b] < 0) e_trial[b] = edges;
-            // arst: high after edges 40i+40 .. 40i+42 (i < 5) and 1, 2; never at a decision
-            if (edges <= 256 && arst !== (((edges % 40) <= 2 && edges >= 1 && edges <= 202) ? 1'b1 : 1'b0))
+            // arst: high in reset and the synchroniser's edges, after the sequence's edges
+            // 40i+40 .. 40i+42 (i < 5) and 1, 2; never at a decision
+            if (edges <= 256 && arst !== (((edges - SYNC) <= 0 ||
+                                           (((edges - SYNC) % 40) <= 2 && (edges - SYNC) <= 202)) ? 1'b1 : 1'b0))
                 arst_bad = arst_bad + 1;
             if (cmpclk && arst) arst_bad = arst_bad + 1;
             // cal stays high and nullen low through the bits; order nullen, cal, done
-            if (edges <= 240 && (!cal || nullen || done)) seq_bad = 1'b1;
+            if (edges <= SYNC + 240 && (!cal || nullen || done)) seq_bad = 1'b1;
             if (!cal && !nullen) seq_bad = 1'b1;
             if (done && cal) seq_bad = 1'b1;
             if (!done && ld !== 10'd512) seq_bad = 1'b1;
@@ -157,17 +162,17 @@ module tb_llatune_cal;
     endfunction
 
     task automatic check_timing(input string tag);
-        check(e_nullen == 241, $sformatf("%s: nullen rose at edge %0d, expected 241", tag, e_nullen));
+        check(e_nullen == SYNC + 241, $sformatf("%s: nullen rose at edge %0d, expected %0d", tag, e_nullen, SYNC + 241));
         check(e_cal0 == e_nullen + 8, $sformatf("%s: cal fell at edge %0d, expected nullen+8", tag, e_cal0));
         check(e_done > e_cal0 && e_done <= 256,
               $sformatf("%s: done at edge %0d, expected after cal low and by 256", tag, e_done));
         check(n_pulses == 6, $sformatf("%s: %0d cmpclk pulses, expected 6", tag, n_pulses));
         for (int i = 0; i < 6 && i < n_pulses; i++)
-            check(e_pulse[i] == 40*i + 39,
-                  $sformatf("%s: cmpclk pulse %0d at edge %0d, expected %0d", tag, i, e_pulse[i], 40*i+39));
+            check(e_pulse[i] == SYNC + 40*i + 39,
+                  $sformatf("%s: cmpclk pulse %0d at edge %0d, expected %0d", tag, i, e_pulse[i], SYNC+40*i+39));
         for (int i = 0; i < 6; i++)
-            check(e_trial[i] == -1 || e_trial[i] == 40*i + 1,
-                  $sformatf("%s: trial bit %0d set at edge %0d, expected %0d", tag, 5-i, e_trial[i], 40*i+1));
+            check(e_trial[i] == -1 || e_trial[i] == SYNC + 40*i + 1,
+                  $sformatf("%s: trial bit %0d set at edge %0d, expected %0d", tag, 5-i, e_trial[i], SYNC+40*i+1));
         check(bad_width == 0, $sformatf("%s: %0d cmpclk pulses not one cycle wide", tag, bad_width));
         check(late_pulse == 0, $sformatf("%s: cmpclk pulsed after done", tag));
         check(!seq_bad, $sformatf("%s: cal/nullen/done/ld order broken", tag));

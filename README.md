@@ -190,11 +190,8 @@ the pending list. `signoff/llatune.limits.toml` is a locked copy of the specific
 - The 10 MHz clock runs from `rst_n` high until `done` (256 cycles); after `done`, LD follows D
   combinationally and the clock may stop. A new `rst_n` pulse trims again.
 - Without a clock, or with `rst_n` held low, OUT sits at an open-loop level and `done` stays low.
-- `rst_n` is released in step with CLK: from a register on CLK, or with CLK stopped. Its
-  release reaches every register of the SAR at once (no synchroniser inside); a release within a
-  register's recovery time of a rising edge can leave the count and the trial bit apart, and the
-  trim then ends on code 0 with `done = 1` (found by the flow's timing of rst_n; the flow's
-  constraints time rst_n as such an input).
+- `rst_n` may rise at any time: the SAR's reset releases through two flops on CLK, and the
+  sequence starts on the third rising edge; DONE still rises on the 256th.
 - SENSE is the top of the feedback divider: join it to OUT at the load.
 
 ## Where things are

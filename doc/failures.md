@@ -265,6 +265,15 @@ layout alone no longer matched and the loop bench gave no value, which catches n
 planted slip is made in the schematic and the drawing alike, as a designer's slip would be, so the
 extraction matches and the phase margin row sees Mz off.
 
+**An asynchronous release of rst_n could end the trim on code 0.** Constraining the SAR for the
+OpenROAD flow showed that rst_n cleared and released all 32 registers directly: released within
+a register's recovery time of a rising edge, the count could step while the trial mask stayed
+clear, no trial bit was ever set, and the trim ended on code 0 with done = 1, which a power-on
+reset (which knows nothing of the clock) can do. Fix: a two-flop synchroniser on the release; done
+rises five cycles after cal instead of seven so that it still comes on edge 256 (logic bench and
+reset bench 0 failures; cal bench done_cycle 256 at tt, ss and ff, two samples each, by signoff
+sim).
+
 ## Stretch rows missed
 
 **The trimmed offset moves with temperature (stretch row drift, 0.4 mV).** A die trimmed at one

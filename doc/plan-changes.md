@@ -125,13 +125,11 @@ the fastest clock the logic must survive at 50 MHz, so that a faster clock can n
 state machine. The flow is routed once, constrained at 50 MHz, and timed at both periods
 (`flow/run.sh`).
 
-## 15. rst_n released in step with CLK
+## 15. A reset synchroniser in the SAR
 
-The SAR resets every register directly from rst_n, with no synchroniser. Constraining it for the
-OpenROAD flow showed what an asynchronous release can do: if it falls within a register's
-recovery time of a rising edge, the count may step while the trial mask stays cleared, no trial
-bit is ever set, and the trim ends on code 0 with done = 1. The rule of use is that rst_n rises
-in step with CLK (from a register on CLK, or with CLK stopped); the flow's constraints time
-rst_n as an input clocked by CLK (recovery and removal in the flow's slack rows). A two-flop
-synchroniser inside would move every edge of the sequence by two clocks, and the specification's
-256 cycles with it; it was not added.
+The SAR reset every register directly from rst_n. rst_n's release now reaches the state through
+two flops on clk (`rsync` in `rtl/llatune_cal.sv`), so a release at any time is safe (Design
+failures). The sequence proper starts on the third rising edge after rst_n: the bits take
+edges 3 to 242, nullen rises on edge 243 and cal falls on edge 251 (eight cycles for Mz, as
+before), and done rises on edge 256, five cycles after cal instead of seven, so that the code is
+still set within the specification's 256 cycles (rows trim_done and logic).
