@@ -69,9 +69,10 @@ module llatune_cal (
     localparam int unsigned T_DONE     = 253;   // done on edge 256, the synchroniser's two included
 
     // rst_n clears the state at once (asynchronously); its release reaches the state
-    // through two flops on clk, which hold the state at its reset values (synchronously)
-    // for two more edges: a release at any time (a power-on reset knows nothing of clk)
-    // never leaves registers apart
+    // through two flops on clk, and the state holds its reset values until they let go:
+    // at the edge where rst_n's release may be late for some flops and not others, every
+    // flop loads what it holds, so a release at any time (a power-on reset knows nothing
+    // of clk) never leaves registers apart
     logic [1:0] rsync;
     logic       rst_q_n;
     always_ff @(posedge clk or negedge rst_n) begin
@@ -88,7 +89,7 @@ module llatune_cal (
     assign mask_next = (cnt == 9'd0) ? 6'b100000 : (mask >> 1);
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin               // asynchronous clear
+        if (!rst_n) begin
             cnt    <= '0;
             tick   <= '0;
             mask   <= '0;
@@ -98,17 +99,7 @@ module llatune_cal (
             cmpclk <= 1'b0;
             arst   <= 1'b1;
             done   <= 1'b0;
-        end else if (!rst_q_n) begin    // the same values, held until the synchroniser lets go
-            cnt    <= '0;
-            tick   <= '0;
-            mask   <= '0;
-            trim   <= '0;
-            cal    <= 1'b1;
-            nullen <= 1'b0;
-            cmpclk <= 1'b0;
-            arst   <= 1'b1;
-            done   <= 1'b0;
-        end else if (!done) begin
+        end else if (rst_q_n && !done) begin   // held (at the reset values) until the synchroniser lets go
             cnt  <= cnt + 9'd1;
             tick <= (tick == 6'(BIT_CYCLES - 1)) ? 6'd0 : tick + 6'd1;
 
