@@ -50,82 +50,82 @@ module llatune(VDD, VSS, VREFH, VREFL, OUT, SENSE,
     electrical FB, xa, q, nn;
 
     // ---- ladder (Ohm): series, legs (resistor only), switches, termination
-    parameter real rs1 = 10041.8 from (0:inf);
-    parameter real rs2 = 10041.8 from (0:inf);
-    parameter real rs3 = 10041.8 from (0:inf);
-    parameter real rs4 = 10041.8 from (0:inf);
-    parameter real rs5 = 10041.8 from (0:inf);
-    parameter real rs6 = 10041.8 from (0:inf);
-    parameter real rs7 = 10041.8 from (0:inf);
-    parameter real rs8 = 10041.8 from (0:inf);
-    parameter real rs9 = 10041.8 from (0:inf);
-    parameter real rl0 = 20076.7 from (0:inf);
-    parameter real rl1 = 20076.7 from (0:inf);
-    parameter real rl2 = 20076.7 from (0:inf);
-    parameter real rl3 = 20076.7 from (0:inf);
-    parameter real rl4 = 20076.7 from (0:inf);
-    parameter real rl5 = 20076.7 from (0:inf);
-    parameter real rl6 = 20076.7 from (0:inf);
-    parameter real rl7 = 20076.7 from (0:inf);
-    parameter real rl8 = 20076.7 from (0:inf);
-    parameter real rl9 = 20076.7 from (0:inf);
-    parameter real rt  = 20076.7 from (0:inf);
-    parameter real ronh0 = 6.8364 from (0:inf);
-    parameter real ronh1 = 6.83676 from (0:inf);
-    parameter real ronh2 = 6.83647 from (0:inf);
-    parameter real ronh3 = 6.83683 from (0:inf);
-    parameter real ronh4 = 6.83649 from (0:inf);
-    parameter real ronh5 = 6.83686 from (0:inf);
-    parameter real ronh6 = 6.83648 from (0:inf);
-    parameter real ronh7 = 6.83688 from (0:inf);
-    parameter real ronh8 = 6.83645 from (0:inf);
-    parameter real ronh9 = 6.83696 from (0:inf);
-    parameter real ronl0 = 6.91737 from (0:inf);
-    parameter real ronl1 = 6.91768 from (0:inf);
-    parameter real ronl2 = 6.91754 from (0:inf);
-    parameter real ronl3 = 6.91772 from (0:inf);
-    parameter real ronl4 = 6.91759 from (0:inf);
-    parameter real ronl5 = 6.91773 from (0:inf);
-    parameter real ronl6 = 6.91761 from (0:inf);
-    parameter real ronl7 = 6.91771 from (0:inf);
-    parameter real ronl8 = 6.91766 from (0:inf);
-    parameter real ronl9 = 6.91762 from (0:inf);
-    parameter real ront  = 6.91774 from (0:inf);
-    parameter real goff  = 1e-12 from [0:inf);     // S, an open switch
+    parameter real rs1    = 10041.8 from (0:inf);    // Ohm, series resistor n(k-1)-n(k)
+    parameter real rs2    = 10041.8 from (0:inf);    // Ohm, series resistor n(k-1)-n(k)
+    parameter real rs3    = 10041.8 from (0:inf);    // Ohm, series resistor n(k-1)-n(k)
+    parameter real rs4    = 10041.8 from (0:inf);    // Ohm, series resistor n(k-1)-n(k)
+    parameter real rs5    = 10041.8 from (0:inf);    // Ohm, series resistor n(k-1)-n(k)
+    parameter real rs6    = 10041.8 from (0:inf);    // Ohm, series resistor n(k-1)-n(k)
+    parameter real rs7    = 10041.8 from (0:inf);    // Ohm, series resistor n(k-1)-n(k)
+    parameter real rs8    = 10041.8 from (0:inf);    // Ohm, series resistor n(k-1)-n(k)
+    parameter real rs9    = 10041.8 from (0:inf);    // Ohm, series resistor n(k-1)-n(k)
+    parameter real rl0    = 20076.7 from (0:inf);    // Ohm, leg k: its resistors
+    parameter real rl1    = 20076.7 from (0:inf);    // Ohm, leg k: its resistors
+    parameter real rl2    = 20076.7 from (0:inf);    // Ohm, leg k: its resistors
+    parameter real rl3    = 20076.7 from (0:inf);    // Ohm, leg k: its resistors
+    parameter real rl4    = 20076.7 from (0:inf);    // Ohm, leg k: its resistors
+    parameter real rl5    = 20076.7 from (0:inf);    // Ohm, leg k: its resistors
+    parameter real rl6    = 20076.7 from (0:inf);    // Ohm, leg k: its resistors
+    parameter real rl7    = 20076.7 from (0:inf);    // Ohm, leg k: its resistors
+    parameter real rl8    = 20076.7 from (0:inf);    // Ohm, leg k: its resistors
+    parameter real rl9    = 20076.7 from (0:inf);    // Ohm, leg k: its resistors
+    parameter real rt     = 20076.7 from (0:inf);    // Ohm, termination n0 to the switch
+    parameter real ronh0  = 6.8364 from (0:inf);     // Ohm, leg k's switch to VREFH
+    parameter real ronh1  = 6.83676 from (0:inf);    // Ohm, leg k's switch to VREFH
+    parameter real ronh2  = 6.83647 from (0:inf);    // Ohm, leg k's switch to VREFH
+    parameter real ronh3  = 6.83683 from (0:inf);    // Ohm, leg k's switch to VREFH
+    parameter real ronh4  = 6.83649 from (0:inf);    // Ohm, leg k's switch to VREFH
+    parameter real ronh5  = 6.83686 from (0:inf);    // Ohm, leg k's switch to VREFH
+    parameter real ronh6  = 6.83648 from (0:inf);    // Ohm, leg k's switch to VREFH
+    parameter real ronh7  = 6.83688 from (0:inf);    // Ohm, leg k's switch to VREFH
+    parameter real ronh8  = 6.83645 from (0:inf);    // Ohm, leg k's switch to VREFH
+    parameter real ronh9  = 6.83696 from (0:inf);    // Ohm, leg k's switch to VREFH
+    parameter real ronl0  = 6.91737 from (0:inf);    // Ohm, leg k's switch to VREFL
+    parameter real ronl1  = 6.91768 from (0:inf);    // Ohm, leg k's switch to VREFL
+    parameter real ronl2  = 6.91754 from (0:inf);    // Ohm, leg k's switch to VREFL
+    parameter real ronl3  = 6.91772 from (0:inf);    // Ohm, leg k's switch to VREFL
+    parameter real ronl4  = 6.91759 from (0:inf);    // Ohm, leg k's switch to VREFL
+    parameter real ronl5  = 6.91773 from (0:inf);    // Ohm, leg k's switch to VREFL
+    parameter real ronl6  = 6.91761 from (0:inf);    // Ohm, leg k's switch to VREFL
+    parameter real ronl7  = 6.91771 from (0:inf);    // Ohm, leg k's switch to VREFL
+    parameter real ronl8  = 6.91766 from (0:inf);    // Ohm, leg k's switch to VREFL
+    parameter real ronl9  = 6.91762 from (0:inf);    // Ohm, leg k's switch to VREFL
+    parameter real ront   = 6.91774 from (0:inf);    // Ohm, the termination's switch
+    parameter real goff   = 1e-12 from [0:inf);      // S, an open switch
 
     // ---- buffer
     parameter real a0     = 9466.46 from (0:inf);    // V/V, open-loop gain (Mz biased)
-    parameter real fp     = 962.187 from (0:inf);      // Hz, dominant pole with Mz biased
-    parameter real fp_cal = 40482.5 from (0:inf);      // Hz, open-loop pole with Mz off (trim)
-    parameter real tarst  = 1e-9 from (0:inf);     // s, x's return to 0 while ARST = 1
-    parameter real rout   = 12939.4 from (0:inf);     // Ohm, open-loop output resistance
-    parameter real r1     = 15607.8 from (0:inf);     // Ohm, divider SENSE-FB
-    parameter real r2     = 15607.8 from (0:inf);     // Ohm, divider FB-VSS
-    parameter real vmid   = 1.13136;                   // V, unloaded output level at which vos is taken
-    parameter real vos0   = 0.0082943;                  // V, V(VLAD)-V(FB) at trim code 0
-    parameter real wt5    = -0.00795668;               // V, each trim bit's step of vos
-    parameter real wt4    = -0.00397932;
-    parameter real wt3    = -0.00198979;
-    parameter real wt2    = -0.000994932;
-    parameter real wt1    = -0.000497466;
-    parameter real wt0    = -0.000248741;
-    parameter real vcm0   = 0.4;                   // V, input level at which vos is taken
-    parameter real vcms   = 0.25 from (0:inf);     // V, the input level's scale in ecm
-    parameter real cm1    = -5.21111e-05;                     // V, ecm's coefficients
-    parameter real cm2    = 2.13104e-05;
-    parameter real cm3    = -1.29129e-05;
-    parameter real cm4    = 1.46925e-05;
-    parameter real cm5    = -9.10359e-06;
+    parameter real fp     = 962.187 from (0:inf);    // Hz, dominant pole with Mz biased
+    parameter real fp_cal = 40482.5 from (0:inf);    // Hz, open-loop pole with Mz off (trim)
+    parameter real tarst  = 1e-9 from (0:inf);       // s, x's return to 0 while ARST = 1
+    parameter real rout   = 12939.4 from (0:inf);    // Ohm, open-loop output resistance
+    parameter real r1     = 15607.8 from (0:inf);    // Ohm, divider SENSE-FB
+    parameter real r2     = 15607.8 from (0:inf);    // Ohm, divider FB-VSS
+    parameter real vmid   = 1.13136;                 // V, unloaded output level at which vos is taken
+    parameter real vos0   = 0.0082943;               // V, V(VLAD)-V(FB) at trim code 0
+    parameter real wt5    = -0.00795668;             // V, trim bit's step of vos
+    parameter real wt4    = -0.00397932;             // V, trim bit's step of vos
+    parameter real wt3    = -0.00198979;             // V, trim bit's step of vos
+    parameter real wt2    = -0.000994932;            // V, trim bit's step of vos
+    parameter real wt1    = -0.000497466;            // V, trim bit's step of vos
+    parameter real wt0    = -0.000248741;            // V, trim bit's step of vos
+    parameter real vcm0   = 0.4;                     // V, input level at which vos is taken
+    parameter real vcms   = 0.25 from (0:inf);       // V, the input level's scale in ecm
+    parameter real cm1    = -5.21111e-05;            // V, coefficient of u^k in ecm
+    parameter real cm2    = 2.13104e-05;             // V, coefficient of u^k in ecm
+    parameter real cm3    = -1.29129e-05;            // V, coefficient of u^k in ecm
+    parameter real cm4    = 1.46925e-05;             // V, coefficient of u^k in ecm
+    parameter real cm5    = -9.10359e-06;            // V, coefficient of u^k in ecm
     parameter real whalf  = 0.000124371 from [0:inf); // V, the half-step unit (CAL = 1)
-    parameter real vlo    = 0.05 from [0:inf);     // V, OUT's clamp above VSS
-    parameter real vhi    = 0.05 from [0:inf);     // V, OUT's clamp below VDD
-    parameter real vsoft  = 0.02 from (0:inf);     // V, width of the clamps' knees
-    parameter real gclamp = 1 from (0:inf);        // S, the clamps' slope past the knee
-    parameter real en_w   = 1.39918e-08 from [0:inf);    // V/rtHz, input noise, white
-    parameter real fc     = 9237.38 from [0:inf);      // Hz, its 1/f corner
+    parameter real vlo    = 0.05 from [0:inf);       // V, OUT's clamp above VSS
+    parameter real vhi    = 0.05 from [0:inf);       // V, OUT's clamp below VDD
+    parameter real vsoft  = 0.02 from (0:inf);       // V, width of the clamps' knees
+    parameter real gclamp = 1 from (0:inf);          // S, the clamps' slope past the knee
+    parameter real en_w   = 1.39918e-08 from [0:inf); // V/rtHz, input noise, white
+    parameter real fc     = 9237.38 from [0:inf);    // Hz, its 1/f corner
     // ---- comparator
-    parameter real tcmp   = 2e-9 from (0:inf);     // s, tracking time constant
-    parameter real vcmp   = 1e-4 from (0:inf);     // V, input that gives 76 % of full swing
+    parameter real tcmp   = 2e-9 from (0:inf);       // s, tracking time constant
+    parameter real vcmp   = 1e-4 from (0:inf);       // V, input that gives 76 % of full swing
 
     real vdd, vth, vos, vd, u, ecm, x, vc, lo, hi, vo, tau, s, k;
     real l9, l8, l7, l6, l5, l4, l3, l2, l1, l0;

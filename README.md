@@ -26,12 +26,12 @@ noise is the main figure.
 ## Results
 
 <!-- results: begin -->
-Figures of the signoff runs of .ci/run on a clean clone of commit 718ad05, ended 2026-12-25 13:23 UTC (`signoff run signoff/llatune.toml` and `signoff run signoff/llatune_core.toml`); at each corner the worst value and, in brackets, how many were judged; the netlist column as signoff wrote it.
+Figures of the signoff runs of .ci/run on a clean clone of commit e2e686b, ended 2026-12-25 13:55 UTC (`signoff run signoff/llatune.toml` and `signoff run signoff/llatune_core.toml`); at each corner the worst value and, in brackets, how many were judged; the netlist column as signoff wrote it.
 
 | row | limit | tt | ss | ff | status | netlist |
 |---|---|---|---|---|---|---|
 | phase_margin | >= 55 deg | 68.58 (3) | 72.17 (3) | 63.41 (3) | met | schematic |
-| offset | -0.4 to 0.4 mV | 0.2069 (20) | 0.1888 (20) | 0.2403 (20) | met | schematic |
+| offset | -0.4 to 0.4 mV | 0.2062 (20) | 0.1894 (20) | 0.24 (20) | met | schematic |
 | noise | <= 80 uVrms | 49.11 (1) | 51.25 (1) | 46.33 (1) | met | schematic |
 | settling | <= 1500 ns | 614.5 (3) | 816.2 (3) | 444 (3) | met | schematic |
 | dnl | <= 1 LSB | 0.3174 (50) | 0.3259 (50) | 0.3312 (50) | met | schematic |
@@ -54,18 +54,18 @@ Figures of the signoff runs of .ci/run on a clean clone of commit 718ad05, ended
 | m6_current | >= 110 uA | 239.9 (3) | 144.9 (3) | 356.7 (3) | met | schematic |
 | trim_done | <= 256 | 256 (20) | 256 (20) | 256 (20) | met | schematic |
 | release_wait | <= 20 us | 20 (20) | 20 (20) | 20 (20) | met | schematic |
-| trim_x_excursion | <= 300 mV | 220.9 (20) | 273.1 (20) | 140.1 (20) | met | schematic |
-| trim_x_low | >= -0.2 V | 0.3925 (20) | 0.4452 (20) | 0.3501 (20) | met | schematic |
+| trim_x_excursion | <= 300 mV | 220.8 (20) | 273.1 (20) | 140.1 (20) | met | schematic |
+| trim_x_low | >= -0.2 V | 0.3923 (20) | 0.4452 (20) | 0.3499 (20) | met | schematic |
 | trim_x_high | >= 0 V | 1.437 (20) | 1.208 (20) | 1.652 (20) | met | schematic |
-| trim_g11_low | >= -0.2 V | 0.2665 (20) | 0.2615 (20) | 0.3125 (20) | met | schematic |
+| trim_g11_low | >= -0.2 V | 0.2666 (20) | 0.2615 (20) | 0.3125 (20) | met | schematic |
 | trim_g11_high | >= 0 V | 1.432 (20) | 1.239 (20) | 1.643 (20) | met | schematic |
 | logic_reset | <= 0 | 0 (1) | — | — | met | configured |
 | model_cal | <= 0 | 0 (1) | 0 (1) | 0 (1) | met | schematic |
 | flow_drc | <= 0 | 0 (1) | — | — | met | configured |
-| flow_setup_10mhz | >= 0 ns | 58.48 (1) | — | — | met | configured |
-| flow_hold_10mhz | >= 0 ns | 0.2232 (1) | — | — | met | configured |
-| flow_setup_50mhz | >= 0 ns | 10.47 (1) | — | — | met | configured |
-| flow_hold_50mhz | >= 0 ns | 0.2232 (1) | — | — | met | configured |
+| flow_setup_10mhz | >= 0 ns | 58.43 (1) | — | — | met | configured |
+| flow_hold_10mhz | >= 0 ns | 0.156 (1) | — | — | met | configured |
+| flow_setup_50mhz | >= 0 ns | 10.43 (1) | — | — | met | configured |
+| flow_hold_50mhz | >= 0 ns | 0.156 (1) | — | — | met | configured |
 | drift | <= 0.4 mV | 0.4993 (20) | — | — | missed (stretch) | schematic |
 | core_phase_margin | >= 55 deg | 75.08 (3) | 74.06 (3) | 72.59 (3) | met | layout |
 <!-- results: end -->
@@ -173,9 +173,10 @@ make core                      # signoff run signoff/llatune_core.toml
 
 On the drawn core's merged extraction one cal run takes about 40 s of one core (37 s at tt,
 code 512, `signoff sim`), and the model bench's nominal run about 18 s. `.ci/run` on a clean
-clone of commit 718ad05 took 21 min 35 s on this machine's 8 cores, with an empty HOME: pytest 26
-passed, `signoff run signoff/llatune.toml` SIGNOFF PASS (spec 34 of 34 items in 570 s, the four
-planted faults caught in 596 s), `signoff run signoff/llatune_core.toml` SIGNOFF PASS.
+clone of commit e2e686b took 20 min 31 s on this machine's 8 cores, with an empty HOME: pytest 26
+passed, logic and reset benches 0 failures, `signoff run signoff/llatune.toml` SIGNOFF PASS (spec
+34 of 34 items in 521 s, the four planted faults caught in 575 s), `signoff run
+signoff/llatune_core.toml` SIGNOFF PASS.
 
 The project needs `signoff`, the machine's sign-off command, on the PATH (with ngspice, Icarus
 Verilog and the sky130A kit under `PDK_ROOT`). Only a last line of `SIGNOFF PASS` from

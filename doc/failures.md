@@ -271,8 +271,8 @@ a register's recovery time of a rising edge, the count could step while the tria
 clear, no trial bit was ever set, and the trim ended on code 0 with done = 1, which a power-on
 reset (which knows nothing of the clock) can do. Fix: a two-flop synchroniser on the release; done
 rises five cycles after cal instead of seven so that it still comes on edge 256 (logic bench and
-reset bench 0 failures; cal bench done_cycle 256 at tt, ss and ff, two samples each, by signoff
-sim).
+reset bench 0 failures under Icarus and Verilator; in the CI run of e2e686b trim_done 256 in all
+60 seeded cal runs and the offset within 0.24 mV).
 
 ## Stretch rows missed
 

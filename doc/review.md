@@ -3,7 +3,7 @@
 The findings of the design review (*Design review of the plan of record*: R1 to R7 on the plan,
 R8 to R13 in its section *Review of the first landing*), each with the bench, row or test that
 covers it in this project and its latest figure. Figures are from the signoff runs of `.ci/run` on
-a clean clone of commit 718ad05, ended 2026-12-25 13:23 UTC (`signoff run signoff/llatune.toml`
+a clean clone of commit e2e686b, ended 2026-12-25 13:55 UTC (`signoff run signoff/llatune.toml`
 and `signoff run signoff/llatune_core.toml`, the core extracted from its drawing), worst over tt,
 ss and ff unless a corner is named; figures marked "schematic" come from the design runs named in
 the failures note.
