@@ -24,6 +24,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+from fit import TRIM_SOURCES  # noqa: E402  (the trim code's bits from the swept source Vtc)
+
 TEMPS = (-40, 85)
 
 DECK = """llatune drift: trimmed offset at one end of the temperature range, read at the other
@@ -35,12 +38,7 @@ DECK = """llatune drift: trimmed offset at one end of the temperature range, rea
 Vdd vdd 0 {{vdd}}
 Vinp inp 0 {{vin}}
 Vtc tc 0 0
-Bt5 t5 0 V = {{vdd}}*(floor((v(tc)+0.5)/32) - 2*floor((v(tc)+0.5)/64))
-Bt4 t4 0 V = {{vdd}}*(floor((v(tc)+0.5)/16) - 2*floor((v(tc)+0.5)/32))
-Bt3 t3 0 V = {{vdd}}*(floor((v(tc)+0.5)/8) - 2*floor((v(tc)+0.5)/16))
-Bt2 t2 0 V = {{vdd}}*(floor((v(tc)+0.5)/4) - 2*floor((v(tc)+0.5)/8))
-Bt1 t1 0 V = {{vdd}}*(floor((v(tc)+0.5)/2) - 2*floor((v(tc)+0.5)/4))
-Bt0 t0 0 V = {{vdd}}*(floor((v(tc)+0.5)/1) - 2*floor((v(tc)+0.5)/2))
+{trim}
 Vcal cal 0 0
 Vnul nul 0 {{vdd}}
 Xdut vdd 0 inp out out fb ibias t5 t4 t3 t2 t1 t0 cal nul 0 llatune_core
@@ -86,7 +84,7 @@ def main():
     sweeps = "".join(SWEEP.format(temp=t, out=outs[t].name) for t in TEMPS)
     deck = work / "drift.sp"
     deck.write_text(DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
-                                root=root, sweeps=sweeps))
+                                root=root, sweeps=sweeps, trim=TRIM_SOURCES))
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
     (work / "drift.log").write_text(run.stdout + run.stderr)
     bad = re.search(r"^\s*(Error|Fatal)\b.*$|simulation\(s\) aborted|Timestep too small",

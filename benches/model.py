@@ -6,10 +6,9 @@ signoff runs it once for each corner and mismatch sample, with the models, the c
 seed in $SIGNOFF_HEADER and the blocks (ladder, core, bias, comparator; the core extracted) in
 $SIGNOFF_NETLIST. In its run folder it:
   1. runs the ladder's block run (model/fit.py) on the transistor ladder of this sample;
-  2. at a nominal run (no mismatch drawn), runs the core's block runs too and fits the buffer's
-     parameters; at a mismatch sample the buffer keeps the model's defaults (the typical fit):
-     DNL and INL count in the measured LSB, which a linear buffer's gain and offset leave alone,
-     and the sample's ladder is what the rows judge;
+  2. runs the core's block runs (model/fit.py) and fits the buffer's parameters, this
+     sample's: its offset and trim weights, and the bend of its transfer near the ends of the
+     input range, which shows in INL;
   3. writes `params` and compiles model/llatune.va with OpenVAF into llatune.osdi;
   4. runs the model in ngspice over codes 0..1023 (DC sweep, references through rref, trim at
      T*), writes model.dat (code, vout, dnl, inl) and prints
@@ -96,16 +95,6 @@ end
 """
 
 
-def ld_sources(vdd):
-    return "\n".join(
-        f"B{k} ld{k} 0 V = {vdd}*(floor((v(c)+0.5)/{2 ** k}) - 2*floor((v(c)+0.5)/{2 ** (k + 1)}))"
-        for k in range(10))
-
-
-def trim_sources(vdd, code):
-    return "\n".join(f"Vt{b} t{b} 0 {vdd if (code >> b) & 1 else 0}" for b in range(5, -1, -1))
-
-
 def read_sweep(path, n=1024):
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[0] != n:
@@ -160,7 +149,8 @@ def main():
     osdi = work / "llatune.osdi"
     fit.build_osdi(osdi)
 
-    drive = DRIVE.format(ld=ld_sources(p["vdd"]), trim=trim_sources(p["vdd"], tstar), **p)
+    drive = DRIVE.format(ld=fit.bit_sources("ld", "c", 10, p["vdd"]),
+                         trim=fit.level_sources("t", 6, p["vdd"], tstar), **p)
     pstr = " ".join(f"{k}={v:.9g}" for k, v in sorted(params.items()))
     deck = work / "model.sp"
     deck.write_text(MODEL_DECK.format(osdi=osdi, header=header, root=ROOT, drive=drive, params=pstr))

@@ -41,7 +41,6 @@ Exits non-zero when a simulation fails or a value can't be read.
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -76,7 +75,6 @@ WORKERS = 2             # runs at once, each ngspice on one thread
 # Largest time step: 10 ns reads the sine clock's edges to within 10 ns. A run whose cosimulation
 # falls out of step is run again with the next (at tt: none of 257 at 10 ns; 3 at 20 ns).
 TMAX = (10e-9, 7e-9, 13e-9)
-ERROR = re.compile(r"(?i)\berror\b|singular matrix|timestep too small|no convergence")
 DESYNC = re.compile(r"time reversal .* in Icarus Shim|XSPICE time is behind vtime")
 CODE = 512              # the user code D, passed to LD at done
 
@@ -186,17 +184,12 @@ def ngspice_case(deck, log):
     """Run one case's deck (as fit.ngspice). Returns (output, desync): desync when the Icarus
     shim reports that the analog solver went back behind the time Icarus had reached; any other
     error line, or a non-zero exit, raises."""
-    # stdout and stderr apart, so that notes on stderr never break a printed line
-    res = subprocess.run(["ngspice", "-b", str(deck)], cwd=str(Path(deck).parent),
-                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    Path(log).write_text(res.stdout + "\n--- stderr\n" + res.stderr)
-    lines = (res.stdout + "\n" + res.stderr).splitlines()
+    rc, out, lines = fit.run_ngspice(deck, log)
     desync = any(DESYNC.search(l) for l in lines)
-    bad = [l for l in lines if ERROR.search(l) and "errors" not in l.lower()
-           and not DESYNC.search(l)]
-    if res.returncode != 0 or bad:
-        raise fit.RunError(f"ngspice failed on {deck}: rc={res.returncode} {bad[:3]}")
-    return res.stdout, desync
+    bad = fit.error_lines(lines, allowed=DESYNC)
+    if rc != 0 or bad:
+        raise fit.RunError(f"ngspice failed on {deck}: rc={rc} {bad[:3]}")
+    return out, desync
 
 
 def run_case(work, i, vos0, params, p, osdi, header, tstop, trel):

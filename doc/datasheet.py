@@ -54,6 +54,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import middlebrook, read_wrdata  # noqa: E402
+sys.path.insert(0, str(ROOT / "model"))
+from fit import read_params, values  # noqa: E402  (the model bench's own readers)
 
 CORNERS = ("tt", "ss", "ff")
 CONFIGS = ("llatune", "llatune_core")
@@ -740,13 +742,10 @@ def main():
 
 def printed(path):
     """name = number lines of a command bench's log."""
-    vals = {}
     if not path.is_file():
         MISSING.add(f"{rel(path)}")
-        return vals
-    for m in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", path.read_text(), re.M):
-        vals[m.group(1)] = float(m.group(2))
-    return vals
+        return {}
+    return values(path.read_text())
 
 
 def model_tables(run_dir):
@@ -759,9 +758,7 @@ def model_tables(run_dir):
         if not pf.is_file() or not ef.is_file():
             MISSING.add(f"{rel(pf)} or {rel(ef)} (bench model, {c}, nominal)")
             continue
-        pars[c] = {k.strip(): float(v) for k, v in
-                   (ln.split("=") for ln in pf.read_text().splitlines()
-                    if "=" in ln and not ln.startswith("*"))}
+        pars[c] = read_params(pf)
         errs[c] = np.loadtxt(ef, comments="#")
         cals[c] = printed(run_dir / "spec" / "model_cal" / c / "command.log")
     flow = printed(run_dir / "spec" / "flow" / "tt" / "command.log")

@@ -51,24 +51,39 @@ class RunError(RuntimeError):
     pass
 
 
-def ngspice(deck, log):
-    """Run one ngspice deck in batch; raise when it fails or reports an error."""
-    # stdout and stderr apart: ngspice's notes (stderr) would otherwise break printed tables
+ERROR = re.compile(r"(?i)\berror\b|singular matrix|timestep too small|no convergence")
+
+
+def run_ngspice(deck, log):
+    """Run one ngspice deck in batch; write stdout and stderr to log. Returns (returncode,
+    stdout, the lines of both). stdout and stderr are read apart: ngspice's notes (stderr)
+    would otherwise break printed tables."""
     res = subprocess.run(["ngspice", "-b", str(deck)], cwd=str(Path(deck).parent),
                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     Path(log).write_text(res.stdout + "\n--- stderr\n" + res.stderr)
-    bad = [l for l in (res.stdout + "\n" + res.stderr).splitlines()
-           if re.search(r"(?i)\berror\b|singular matrix|timestep too small|no convergence", l)
-           and "errors" not in l.lower()]
-    if res.returncode != 0 or bad:
-        raise RunError(f"ngspice failed on {deck}: rc={res.returncode} {bad[:3]}")
-    return res.stdout
+    return res.returncode, res.stdout, (res.stdout + "\n" + res.stderr).splitlines()
+
+
+def error_lines(lines, allowed=None):
+    """The lines that report an error, less those matching `allowed`."""
+    return [l for l in lines if ERROR.search(l) and "errors" not in l.lower()
+            and not (allowed and allowed.search(l))]
+
+
+def ngspice(deck, log):
+    """Run one ngspice deck in batch; raise when it fails or reports an error."""
+    rc, out, lines = run_ngspice(deck, log)
+    bad = error_lines(lines)
+    if rc != 0 or bad:
+        raise RunError(f"ngspice failed on {deck}: rc={rc} {bad[:3]}")
+    return out
 
 
 def values(text):
-    """name = number lines printed by a deck."""
+    """name = number lines printed by a deck or a command (names lower case; a name may be a
+    vector's, such as v(xlad.n0) or @r.xlad.xrl02.rbody[i])."""
     out = {}
-    for m in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+    for m in re.finditer(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
         out[m.group(1).lower()] = float(m.group(2))
     return out
 
@@ -81,11 +96,18 @@ def env_params():
             "rref": float(e.get("SIGNOFF_RREF", 5)), "cload": float(e.get("SIGNOFF_CLOAD", 10e-12))}
 
 
-def code_sources(vdd, code):
-    lines = []
-    for k in range(9, -1, -1):
-        lines.append(f"VLD{k} ld{k} 0 {vdd if (code >> k) & 1 else 0}")
-    return "\n".join(lines)
+def level_sources(prefix, nbits, vdd, code):
+    """Static sources for a code's bits: V<prefix><b> on node <prefix><b>, 0 or vdd, MSB first."""
+    return "\n".join(f"V{prefix}{b} {prefix}{b} 0 {vdd if (code >> b) & 1 else 0}"
+                     for b in range(nbits - 1, -1, -1))
+
+
+def bit_sources(prefix, ctrl, nbits, vdd):
+    """B-sources for the bits of the integer on node ctrl (a swept source): node <prefix><b>
+    at vdd when bit b is 1, MSB first."""
+    return "\n".join(
+        f"B{prefix}{b} {prefix}{b} 0 V = {vdd}*(floor((v({ctrl})+0.5)/{2 ** b})"
+        f" - 2*floor((v({ctrl})+0.5)/{2 ** (b + 1)}))" for b in range(nbits - 1, -1, -1))
 
 
 # ------------------------------------------------------------------ ladder
@@ -116,7 +138,7 @@ Vrh rh 0 {p['vrefh']}
 Vrl rl 0 {p['vrefl']}
 Rrh rh vrefh {p['rref']}
 Rrl rl vrefl {p['rref']}
-{code_sources(p['vdd'], code)}
+{level_sources('ld', 10, p['vdd'], code)}
 Xlad vdd 0 vrefh vrefl ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0 vlad llatune_ladder
 .control
 set num_threads=1
@@ -128,20 +150,13 @@ op
 """
 
 
-def _printed(text):
-    out = {}
-    for m in re.finditer(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
-        out[m.group(1).lower()] = float(m.group(2))
-    return out
-
-
 def ladder_block(work, header, netlist, p):
     """The ladder's network values at this corner and sample (Ohm)."""
     ops = []
     for code in LADDER_CODES:
         deck = Path(work) / f"ladder_{code}.sp"
         deck.write_text(ladder_deck(header, netlist, p, code))
-        ops.append((code, _printed(ngspice(deck, Path(work) / f"ladder_{code}.log"))))
+        ops.append((code, values(ngspice(deck, Path(work) / f"ladder_{code}.log"))))
 
     def v(op, node):
         key = f"v({node})"
@@ -182,9 +197,7 @@ def ladder_block(work, header, netlist, p):
 
 
 # ------------------------------------------------------------------ core
-TRIM_SOURCES = "\n".join(
-    f"Bt{b} t{b} 0 V = {{vdd}}*(floor((v(tc)+0.5)/{2 ** b}) - 2*floor((v(tc)+0.5)/{2 ** (b + 1)}))"
-    for b in range(5, -1, -1))
+TRIM_SOURCES = bit_sources("t", "tc", 6, "{vdd}")   # the trim code from source Vtc
 
 DIV_COPY = "\n".join(
     f"XRr{j} {'rep' if j == 0 else f'r{j}'} {0 if j == 7 else f'r{j + 1}'} 0 "
@@ -270,19 +283,25 @@ print sn
 """
 
 
-def _vector(text, name):
-    """The values of one vector from ngspice's `print` table (index, [sweep], value)."""
-    vals = []
-    block = False
+def _table(text, name):
+    """One vector from ngspice's `print` tables (index, sweep, vectors...): rows of (sweep,
+    value) for every table whose header names it."""
+    rows = []
+    idx = None
     for line in text.splitlines():
         cols = line.split()
         if cols and cols[0] == "Index":
-            block = name in [c.lower() for c in cols]
-            idx = [c.lower() for c in cols].index(name) if block else None
+            names = [c.lower() for c in cols]
+            idx = names.index(name) if name in names else None
             continue
-        if block and cols and cols[0].isdigit() and len(cols) > idx:
-            vals.append(float(cols[idx]))
-    return np.array(vals)
+        if idx is not None and cols and cols[0].isdigit() and len(cols) > idx:
+            rows.append((float(cols[1]), float(cols[idx])))
+    return np.array(rows).reshape(-1, 2)
+
+
+def _vector(text, name):
+    """The values of one vector from ngspice's `print` tables."""
+    return _table(text, name)[:, 1]
 
 
 def corner_freq(f, mag, level):
@@ -320,21 +339,12 @@ def core_fit(text, p):
         if key not in v:
             raise RunError(f"core block run: {key} not printed")
     rdiv = abs(v["vsense"] / v["idiv"])
-    # open-loop gain curves
+    # open-loop gain curves: (frequency, magnitude)
     def curve(name):
-        rows = []
-        block = False
-        for line in text.splitlines():
-            cols = line.split()
-            if cols and cols[0] == "Index":
-                block = [c.lower() for c in cols] == ["index", "frequency", name]
-                continue
-            if block and cols and cols[0].isdigit() and len(cols) == 3:
-                rows.append((float(cols[1]), float(cols[2])))
+        rows = _table(text, name)
         if len(rows) < 20:
             raise RunError(f"core block run: {name} curve short")
-        f, m = np.array(rows).T
-        return f, m
+        return rows[:, 0], rows[:, 1]
     f, al = curve("al")
     fc_, alc = curve("alcal")
     a_l = al[0]
