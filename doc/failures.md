@@ -274,6 +274,12 @@ rises five cycles after cal instead of seven so that it still comes on edge 256 
 reset bench 0 failures under Icarus and Verilator; in the CI run of e2e686b trim_done 256 in all
 60 seeded cal runs and the offset within 0.24 mV).
 
+**The first synchroniser never reset the SAR under Verilator (logic bench, LOGIC_VERILATOR=1:
+failures 2, reset_failures 4104).** Its first form cleared the state on the falling edge of the
+synchroniser's output; in a 2-state simulator that output starts at 0 and never falls, so the
+state was never cleared (Icarus, starting from x, saw an edge). Fix: the state clears on rst_n
+itself and holds its reset values until the synchroniser lets go; both simulators 0 failures.
+
 ## Stretch rows missed
 
 **The trimmed offset moves with temperature (stretch row drift, 0.4 mV).** A die trimmed at one
