@@ -2,21 +2,49 @@
 #
 #   make                 characterise the whole chain: every bench of signoff/llatune.toml at every
 #                        corner, with its rows judged (signoff run), then the pending list
-#   make test            pytest of measure/, the SAR's bench, then `signoff run signoff/llatune.toml`
+#   make test            pytest of measure/, layout/pex.py's readers and doc/crossings.py, the SAR's
+#                        bench, the extraction's capacitance (tests/pex_caps.py), then both signoff runs
 #   make tables          gm/ID tables of the four devices into build/tables/
 #   make netlist         the sizing check: each gm/ID-sized device against its budget
 #   make loop CORNER=ss TEMP=-40 [CODE=512]   the loop-gain bench at one corner
 #   make cal SEED=7 [CORNER=tt] [CODE=512]    the start-up trim transient with mismatch: draw SEED
 #                        (signoff sim runs two samples of a draw at least), and the nominal run
-#   make trim|noise|step|startup|ladder|op|drift CORNER=tt   one bench at one corner
-#   make layout          the core drawn (layout/llatune_core.py): build/layout/llatune_core.gds
+#   make op|step|noise CORNER=tt [CODE=N]     one bench at one corner, at its rows' codes or at CODE
+#   make trim|startup|ladder|comparator|drift CORNER=tt   one bench at one corner (they take no code)
+#   make layout          the core drawn (layout/llatune_core.py): build/layout/llatune_core.gds and its
+#                        extraction build/layout/llatune_core_pex.spice, the extraction's capacitance
+#                        against Magic's flat extraction, net by net (tests/pex_caps.py, 1 %), then signoff's DRC (KLayout's
+#                        deck and Magic's full rules) and LVS (Magic's extraction, netgen) of it
+#                        (`signoff run signoff/llatune_core.toml --only drc,lvs`, into
+#                        build/make/layout_checks/); it ends with their lines: Magic's DRC count and
+#                        netgen's verdict. The benches take only the GDS and its extraction.
 #   make layout-png      the layout's picture, doc/llatune_core_layout.png
 #   make core            signoff run of the drawn core alone (DRC, LVS, extraction, its row)
 #   make model CORNER=tt the model's block runs at one corner (signoff sim, bench `model`, nominal):
 #                        build/model/<corner>/params, and the OpenVAF build build/model/llatune.osdi
 #   make flow            the SAR through the stock OpenROAD flow (flow/run.sh): DRC and slacks
-#   make datasheet       doc/datasheet.md and doc/plots/ from the last `make` (both signoff runs;
-#                        runs them first when build/signoff holds none)
+#   make crossings [JOBS=3]   the benches op, cm, trim, loop, startup, comparator, step and cal (nominal,
+#                        no mismatch) at the six crossed corners of signoff/crossings.toml, JOBS
+#                        `signoff sim` runs at a time, one core each, into build/crossings/; then
+#                        doc/crossings.py writes doc/crossings.md (each figure that has a row, against
+#                        the row's limit, naming its run) and exits non-zero when any is not met or
+#                        missing. 84 runs, 7 minutes at JOBS=3. Not part of `make` or `make test`.
+#   make datasheet       doc/datasheet.md and doc/plots/ from the last `make` (both signoff runs);
+#                        it starts no run: when build/signoff holds none it stops and names `make`
+#
+# The single-bench targets take:
+#   CORNER=tt|ss|ff      a corner of signoff/llatune.toml (default tt)
+#   TEMP=-40             a temperature in C in place of the corner's, read from make's command line
+#                        only and never exported: iverilog (the cosimulation build, the logic bench)
+#                        takes TEMP from its environment as its temporary folder. It reaches signoff
+#                        as `--at temp=...`.
+#   CODE=N               the 10-bit input code, a whole number 0..1023; anything else is refused
+#                        before anything runs. loop and cal default to 512.
+#   SEED=N               cal's draw of mismatch (default 1)
+#   SCHEMATIC=1          the bench on the schematic core (`signoff sim --schematic`) in place of the
+#                        extracted one; the layout is then not needed
+# Each run has its own folder, emptied by signoff first:
+#   build/make/BENCH_CORNER[_T<temp>][_C<code>][_S<seed>][_sch], e.g. build/make/loop_ss_T-40_C512
 #
 # Everything is built under build/ (not committed). `signoff` is on the PATH of this machine: it
 # is the project's sign-off, and only a last line of SIGNOFF PASS is signed off.
@@ -24,9 +52,10 @@
 SHELL   := /bin/bash
 CONFIG  := signoff/llatune.toml
 CORNER  ?= tt
-TEMP    ?=
-CODE    ?= 512
+CODE    ?=
 SEED    ?= 1
+SCHEMATIC ?=
+JOBS    ?= 3
 VENV    := build/venv
 PY      := $(VENV)/bin/python
 PYTHON3 ?= python3
@@ -34,11 +63,54 @@ PYTHON3 ?= python3
 COSIM   := build/rtl/llatune_cal_cosim.vvp
 GDS     := build/layout/llatune_core.gds
 TABLES  := $(foreach d,nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt,build/tables/$(d).csv)
-AT_TEMP := $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all venv tables netlist cosim layout layout-png core logic pytest test signoff loop cal trim noise step startup ladder op drift model flow datasheet clean
+# ---------------------------------------------------------------- the single benches' conditions
 
-all: venv cosim layout
+# TEMP: the user's word for the temperature, as in the specification's `make loop CORNER=ss TEMP=-40`.
+# Make would export it, and iverilog reads TEMP as its temporary folder; so it is never exported,
+# and one set in the environment (a temporary folder on some systems) is not read as a temperature.
+ifeq ($(origin TEMP),command line)
+  TEMPC := $(TEMP)
+  unexport TEMP
+else
+  TEMPC :=
+endif
+
+CODE_BENCHES   := loop cal op step noise
+NOCODE_BENCHES := trim startup ladder comparator drift
+BENCH_GOALS    := $(filter $(CODE_BENCHES) $(NOCODE_BENCHES),$(MAKECMDGOALS))
+
+ifneq ($(BENCH_GOALS),)
+  ifneq ($(TEMPC),)
+    ifeq ($(shell printf '%s\n' '$(TEMPC)' | grep -Ex -- '-?[0-9]+(\.[0-9]+)?'),)
+      $(error TEMP=$(TEMPC) is not a temperature: give degrees C as a number, e.g. TEMP=-40)
+    endif
+  endif
+  ifneq ($(CODE),)
+    ifeq ($(shell printf '%s\n' '$(CODE)' | grep -Ex '0|[1-9][0-9]{0,2}|10[01][0-9]|102[0-3]'),)
+      $(error CODE=$(CODE) is not a 10-bit input code: give a whole number from 0 to 1023)
+    endif
+    ifneq ($(filter $(NOCODE_BENCHES),$(BENCH_GOALS)),)
+      ifeq ($(origin CODE),command line)
+        $(error CODE=$(CODE): $(filter $(NOCODE_BENCHES),$(BENCH_GOALS)) reads no input code (those that do: $(CODE_BENCHES)))
+      endif
+    endif
+  endif
+  ifneq ($(filter-out 0 1,$(SCHEMATIC)),)
+    $(error SCHEMATIC=$(SCHEMATIC): give SCHEMATIC=1 for the schematic core, or nothing)
+  endif
+endif
+
+IS_SCH  := $(filter 1,$(SCHEMATIC))
+# what a bench needs of the core: its drawing and extraction, unless it runs on the schematic
+CORE    := $(if $(IS_SCH),,$(GDS))
+SIMFLAGS = --corner $(CORNER) $(if $(TEMPC),--at temp=$(TEMPC)) $(if $(IS_SCH),--schematic)
+# the run folder's name after BENCH_CORNER; $(1) is the code, or nothing
+RUNTAG   = $(if $(TEMPC),_T$(TEMPC))$(if $(1),_C$(1))$(if $(IS_SCH),_sch)
+
+.PHONY: all venv tables netlist cosim layout layout-png core logic pytest test signoff loop cal trim noise step startup ladder comparator op drift model flow crossings datasheet clean
+
+all: venv cosim $(GDS)
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	signoff run signoff/llatune_core.toml || status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
@@ -60,14 +132,33 @@ cosim: $(COSIM)
 $(COSIM): rtl/llatune_cal.sv rtl/llatune_cal_cosim.sv benches/cosim_build.sh
 	benches/cosim_build.sh
 
-layout: $(GDS)
+# the drawing and its extraction (what the benches simulate)
 $(GDS): layout/*.py layout/*.tcl | venv
 	$(PY) layout/llatune_core.py
 
-layout-png: layout
+# the drawing, then signoff's DRC and LVS of it in a folder of its own (build/signoff/llatune_core
+# holds the whole run's report, which the datasheet reads); the lines that give the verdicts last
+LAYOUT_CHECKS := build/make/layout_checks
+layout: $(GDS)
+	$(PY) tests/pex_caps.py
+	@mkdir -p build/make
+	@echo "signoff run signoff/llatune_core.toml --only drc,lvs -v --out $(LAYOUT_CHECKS)"
+	@status=0; signoff run signoff/llatune_core.toml --only drc,lvs -v --out $(LAYOUT_CHECKS) \
+	    > $(LAYOUT_CHECKS).log 2>&1 || status=$$?; \
+	cat $(LAYOUT_CHECKS).log; \
+	d=$(LAYOUT_CHECKS)/drc/magic_drc.log; l=$(LAYOUT_CHECKS)/cells/llatune_core/netgen.out; \
+	if grep -q '^SCRIPT FINISHED' $$d 2>/dev/null; then \
+	    echo "Magic DRC, drc(full): $$(grep -c '^MARK ' $$d) violations ($$d)"; \
+	else echo "Magic DRC: no finished run in $$d"; status=1; fi; \
+	if grep -q '^Final result' $$l 2>/dev/null; then \
+	    echo "netgen LVS: $$(grep -h '^Final result' $$l) ($$l)"; \
+	else echo "netgen LVS: no verdict in $$l"; status=1; fi; \
+	exit $$status
+
+layout-png: $(GDS)
 	$(PY) doc/plot_layout.py
 
-core: venv layout
+core: venv $(GDS)
 	signoff run signoff/llatune_core.toml
 
 logic:
@@ -76,20 +167,29 @@ logic:
 pytest: venv
 	$(PY) -m pytest -q tests
 
-test: pytest logic cosim layout
+test: pytest logic cosim $(GDS)
+	$(PY) tests/pex_caps.py
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	signoff run signoff/llatune_core.toml || status=$$?; exit $$status
 
-loop: venv cosim layout
-	signoff sim $(CONFIG) loop --corner $(CORNER) $(AT_TEMP) --at code=$(CODE) --out build/make/loop_$(CORNER)
+# ---------------------------------------------------------------- single benches
 
-cal: venv cosim layout
-	signoff sim $(CONFIG) cal --corner $(CORNER) $(AT_TEMP) --at code=$(CODE) --seed $(SEED) --samples 2 --out build/make/cal_$(CORNER)_$(SEED)
+loop: venv cosim $(CORE)
+	signoff sim $(CONFIG) loop $(SIMFLAGS) --at code=$(or $(CODE),512) \
+	    --out build/make/loop_$(CORNER)$(call RUNTAG,$(or $(CODE),512))
 
-trim noise step startup ladder op drift: venv cosim layout
-	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT_TEMP) --out build/make/$@_$(CORNER)
+cal: venv cosim $(CORE)
+	signoff sim $(CONFIG) cal $(SIMFLAGS) --at code=$(or $(CODE),512) --seed $(SEED) --samples 2 \
+	    --out build/make/cal_$(CORNER)$(call RUNTAG,$(or $(CODE),512))_S$(SEED)
 
-model: venv cosim layout
+op step noise: venv cosim $(CORE)
+	signoff sim $(CONFIG) $@ $(SIMFLAGS) $(if $(CODE),--at code=$(CODE)) \
+	    --out build/make/$@_$(CORNER)$(call RUNTAG,$(CODE))
+
+trim startup ladder comparator drift: venv cosim $(CORE)
+	signoff sim $(CONFIG) $@ $(SIMFLAGS) --out build/make/$@_$(CORNER)$(call RUNTAG,)
+
+model: venv cosim $(GDS)
 	rm -rf build/model/$(CORNER)
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)/sim
 	cp build/model/$(CORNER)/sim/spec/model/$(CORNER)/params build/model/$(CORNER)/params
@@ -99,10 +199,48 @@ model: venv cosim layout
 flow:
 	SIGNOFF_DIR=build/flow/run flow/run.sh
 
+# ---------------------------------------------------------------- the crossed corners
+
+# One line a run: corner, supply, temperature, bench, code ("-" for a bench that reads none). The codes are the rows'
+# (phase_margin, headroom and m6_current at 0, 512, 1023; settling at 0, 384, 767; the cal rows at
+# 512); --samples 0 leaves the mismatch rows out, so each run is the nominal one.
+CROSS_CONFIG  := signoff/crossings.toml
+# Each corner with its supply and temperature as signoff/crossings.toml sets them: every run is
+# given them with --at, so that a row that sign-off sweeps over both supply and temperature ends
+# (headroom, m6_current, open_loop_gain, cm_error, bias_current) runs once, at the corner's own.
+CROSS_CORNERS := ff_hot_low:1.62:85 ss_hot_low:1.62:85 ff_cold_high:1.98:-40 ss_cold_high:1.98:-40 \
+                 ss_rc_low:1.62:-40 ff_rc_high:1.98:85
+CROSS_BENCHES := op:0 op:512 op:1023 cm:- trim:- loop:0 loop:512 loop:1023 startup:- comparator:- \
+                 step:0 step:384 step:767 cal:512
+# corner vdd temp bench code -> build/crossings/CORNER/BENCH[_cCODE]/ (signoff's) and .txt (what
+# it printed)
+CROSS_RUN := c=$$1 v=$$2 t=$$3 b=$$4 k=$$5; \
+    if [ "$$k" = - ]; then at="--at vdd=$$v --at temp=$$t"; out=build/crossings/$$c/$$b; \
+    else at="--at vdd=$$v --at temp=$$t --at code=$$k"; out=build/crossings/$$c/$${b}_c$$k; fi; \
+    mkdir -p build/crossings/$$c; \
+    echo "signoff sim $(CROSS_CONFIG) $$b --corner $$c --samples 0 -j 1 $$at --out $$out"; \
+    signoff sim $(CROSS_CONFIG) $$b --corner $$c --samples 0 -j 1 $$at --out $$out > $$out.txt 2>&1; \
+    echo "exit status $$?" >> $$out.txt; grep -E "^$$b |^exit status" $$out.txt
+
+crossings: venv cosim $(GDS)
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	{ echo "started $$(date -u '+%Y-%m-%d %H:%M UTC')"; echo "commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"; \
+	  ch=$$(git status --porcelain -- cells benches layout rtl signoff 2>/dev/null | cut -c4- | paste -sd, -); \
+	  echo "uncommitted in cells, benches, layout, rtl, signoff: $${ch:-none}"; } > build/crossings/run.txt
+	for c in $(CROSS_CORNERS); do for r in $(CROSS_BENCHES); do \
+	    echo "$$c $${r%%:*} $${r##*:}" | tr : ' '; done; done \
+	    > build/crossings/runs.txt
+	xargs -P $(JOBS) -L 1 bash -c '$(CROSS_RUN)' run < build/crossings/runs.txt || true
+	echo "ended $$(date -u '+%Y-%m-%d %H:%M UTC')" >> build/crossings/run.txt
+	$(PY) doc/crossings.py --runs build/crossings --out doc/crossings.md
+
+# ---------------------------------------------------------------- datasheet
+
 datasheet: venv
-	@if [ ! -f build/signoff/llatune/report.json ] || [ ! -f build/signoff/llatune_core/report.json ]; then \
-	    echo "make datasheet: no signoff runs under build/signoff: running them first (make all)"; \
-	    $(MAKE) all; fi
+	@for r in build/signoff/llatune/report.json build/signoff/llatune_core/report.json; do \
+	    [ -f $$r ] || { echo "make datasheet: $$r is missing; the signoff runs that write it are made by \`make\` (or \`make test\`), about 20 minutes"; exit 1; }; \
+	done
 	$(PY) doc/datasheet.py
 
 clean:

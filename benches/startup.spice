@@ -1,23 +1,28 @@
 llatune bias: start-up from two VDD ramps (1 us and 100 us, 0 to vdd)
-* Two copies of the bias, each on its own supply, each loaded by the buffer's PMOS diode
-* (XMPB: pfet_01v8_lvt w=8 l=2 m=2), with a 0 V source reading IBIAS.
+* Two copies of the bias, each on its own supply, each loading its IBIAS with a copy of the
+* buffer itself (cells/llatune_buffer.spice: its diode XMPB, the PB filter and every gate on PB,
+* design review R15), with a 0 V source reading IBIAS. Each buffer runs as in the product after
+* trim: INP at 0.4 V, OUT joined to SENSE and loaded with cload, CAL = 0, NULLEN = VDD, ARST = 0.
 * ibias_ua: settled IBIAS of the 1 us copy at the end.
 * tsettle_*_us: from VDD reaching 1.62 V (or its final value if lower) until IBIAS stays within
 *   10 % of its final value.  istart_na: start-up branch current (pull-up stack + start device)
 *   at the end, once running.  vib, va, vb2, vs: node voltages once running (headroom).
-.param vdd=1.8
+.param vdd=1.8 cload=10e-12
 .csparam vfin={vdd}
 Vdd1 vdd1 0 PWL(0 0 1u {vdd})
 Vdd2 vdd2 0 PWL(0 0 100u {vdd})
 Xb1 vdd1 0 ib1 llatune_bias
 Xb2 vdd2 0 ib2 llatune_bias
-XMPB1 pb1 pb1 vdd1 vdd1 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2
-XMPB2 pb2 pb2 vdd2 vdd2 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2
+Vin in 0 0.4
+Xbuf1 vdd1 0 in out1 out1 fb1 pb1 pbf1 tp1 tn1 0 vdd1 0 x1 g111 llatune_buffer
+Xbuf2 vdd2 0 in out2 out2 fb2 pb2 pbf2 tp2 tn2 0 vdd2 0 x2 g112 llatune_buffer
+Cl1 out1 0 {cload}
+Cl2 out2 0 {cload}
 Vs1 pb1 ib1 0
 Vs2 pb2 ib2 0
 .control
 set num_threads=1
-save i(Vs1) i(Vs2) v(vdd1) v(vdd2) v(ib1) v(xb1.a) v(xb1.b2) v(xb1.s) @m.xb1.xmps10.msky130_fd_pr__pfet_01v8[id] @m.xb1.xms.msky130_fd_pr__nfet_01v8[id]
+save i(Vs1) i(Vs2) v(vdd1) v(vdd2) v(ib1) v(xb1.a) v(xb1.b2) v(xb1.s) @m.xb1.xmps12.msky130_fd_pr__pfet_01v8[id] @m.xb1.xms.msky130_fd_pr__nfet_01v8[id]
 tran 10n 150u
 let vtrig = (vfin lt 1.62) ? vfin - 1e-4 : 1.62
 meas tran t0a WHEN v(vdd1)=$&vtrig RISE=1
@@ -30,7 +35,7 @@ let tla = vecmax(time*bada)
 let tlb = vecmax(time*badb)
 let tsa = (tla gt t0a) ? (tla - t0a)*1e6 : 0
 let tsb = (tlb gt t0b) ? (tlb - t0b)*1e6 : 0
-meas tran ipu FIND @m.xb1.xmps10.msky130_fd_pr__pfet_01v8[id] AT=149.9u
+meas tran ipu FIND @m.xb1.xmps12.msky130_fd_pr__pfet_01v8[id] AT=149.9u
 meas tran ims FIND @m.xb1.xms.msky130_fd_pr__nfet_01v8[id] AT=149.9u
 let ib = ifa*1e6
 let ibb = ifb*1e6

@@ -43,14 +43,14 @@ Lbrk out sense 1e9
 Cbrk sense 0 1
 Crep out rep 1
 * a copy of the divider (eight units) as OUT's AC load
-XRr0 rep r1 0 sky130_fd_pr__res_high_po w=2.85 l=33
-XRr1 r1 r2 0 sky130_fd_pr__res_high_po w=2.85 l=33
-XRr2 r2 r3 0 sky130_fd_pr__res_high_po w=2.85 l=33
-XRr3 r3 r4 0 sky130_fd_pr__res_high_po w=2.85 l=33
-XRr4 r4 r5 0 sky130_fd_pr__res_high_po w=2.85 l=33
-XRr5 r5 r6 0 sky130_fd_pr__res_high_po w=2.85 l=33
-XRr6 r6 r7 0 sky130_fd_pr__res_high_po w=2.85 l=33
-XRr7 r7 0 0 sky130_fd_pr__res_high_po w=2.85 l=33
+XRr0 rep r1 0 sky130_fd_pr__res_high_po w=2.85 l=55
+XRr1 r1 r2 0 sky130_fd_pr__res_high_po w=2.85 l=55
+XRr2 r2 r3 0 sky130_fd_pr__res_high_po w=2.85 l=55
+XRr3 r3 r4 0 sky130_fd_pr__res_high_po w=2.85 l=55
+XRr4 r4 r5 0 sky130_fd_pr__res_high_po w=2.85 l=55
+XRr5 r5 r6 0 sky130_fd_pr__res_high_po w=2.85 l=55
+XRr6 r6 r7 0 sky130_fd_pr__res_high_po w=2.85 l=55
+XRr7 r7 0 0 sky130_fd_pr__res_high_po w=2.85 l=55
 Cl out 0 {cload}
 Cbk out bk 1
 Rbk bk vbk 1G

@@ -27,28 +27,28 @@ XRPB  IBIAS PB VSS sky130_fd_pr__res_high_po w=0.69 l=20          $ ~9 kOhm: wit
 XCPB  PB VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30                 $ ~1.8 pF from PB to VDD
 
 * ---- stage 1: tail, pair, mirror
-XMT   S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=12 mult=12     $ 60 uA tail (12 units); 87 mV above saturation at ss, INP = 0.65 V (op bench)
+XMT   S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=12 mult=12     $ 60 uA tail (12 units at 10 uA); 96 mV above saturation at ss, -40 C, 1.62 V, OUT = 1.3 V (op bench)
 XM1   TN INP S VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=6 m=24 mult=24    $ INP side into TN: W.L = 2304 um2 (sigma VT 0.23 mV); l=6 for gm/gds; well on VDD
 XM2   TP INN S VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=6 m=24 mult=24    $ INN side into TP; matched to XM1
-XM3   TP TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=4 m=4 mult=4     $ mirror diode, 30 uA, gm/ID ~12: VGS about 0.57 V (tt) leaves the pair saturated at INP = 0.15 V, ff (op bench: 90 mV)
-XM4   TN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=4 m=4 mult=4     $ mirror output; matched to XM3
+XM3   TP TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=4 m=12 mult=12     $ mirror diode, 30 uA at gm/ID 17 (tables, tt): its VGS (TP) sits at M6's VGS (TN) within 10 mV, so both halves of the pair keep the same room, 140 mV or more at INP = 0.15 V, ff, 85 C, 1.62 V, and the input-referred error moves 0.07 mV at most over INP (cm bench, design review R14)
+XM4   TN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=4 m=12 mult=12     $ mirror output; matched to XM3
 
 * ---- stage 2
-XM6   OUT TN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 m=24 mult=24   $ M6, weak inversion for gm6; 145 uA (ss, code 1023) to 419 uA (ff, code 0), op bench
-XM7   OUT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=52 mult=52    $ I7 = 52 units, 260 uA at tt: M6 keeps 145 uA at ss, code 1023 (R3)
+XM6   OUT TN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 m=48 mult=48   $ M6, weak inversion for gm6; l=2 for gm6/gds6 (open-loop gain 74.8 dB at ff, 85 C, 1.62 V, trim bench) and a VGS that the mirror meets; 140 uA (ss, -40 C, 1.62 V, code 1023) to 379 uA (ff, 85 C, 1.98 V, code 0), op bench
+XM7   OUT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=52 mult=52    $ I7 = 52 units, 250 uA at tt: M6 keeps 140 uA at ss, -40 C, 1.62 V, code 1023 (R3, op bench)
 * ---- Miller compensation and nulling
-XCC   OUT X sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=6 mult=6             $ Cc ~9 pF: phase margin 64 deg or more (loop bench, drawn core)
+XCC   X OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=6 mult=6             $ Cc ~9 pF: phase margin 64 deg or more (loop bench, drawn core)
 XMZ   X ZG TN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=2 mult=2     $ triode, its resistance set by its W/L against XM10 (drawn as 4 fingers of w=20)
 * replica: M11 at M6's density at code 1023 (15 uA on 1/12 of M6), M10 a copy of Mz's gate drive
 XMR   ZB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=3 mult=3      $ 15 uA at tt
 XM10  ZB ZB G11 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=1 mult=1      $ diode; Mz's gate = VGS11 + VGS10
-XM11  G11 G11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 m=2 mult=2   $ 1/12 of M6 at 15 uA: M6's density at about 180 uA (code 1023 at tt)
+XM11  G11 G11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 m=4 mult=4   $ 1/12 of M6 at 15 uA: M6's density at about 180 uA (code 1023 at tt)
 * X's clamp reference XR: MF a copy of M10 (gate on ZB), MD a copy of M11, so XR sits at G11's
 * level with 15 uA standing; MF sources and MD sinks Cc*dOUT/dt while OUT slews in trim (R10).
 * It stays on after trim (15 uA) so that XR is always defined and the open clamp switch sees only
 * the small difference between TN's and G11's levels.
 XMF   VDD ZB XR VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=1 mult=1      $ follower, copy of XM10
-XMD   XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 m=2 mult=2     $ diode, copy of XM11
+XMD   XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 m=4 mult=4     $ diode, copy of XM11
 * NULLEN switches: Mz's gate follows ZB when NULLEN=1, else VSS; X clamped to XR when NULLEN=0
 XTZN  ZB NULLEN ZG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15       $ transmission gate to Mz's gate
 XTZP  ZB NULLB ZG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15         $ ZB ~1.1 V: the pfet half passes it
@@ -58,19 +58,20 @@ XMXC  X NULLB XR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15      $ clamp of X (R
 XMXP  X NULLEN XR VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
 
 * ---- feedback divider and input switches
-* R1 and R2 (15 kOhm each, four equal units in series: drawn interdigitated A B B A A B B A
-* between two dummies). 15 kOhm, not the plan's 10: with 10 the open-loop gain at ff fell to 73.2 dB
-* (trim bench), under the 74 dB of design review R1 (the failures note); R1||R2 = 7.5 kOhm gives
-* 24 nV/rtHz at OUT at 85 C.
-XR1A  SENSE R1B VSS sky130_fd_pr__res_high_po w=2.85 l=33
-XR1B  R1B R1C VSS sky130_fd_pr__res_high_po w=2.85 l=33
-XR1C  R1C R1D VSS sky130_fd_pr__res_high_po w=2.85 l=33
-XR1D  R1D FB VSS sky130_fd_pr__res_high_po w=2.85 l=33
-XR2A  FB R2B VSS sky130_fd_pr__res_high_po w=2.85 l=33
-XR2B  R2B R2C VSS sky130_fd_pr__res_high_po w=2.85 l=33
-XR2C  R2C R2D VSS sky130_fd_pr__res_high_po w=2.85 l=33
-XR2D  R2D VSS VSS sky130_fd_pr__res_high_po w=2.85 l=33
-XCFF  SENSE FB sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 mult=4             $ ~7 pF: with R1 = R2, matches the pair's ~7 pF of gate at INN (a compensated divider)
+* R1 and R2 (25 kOhm each, four equal units in series: drawn interdigitated A B B A A B B A
+* between two dummies). 25 kOhm, not the plan's 10: the divider loads M6, and with 15 kOhm the
+* open-loop gain at ff, 85 C, 1.62 V was 74.2 dB (trim bench; 73.2 dB with 10 kOhm), too close to
+* the 74 dB of design review R1 (the failures note). R1||R2 = 12.5 kOhm gives 31 nV/rtHz at OUT
+* at 85 C; it also leaves M6 26 uA (1.3 V / 50 kOhm) at code 1023.
+XR1A  SENSE R1B VSS sky130_fd_pr__res_high_po w=2.85 l=55
+XR1B  R1B R1C VSS sky130_fd_pr__res_high_po w=2.85 l=55
+XR1C  R1C R1D VSS sky130_fd_pr__res_high_po w=2.85 l=55
+XR1D  R1D FB VSS sky130_fd_pr__res_high_po w=2.85 l=55
+XR2A  FB R2B VSS sky130_fd_pr__res_high_po w=2.85 l=55
+XR2B  R2B R2C VSS sky130_fd_pr__res_high_po w=2.85 l=55
+XR2C  R2C R2D VSS sky130_fd_pr__res_high_po w=2.85 l=55
+XR2D  R2D VSS VSS sky130_fd_pr__res_high_po w=2.85 l=55
+XCFF  FB SENSE sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 mult=4             $ ~7 pF: with R1 = R2, matches the pair's ~7 pF of gate at INN (a compensated divider)
 XSFB  FB CALB INN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15         $ FB->INN, open in CAL; Ron ~300 ohm
 XSIN  INP CAL INN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15         $ INP->INN, closed in CAL
 

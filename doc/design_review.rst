@@ -1,11 +1,427 @@
+Design review table
+===================
+
+Severity: **major** where a finding breaks a row or a requirement of the specification, leaves
+one unguarded, or breaks the product's use; **minor** where it touches only documents, comments
+or maintenance.
+
+This is the project's one review table. It holds every finding of *Design review of the plan of
+record* (R1 to R7 on the plan of record; R8 to R13, section *Review of the first landing*; R14 to
+R26, section *Review of the drawn core, the model and the datasheet*; R27 to R31, section *Review
+of the third revision of the plan*), the smaller points of those sections, and the two cases of
+the second review of the plan, whose text follows the tables. For each: its severity, the fix
+made or why there is none yet, what covers it, and its latest figure with the run that made it.
+
+Runs named in the tables:
+
+- *CI run of e2e686b*: the signoff runs of ``.ci/run`` on a clean clone of commit e2e686b, ended
+  2026-12-25 13:55 UTC (``signoff run signoff/llatune.toml`` and ``signoff run
+  signoff/llatune_core.toml``, every bench of the core on its extraction from the drawing); the
+  worst figure over tt, ss and ff unless a corner is named.
+- *design runs*: runs on the schematic while designing, named in *Design failures*.
+- *the review's run*: the run or calculation the design review gives in its finding, with the
+  command where it names one. For a finding still open, that figure is the latest one: no run of
+  the project has closed it yet.
+
+Status: *closed* when the fix is made and what covers it is met in the run named; *open*
+otherwise. Open findings belong to an issue: *the range issue* (the current one), *the
+fine-range and model issue* (the next), *the drawing issue*, or *the power-down work*.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 7 29 22 22 6
+
+   * - Finding
+     - Severity
+     - Fix made, or fix planned and its issue
+     - Covered by
+     - Latest figure (run)
+     - Status
+   * - R1. The trim trips at 0.65 V, not at the row's 0.80 V, and truncates (offset)
+     - major: the offset row
+     - Made: the comparator stays on OUT against VREFH; the open-loop gain with Mz off is held at
+       74 dB or more at every corner; a half-step unit on TP while CAL makes the SAR round.
+     - ``trim`` bench, project row ``open_loop_gain`` (>= 74 dB, every corner, the loop opened at
+       AC); row ``offset`` (20 seeds at every corner)
+     - open-loop gain 74.6 dB (ff) to 76.7 dB (ss); largest offset 0.240 mV (ff) (CI run of
+       e2e686b)
+     - closed at the locked corners; R14 finds 73.7 dB at ff, 1.62 V
+   * - R2. Trim range and step follow absolute temperature (offset)
+     - major: the offset row
+     - Made: the pair at W.L = 2304 um2 a side; the trim DAC's units of nfet_01v8 from a local
+       diode (*Changes to the plan of record*, section 5); step and trim DNL rows at every
+       corner.
+     - ``trim`` bench: project rows ``trim_range`` (>= 6 mV), ``trim_step`` (<= 0.3 mV),
+       ``trim_dnl`` (<= 1/4 step), 20 seeds at every corner; row ``offset``
+     - range 6.07 mV (ss); step 0.297 mV (ff); trim DNL 0.098 step (ss) (CI run of e2e686b)
+     - closed at the locked corners; R26 finds the range short of the specification's ±8 mV
+   * - R3. The feedback divider starves M6 at high codes (phase margin, settling)
+     - major: phase margin and settling rows
+     - Made: I7 of 52 units carries M6 and the divider, so that M6 keeps 110 uA or more at code
+       1023 at ss.
+     - ``op`` bench at codes 0, 512, 1023: project row ``m6_current`` (>= 110 uA); row
+       ``phase_margin`` at code 1023
+     - M6 144.9 uA (ss, code 1023); phase margin 63.4 deg (ff) or more (CI run of e2e686b)
+     - closed; R30 finds the bias window too wide for it
+   * - R4. The ladder's DNL sensitivity is about 460 times a unit's sigma (dnl)
+     - major: the dnl row
+     - Made: the model's ladder is its resistor network with each switch's own on-resistance,
+       taken from the transistor ladder's block run at each seed; the model's 16 DC codes
+       include both sides of 255/256, 511/512 and 767/768.
+     - ``model`` bench: rows ``dnl`` (50 seeds at every corner) and ``model_dc`` (16 codes);
+       ``ladder`` bench, project row ``ladder_dnl`` (transistor ladder, no mismatch) as the
+       cross-check
+     - dnl 0.331 LSB (ff); model_dc 0.030 LSB (ff); ladder_dnl 0.193 LSB (ff) (CI run of
+       e2e686b)
+     - closed
+   * - R5. IBIAS has two loads and no owner (offset)
+     - major: the offset row
+     - Made: one diode, XMPB in ``llatune_buffer``; the trim DAC copies PB into a diode of its own
+       units only; the core's benches make IBIAS from an ideal 10 uA source.
+     - ``trim`` bench, row ``trim_range`` at every corner
+     - range 6.07 mV (ss) or more (CI run of e2e686b)
+     - closed
+   * - R6. Mz's replica has no headroom at ss, 1.62 V, -40 C (phase margin, settling)
+     - major: phase margin and settling rows
+     - Made: M6, Mz and the replica of nfet_01v8_lvt; headroom held for every saturated device and
+       the replica's source XMR.
+     - ``op`` bench (schematic buffer and trim DAC): project row ``headroom`` (>= 50 mV) at codes
+       0, 512, 1023, every corner
+     - 87.1 mV (ss, code 1023, the tail) (CI run of e2e686b)
+     - closed at the locked corners; R14 finds 44.2 mV at ff, 1.62 V
+   * - R7. The Miller capacitor's inner node X floats during trim (offset, start-up)
+     - major: the offset row
+     - Made: while NULLEN is low a switch clamps X (to XR since R10); the offset is averaged from
+       2 us after ``done``.
+     - ``cal`` bench: project row ``trim_x_excursion`` (largest abs(V(X) - V(G11)) while NULLEN is
+       low, <= 300 mV), 20 seeds at every corner; row ``offset``
+     - 273 mV (ss) (CI run of e2e686b)
+     - closed
+   * - R8. The first stage is not the specification's (noise, supply, layout)
+     - major: a requirement of the specification (its first stage)
+     - Made: the specification's stage, a pfet_01v8_lvt pair (l = 6) into an nfet_01v8_lvt
+       mirror, its gain reached by sizing; the fold withdrawn (*Changes to the plan of record*,
+       section 1).
+     - rows ``open_loop_gain``, ``headroom``, ``noise``, ``noise_100k``, ``supply_current``
+     - gain as R1; headroom as R6; noise 51.3 uVrms (ss); supply 440.5 uA (tt); spot noise at
+       100 kHz 53.7 nV/rtHz (ss) against the stretch row's 50 (CI run of e2e686b)
+     - closed; the stretch row ``noise_100k`` is missed after three recorded attempts (*Design
+       failures*)
+   * - R9. The open-loop gain that gates the trim disagrees with the loop bench by 14 dB
+       (offset)
+     - major: the offset row's gate
+     - Made: the ``trim`` bench opens the loop at AC (SENSE held at AC ground through 1 GH and
+       1 F, the divider copied as OUT's AC load); the closed-loop ratio had counted the
+       common-mode gain.
+     - ``trim`` bench's ``a0_mid_db`` against the ``loop`` bench's ``t_dc_db`` + 6.02 dB
+     - tt, code 512: 76.2 dB against 76.6 dB, within 0.4 dB (design runs of ``trim`` and
+       ``loop``, *Design failures*, section *Second landing*)
+     - closed
+   * - R10. X's clamp is dragged down with X, and its row cannot see it (trim)
+     - major: the product's use (Mz's junctions near forward bias)
+     - Made: the clamp reference XR, a push-pull copy of the replica (MF sources, MD sinks)
+       (*Changes to the plan of record*, section 6).
+     - ``cal`` bench: project rows ``trim_x_low``, ``trim_x_high``, ``trim_g11_low``,
+       ``trim_g11_high`` (within -0.2 V and VDD + 0.2 V), 20 seeds at every corner
+     - X at least 0.350 V (ff), G11 at least 0.262 V (ss); both at least 1.21 V under VDD + 0.2 V
+       (CI run of e2e686b)
+     - closed
+   * - R11. The trim DAC's step and DNL rows are judged without mismatch (offset)
+     - major: the offset row's trim
+     - Made: the trim rows over 20 seeds at every corner; units of nfet_01v8, four w = 1 l = 20 in
+       series.
+     - project rows ``trim_range``, ``trim_step``, ``trim_dnl`` with 20 samples at every corner
+     - as R2 (CI run of e2e686b)
+     - closed; R26 finds the step's margin 1 %
+   * - R12. The trimmed offset drifts when the temperature moves after start-up (offset)
+     - major: the product's use (one trim, then the whole temperature range)
+     - Made: measured and published (command bench ``drift``, the README's table and the
+       datasheet). Planned: a trim whose weight follows gm1 (with R26), in the fine-range and
+       model issue.
+     - command bench ``drift`` (trim at -40 C, read at 85 C, and the other way, same die),
+       stretch row ``drift`` (<= 0.4 mV, 20 seeds at tt)
+     - 0.499 mV, 3 of 20 seeds over 0.4 mV (CI run of e2e686b)
+     - open: the stretch row is missed
+   * - R13. Comments that the runs contradict
+     - minor: comments
+     - Made: ARST's level (RTL header, buffer header), X's excursion, M6's current, the trim step
+       and PB's pole in ``cells/llatune_buffer.spice`` and ``cells/llatune_trimdac.spice`` quote
+       the runs.
+     - the comments against the runs they quote
+     - PB's pole 2.8 MHz (AC from IBIAS to PB, tt, design run on the schematic); M6 145 to
+       419 uA (``op`` bench, CI run of e2e686b)
+     - closed for the comments it names; the drawn core's review finds three more (smaller
+       points below)
+   * - R14. The first stage runs out of room at ff, 85 C, 1.62 V (INL, offset)
+     - major: a crossing inside the specification's ranges (INL, headroom, gain)
+     - None yet. Planned in the range issue: the mirror's VGS lowered (or the pair's room made
+       otherwise) until the input-referred error changes by at most 0.25 mV over INP 0.15 to
+       0.65 V at every corner, both supply ends and both temperature ends.
+     - planned: that change as a project row, with the ``headroom`` and ``open_loop_gain`` rows,
+       at those conditions; today ``headroom`` and ``open_loop_gain`` run at the locked corners
+       only
+     - ``signoff sim signoff/llatune.toml op --corner ff --at vdd=1.62``: headroom 44.2 mV on XM2
+       at code 0 (row >= 50); open-loop gain 73.7 dB (row >= 74); input-referred error 2.54 mV
+       at code 0, 0.63 mV at 512; INL without mismatch 2.57 LSB (the review's run)
+     - open
+   * - R15. The start-up bench loads the bias with a quarter of its real load (bias current)
+     - major: leaves the bias window unguarded (M6's current, R3)
+     - None yet. Planned in the range issue: ``benches/startup.spice`` loads the bias with the
+       buffer's diode as ``cells/llatune_buffer.spice`` draws it; the bias mended until the row
+       holds at every corner and crossing.
+     - project row ``bias_current`` (5 to 15 uA; 6 to 15 uA planned, R30); later the
+       specification's locked row ``bias_start`` of ``llatune_bias``, loaded by the buffer's
+       diode as drawn, which comes with drawing the bias
+     - IBIAS 15.19 uA at ff with the real diode (row <= 15) where the bench reads 14.97 uA (the
+       review's run)
+     - open
+   * - R16. The model rings where the transistors do not (model)
+     - major: the product's use (a PLL simulated with the model)
+     - None yet. Planned in the fine-range and model issue: the model's second stage as a Miller
+       transconductor, its output impedance falling with frequency as the transistors' does.
+     - planned: a project row comparing the model's 256-code step (overshoot, settling) with
+       the transistors'; no row today
+     - 256-code step 384 to 640 at tt: the model overshoots 74 mV (30 %) and settles in 1002 ns;
+       the transistors do not overshoot and settle in 598 ns (the review's run)
+     - open
+   * - R17. No supply rejection in the model or the datasheet (spurs)
+     - major: the product's use (supply ripple becomes VCO spurs)
+     - None yet. Planned in the fine-range and model issue: a supply-rejection bench at every
+       corner, its curves in the datasheet, a fitted VDD path in the model.
+     - planned: a project row comparing the model's VDD path with the transistors'; no bench
+       today
+     - VDD to OUT, whole chain, code 512, tt: -78 dB at 100 Hz, -42 dB at 100 kHz, -18 dB at
+       1 MHz, a peak of 0.35 at 4 MHz; the model's about 1e-18 (the review's run)
+     - open
+   * - R18. The model's agreement is taken at one trim code (model)
+     - major: the model_dc row
+     - None yet. Planned in the fine-range and model issue: the offset's level dependence fitted
+       at several trim codes.
+     - row ``model_dc``, planned also at trim codes 0 and 63; today at the code the core's own
+       sweep picks
+     - ff, trim code 0: +0.76 LSB at code 1023 (-0.34 at code 0); trim code 63: -0.63 LSB
+       (row <= 0.5) (the review's run)
+     - open
+   * - R19. The datasheet claims a clock that trims wrongly (trim)
+     - major: the product's use (the rules of use)
+     - In the range issue. Made in ``doc/datasheet.py``: the rules of use allow only the clock
+       of every trim run (the corners' parameter fclk, 10 MHz), and the flow's 50 MHz closure is
+       stated as timing alone. ``doc/datasheet.md`` still reads "up to 50 MHz" until it is
+       generated again from a signoff run.
+     - row ``offset`` and the ``cal`` bench's rows, all at fclk = 10 MHz, the one clock now
+       claimed; the flow rows ``flow_setup_50mhz`` and ``flow_hold_50mhz`` for timing alone
+     - ``signoff sim signoff/llatune.toml cal --corner tt --samples 0 --at fclk=50e6``: trim
+       code 32 instead of 33, offset 0.338 mV against 0.087 mV at 10 MHz (the review's run)
+     - open
+   * - R20. The core's extraction for simulation drops a fifth of the capacitance (extraction)
+     - major: the rows judged on the extracted core (phase margin, noise)
+     - None yet. Planned in the range issue: flatten before extracting (the review's trial: every
+       net equal to Magic's, still 113 instances), so that the README's and the datasheet's "every
+       capacitance" holds.
+     - no row yet compares ``layout/pex.py``'s netlist with Magic's flat extraction; the
+       review's comparison against ``signoff extract`` is the check
+     - 5754 fF of wiring against 7006 fF in Magic's flat extraction (``signoff extract``): FB
+       -21 %, PB -29 %, VDD -70 %; junction areas on signal nets 4.8 times Magic's (the
+       review's run)
+     - open
+   * - R21. Nothing checks the common centroid, and the layout fault changes counts (matching)
+     - major: leaves the specification's common-centroid pair unguarded
+     - None yet. Planned in the range issue: a command bench on the drawn core printing the
+       centroid distances of the pair, the mirror, M6 against M11, each trim group and the
+       divider, with project rows; a count-keeping planted fault caught by it.
+     - today LVS only; the planted fault ``pair_unit_swapped`` changes the counts (22/26), so it
+       shows only that LVS counts
+     - the pair's row ``ABBAABBAABBA`` changed to ``ABBAABBAABAB`` moves the halves' centroids
+       2.1 um apart, and LVS passes (the review's run)
+     - open
+   * - R22. The MIM bottom plates face the loop's sensitive nodes (substrate)
+     - major: the product's use (substrate noise into the input)
+     - None yet. Planned in the range issue: top plates on X and FB, bottom plates on OUT and
+       SENSE; the substrate under the passives tapped to VSS.
+     - no bench yet; the drawing and its extraction show the plates' nets
+     - 80 to 100 fF from substrate to FB, about -45 dB across the noise band (the review's
+       calculation, no bench)
+     - open
+   * - R23. M11 is not matched to M6 (Rz tracking)
+     - major: phase margin (Rz's tracking of 1/gm6)
+     - None yet. Planned in the range issue: M11 in the middle of M6's row, a dummy at each end.
+     - planned: R21's centroid bench (M6 against M11) and its row
+     - M11 17.7 um from M6's centroid, no dummy fingers in the row (the review's reading of the
+       drawing)
+     - open
+   * - R24. The specification's own make command fails on a fresh clone (use)
+     - major: the product's use (the specification's usage lines)
+     - None yet. Planned in the range issue: TEMP no longer reaches iverilog; ``make datasheet``
+       starts no run unasked; ``make layout`` runs DRC and LVS; ``CODE=1024`` no longer runs code 0
+       as met; TEMP and CODE in the run folders' names; a way to run a bench on the schematic.
+     - no test yet runs the specification's usage lines; the review's run of them is the check
+     - ``make loop CORNER=ss TEMP=-40`` stops with "iverilog: Error opening temporary file
+       -40/ivrlg..."; ``make loop CODE=1024`` simulates code 0 and says it met (the review's
+       run)
+     - open
+   * - R25. The layout scripts repeat their helpers (maintenance)
+     - minor: maintenance
+     - None yet. Planned in the drawing issue: one drawing module of primitives that every part
+       script uses.
+     - the core's DRC, LVS and extraction (configuration ``llatune_core``) must come out as
+       before
+     - 2,324 lines of Python in six files; ``snap``, ``rect`` and ``via1`` four times each,
+       ``via2`` five times with differing geometry (the review's count)
+     - open
+   * - R26. The trim range falls short of the specification's ±8 mV, and the step holds by 1 %
+       (offset)
+     - major: a requirement of the specification (the trim DAC's ±8 mV)
+     - None yet. Planned in the fine-range and model issue: a unit current that follows gm1, so
+       that the step stays flat over temperature and process, sized for ±8 mV at tt with margin
+       at every corner; until then the datasheet gives the range as measured.
+     - project rows ``trim_range`` (>= 6 mV) and ``trim_step`` (<= 0.3 mV), 20 seeds at every
+       corner; no row holds the ±8 mV yet
+     - over 20 seeds: range 7.16 to 8.38 mV at tt (median 7.68), 6.07 to 7.15 mV at ss; step
+       at ff 0.297 mV on the project's seeds, 0.303 mV on a draw never used in design (the
+       review's run)
+     - open
+   * - R27. Power-down with the clock stopped leaves the trim unfinished (mode change)
+     - major: the product's use (power-down)
+     - None yet (power-down is not built). Planned in the power-down work: ``done`` by cycle 456
+       after PD falls, and the rule of use: the clock runs until ``done``.
+     - planned: the power-down rows of the plan of record (*llatune architecture*, section
+       *Power-down with retention*: wake-up, PD during trim); none today
+     - a case on the plan, no run: after PD falls the trim needs 200 + 256 cycles, so with the
+       clock stopped after the first 256 ``done`` never comes (the review's case)
+     - open
+   * - R28. An ``rst_n`` pulse just after PD falls skips the wait (mode change)
+     - major: the offset row after wake-up
+     - None yet (power-down is not built). Planned in the power-down work: PD through two flops,
+       the 200-cycle wait armed on PD's fall and kept through ``rst_n``; the gate line counted in
+       the wake-up budget (30 us, not 20).
+     - planned: the power-down rows of the plan of record (wake-up time and offset); none
+       today
+     - ``rst_n`` low 0.5 to 1.5 us after PD falls: bits 5 to 3 decided 5.6 to 13.6 us after PD
+       falls, while the bias needs up to 10 us and the trim DAC's gate line about 9 us more at
+       ss (the review's timing on the plan)
+     - open
+   * - R29. The kept trim misses its row once the temperature has moved (mode change)
+     - major: the offset row after wake-up
+     - None yet. Planned in the fine-range and model issue: the wake-up offset judged with trim
+       and wake at opposite ends of the temperature range, met by a trim whose weight does not
+       follow temperature (R26) or by a new trim on wake.
+     - today the stretch row ``drift`` (R12) measures the same move without power-down
+     - trimmed at 27 C, woken at -40 C: the weight moves from 0.250 to 0.212 mV a step, and a die
+       of -2.8 mV native offset reads -0.54 mV against ±0.4 mV (the review's calculation)
+     - open
+   * - R30. The bias window allows a current that starves M6 (budget)
+     - major: phase margin at code 1023 (R3)
+     - None yet. Planned in the range issue: the window 6 to 15 uA with margin at every corner
+       and crossing; trim range and step added to the crossings' table.
+     - project rows ``bias_current`` (5 to 15 uA today) and ``m6_current`` (>= 110 uA)
+     - at 5 uA M6 keeps about 87 uA at code 1023 beside the divider's 39 uA (under R3's 110 uA);
+       ff reads 14.97 uA, 15.19 uA with the real diode (the review's calculation and run)
+     - open
+   * - R31. Drawing the ladder would move the noise row off its definition (budget)
+     - major: the noise row's definition
+     - None yet (the ladder is not drawn). Planned in the drawing issue: the noise row's bench
+       includes the schematic ladder itself; a project row gives the noise with the drawn
+       ladder.
+     - row ``noise``, today with the schematic ladder as the specification defines it
+     - once the ladder's extraction filters its noise, the signed-off figure would read a few
+       per cent low (the review's estimate; no run before the ladder is drawn)
+     - open
+   * - Second review, case 1. A trim that starts before the bias runs
+     - major: the offset row
+     - Made: the rule for ``rst_n`` (low until at least 20 us after VDD reaches 1.62 V with the
+       references valid); the ``cal`` bench ramps VDD and releases ``rst_n`` at that minimum.
+     - ``cal`` bench: project rows ``release_wait`` (<= 20 us) and ``trim_done`` (<= 256), row
+       ``offset``
+     - ``release_wait`` 20 us and ``trim_done`` 256 in all 60 seeded runs; largest offset
+       0.240 mV (ff) (CI run of e2e686b)
+     - closed; R28 carries it to power-down
+   * - Second review, case 2. LD after ``done`` without the start-up clock
+     - major: the product's use (the clock stopped after ``done``)
+     - Made: ``ld = done ? d : 512``, combinational; the clock may stop after ``done``.
+     - logic bench (clock stopped after ``done``, seven changes of D), project row ``logic``;
+       planted fault ``ld_registered``
+     - ``logic`` 0 failures; ``ld_registered`` caught (CI run of e2e686b)
+     - closed
+
+Smaller points
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 7 27 22 16 6
+
+   * - Point (section)
+     - Severity
+     - Fix made, or fix planned and its issue
+     - Covered by
+     - Latest figure (run)
+     - Status
+   * - Noise at ss with res_high_po high and 85 C, about 46 nV/rtHz and 44 uVrms (plan of
+       record)
+     - major: the noise rows
+     - Made: the budget's targets set at 48 nV/rtHz and 50 uVrms.
+     - rows ``noise`` (<= 80 uVrms) and ``noise_100k`` (stretch, <= 50 nV/rtHz), every corner at
+       85 C
+     - 51.25 uVrms and 53.73 nV/rtHz at ss, over both budget targets; the noise row met (CI run
+       of e2e686b)
+     - open: the stretch row is missed (R8)
+   * - The offset row is 60 start-up transients: one run held to 3 CPU-minutes (plan of record)
+     - minor: run time
+     - Made: one cal run timed on the drawn core's merged extraction.
+     - the README's timing of one run
+     - 37 s of one core at tt, code 512 (``signoff sim``, named in the README)
+     - closed
+   * - Without a clock, or with ``rst_n`` held low, OUT sits at an open-loop level and ``done``
+       stays low (plan of record)
+     - minor: documents
+     - Made: the datasheet's rules of use (rule 4) and its table of modes, and the README's rules
+       of use, state it.
+     - project row ``logic_reset`` (the SAR's reset bench: power-up with no clock among its
+       cases)
+     - 0 failures (CI run of e2e686b)
+     - closed
+   * - Two review documents; the specification names this file for the table (drawn core)
+     - minor: documents
+     - Made: the review table of the first landing merged here and its file removed.
+     - this file
+     - one table, R1 to R31 and both cases
+     - closed in ``doc/``; the README's list of files still names the removed file
+   * - The datasheet's header names a build folder of another machine (drawn core)
+     - minor: documents
+     - Made in ``doc/datasheet.py``: the header names the runs by paths relative to the checkout
+       that holds them, and the checkout by its HEAD alone.
+     - the generated header
+     - ``doc/datasheet.md`` of the CI run of e2e686b still names that folder until it is
+       generated again
+     - open
+   * - Comments that the runs contradict: the trim DAC's header, XCC's phase margin, the bias
+       spread (drawn core)
+     - minor: comments
+     - None yet: each comment to say what the runs show, as for R13. No issue is named for it
+       yet.
+     - the comments against the runs they quote
+     - the review's reading of the cells
+     - open
+   * - In ``model_cal`` the half-step unit is half the LSB weight instead of measured, and the
+       comparator has no offset (drawn core)
+     - minor: the model's calibration record, which no row of the specification reads
+     - None yet: the half-step unit measured and the comparator's offset modelled. No issue is
+       named for it yet.
+     - project row ``model_cal``
+     - 0 failures (CI run of e2e686b), with the unit and offset as the review describes
+     - open
+
 Second review of the plan: cases that held
-============================================
+------------------------------------------
 
 Cases found by reading the plan and the specification in a second review, each checked here by the
 shortest run that shows it, and kept as a row or a test of the project.
 
 1. A trim that starts before the bias runs
-------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The plan gave no minimum time for ``rst_n`` low after power-up, and nothing tells the logic that
 the bias is ready. The bias may need up to 10 us after VDD reaches 1.62 V. If ``rst_n`` rises at
@@ -22,8 +438,8 @@ the same 20 seeds lie within -0.106 to +0.093 mV (signoff sim runs of 2026-12-25
 What stands now:
 
 - the rule: ``rst_n`` stays low until at least 20 us after VDD reaches 1.62 V and the references
-  are valid. It is written in the header of ``rtl/llatune_cal.sv`` and in the README, and it goes
-  into the datasheet;
+  are valid. It is written in the header of ``rtl/llatune_cal.sv``, in the README and in the
+  datasheet's rules of use (rule 1);
 - the cal bench ramps VDD and the references from 0 in 1 us and releases ``rst_n`` at exactly that
   minimum (20 us after VDD reaches 1.62 V, or its final value when lower); it prints
   ``release_us``, ``done_us`` and ``done_cycle``, and the offset row (20 seeds at every corner)
@@ -36,7 +452,7 @@ The start-up bench gives the bias within 10 % of its final current 2.6 us (tt) t
 after VDD reaches 1.62 V, inside the 20 us.
 
 2. LD after ``done`` without the start-up clock
------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The plan wrote "``done = 1`` with ``ld = d`` by cycle 256", which an RTL designer may read as a
 register clocked by ``clk``, or as a single load. A user of a low-noise VCO will stop the 10 MHz
@@ -47,7 +463,7 @@ cal runs hold ``d`` fixed.
 What stands now:
 
 - ``ld = done ? d : 512`` is combinational in ``rtl/llatune_cal.sv``, and the header says that the
-  clock may stop after ``done``; the README says so, and the datasheet will (pending);
+  clock may stop after ``done``; the README and the datasheet's rules of use (rule 3) say so;
 - the logic bench stops ``clk`` after ``done``, changes ``d`` seven times and checks ``ld`` after
   each change, checks that the state holds with the clock stopped, and that a reset without a clock
   returns the logic to the trim state; its ``failures`` count is the project row ``logic``;

@@ -55,7 +55,7 @@ def main():
     ax.set_xlabel("um")
     ax.set_title(f"llatune_core, {x1 - x0:.0f} x {y1 - y0:.0f} um (build/layout/llatune_core.gds)",
                  fontsize=8)
-    ax.legend(loc="upper right", fontsize=5, ncol=3)
+    ax.legend(loc="upper center", bbox_to_anchor=(0.5, -0.07), fontsize=5, ncol=9)
     fig.tight_layout()
     fig.savefig(png)
     print(f"plot_layout: {png}")

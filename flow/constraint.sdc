@@ -1,6 +1,6 @@
 # llatune_cal: timing constraints, for the flow and for sign-off STA (flow/sta.tcl).
 # The period is ::llatune_period_ns when the caller sets it, else 20 ns: the flow routes at the
-# fastest clock the SAR may see (50 MHz); STA judges 100 ns (10 MHz start-up clock) and 20 ns.
+# 50 MHz, a timing margin only (the trim is shown at 10 MHz alone, design review R19); STA judges 100 ns (10 MHz start-up clock) and 20 ns.
 # Port budgets count from the mean clock arrival at the registers once the tree is built
 # ('signoff help timing'): source it again after CTS with ::clock_tree_built = 1.
 

@@ -5,19 +5,27 @@ Cells from the kit's Magic generators (layout/llatune_core.tcl; found here by th
 names lcp_*), placed and wired with gdstk. draw(lib) returns the cell and its ports
 {name: (layer, datatype, box)}; the core's top script (layout/llatune_core.py) places it.
 
-- Cc (OUT to X, six 30 x 25 um units), CFF (SENSE to FB, four 30 x 30 um) and CPB (PB to VDD, one
-  unit) are the generator's columns (it joins the plates along a column): the top plate (the first net) on met4, the bottom plate on
-  met3, reached through a met3 tongue at the array's right edge.
+- Cc (X to OUT, six 30 x 25 um units), CFF (FB to SENSE, four 30 x 30 um) and CPB (PB to VDD, one
+  unit) are the generator's columns (it joins the plates along a column): the top plate (the
+  first net: capm, met4) on X, FB and PB, the bottom plate (met3, the side with the larger
+  capacitance to the substrate) on OUT, SENSE and VDD, driven nodes (design review R22); the
+  bottom plate is reached through a met3 tongue at the array's right edge.
 - The divider: R1 (SENSE to FB) and R2 (FB to VSS) each four equal res_high_po units (w = 2.85,
-  l = 33) in series, interdigitated A B B A A B B A between a dummy at each end (dummies' ends on
+  l = 55) in series, interdigitated A B B A A B B A between a dummy at each end (dummies' ends on
   VSS), so that both halves see the same gradients; series links on met2 tracks above and below
   the bars.
 - RPB (IBIAS to PB), one bar beside them.
+- The substrate under all of them is tapped to VSS (R22): a p-tap ring round the passives, a
+  p-tap strip between every two bars and above the bars, and p-tap strips across under the MIM
+  columns (the kit's DRC decks, KLayout's and Magic's, allow tap under capm; the strips keep
+  1.1 um or more from the resistors' implant, farther than the generator's own guard ring).
 """
 import gdstk
 
 GRID = 0.005
 M1, V1, M2, V2, M3, V3, M4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
+TAP, LICON, LI, MCON, PSDM = (65, 44), (66, 44), (67, 20), (67, 44), (94, 20)
+TW = 0.41            # p-tap strip width (tap enclosing one licon row by 0.12)
 PITCH = 6.0          # divider bars, centre to centre
 ORDER = "DABBAABBAD"
 MIM_Y = 4.0          # the MIMs' lower edge: y from 0 to MIM_Y is left for the core's wires
@@ -60,6 +68,23 @@ def via2(cell, x0, y0, x1, y1):
     vias(cell, V2, 0.2, 0.2, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
 
 
+def tapbar(cell, x0, y0, x1, y1, metal=False):
+    """A p-tap strip: tap and li with one licon row (and met1 with mcons if metal), in p+
+    implant; the cuts keep TW + 0.25 from both ends, where the strip meets another."""
+    for layer in (TAP, LI) + ((M1,) if metal else ()):
+        rect(cell, layer, x0, y0, x1, y1)
+    rect(cell, PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    e = TW + 0.25
+    if x1 - x0 > y1 - y0:
+        vias(cell, LICON, 0.17, 0.17, x0 + e, y0 + 0.12, x1 - e, y1 - 0.12)
+        if metal:
+            vias(cell, MCON, 0.17, 0.19, x0 + e, y0 + 0.06, x1 - e, y1 - 0.06)
+    else:
+        vias(cell, LICON, 0.17, 0.17, x0 + 0.12, y0 + e, x1 - 0.12, y1 - e)
+        if metal:
+            vias(cell, MCON, 0.17, 0.19, x0 + 0.06, y0 + e, x1 - 0.06, y1 - e)
+
+
 def find_cell(lib, instance):
     """The generated cell whose instance in the generator's top carries this name."""
     for c in lib.cells:
@@ -100,9 +125,11 @@ def place_mim(top, lib, instance, ox, oy, top_net, bot_net, ports):
 def draw(lib):
     top = gdstk.Cell("llatune_lcp")
     ports = {}
-    box = place_mim(top, lib, "lcp_cc", 0.0, MIM_Y, "OUT", "X", ports)
-    box = place_mim(top, lib, "lcp_cff", box[2] + 6.0, MIM_Y, "SENSE", "FB", ports)
-    box = place_mim(top, lib, "lcp_cpb", box[2] + 6.0, MIM_Y, "PB", "VDD", ports)
+    # top plate first: X over OUT, FB over SENSE (R22), PB over VDD
+    cc = place_mim(top, lib, "lcp_cc", 0.0, MIM_Y, "X", "OUT", ports)
+    cff = place_mim(top, lib, "lcp_cff", cc[2] + 6.0, MIM_Y, "FB", "SENSE", ports)
+    box = place_mim(top, lib, "lcp_cpb", cff[2] + 6.0, MIM_Y, "PB", "VDD", ports)
+    mim_x1, mim_y1 = box[2], max(cc[3], cff[3], box[3])
     # MIM ports must not clash with the divider's: the divider's own pads take other names
     mim_ports = dict(ports)
     ports.clear()
@@ -185,4 +212,28 @@ def draw(lib):
     hi = (rend[-1][0] + x, rend[-1][1] + y, rend[-1][2] + x, rend[-1][3] + y)
     port_pad(hi, "IBIAS", y_up)
     port_pad(lo, "PB", below[-1] - 6.0)
+
+    # ---- the substrate under the passives, tapped to VSS (R22): a ring round them all (met1 on
+    # it), strips between the bars and above them (the bars' implant edge 1.1 um or more away),
+    # and strips across under the MIM columns every 12 um
+    bx0 = 4.0 + rx0 - 3.0                       # the ring's left side, 3 um left of bar 0
+    bx1 = max(mim_x1, x + qx1) + 2.0
+    by0 = oy + ry0 - 1.2 - TW                   # under the bars' implant by 1.2 um
+    by1 = mim_y1 + 1.0 + TW
+    tapbar(top, bx0, by0, bx1, by0 + TW, metal=True)
+    tapbar(top, bx0, by1 - TW, bx1, by1, metal=True)
+    tapbar(top, bx0, by0, bx0 + TW, by1, metal=True)
+    tapbar(top, bx1 - TW, by0, bx1, by1, metal=True)
+    yb1 = oy + ry1 + 1.2                        # over the bars' implant by 1.2 um
+    tapbar(top, bx0, yb1, bx1, yb1 + TW)
+    for i in range(len(ORDER)):                 # between the bars, and between the last and RPB
+        xm = 4.0 + (i + 0.5) * PITCH if i < len(ORDER) - 1 else (4.0 + i * PITCH + x) / 2
+        tapbar(top, xm - TW / 2, by0, xm + TW / 2, yb1 + TW)
+    n = int((mim_y1 - MIM_Y) // 12.0)
+    for k in range(n + 1):                      # under the MIMs, from their lower edge up
+        yk = MIM_Y - 1.0 + k * (mim_y1 - MIM_Y + 1.0) / (n + 1)
+        tapbar(top, bx0, yk, bx1, yk + TW)
+    # the ring to VSS: met1 from the left dummy's lower end pad to the ring's left side
+    pd = d[0][0]
+    rect(top, M1, bx0, pd[1], pd[2], pd[3])
     return top, ports

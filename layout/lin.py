@@ -12,8 +12,8 @@ Floorplan, left to right:
   a 5.5 um gap with the INP/INN joins (met3, the INP pad on it) and the TP/TN jogs (met2);
   top right: tail + bias diode in one 28-finger row (w16 l2, the diode's 4 fingers in the
   middle) and the inverter's PMOS, in one n-tap ring; its S bus is the pair's S1 line;
-  bottom right: a p-tap ring (VSS) round the NMOS mirror (ABBA, dummies at the ends) and the
-  CAL switches with the inverter's NMOS.
+  bottom right: a p-tap ring (VSS) round the NMOS mirror (24 fingers, drain strips ABBA ABBA
+  ABBA, a dummy at each end) and the CAL switches with the inverter's NMOS.
 VDD is a met2 rail along the top, VSS a met2 rail along the bottom; signal pads are met3.
 Nothing on met4 or above.
 """
@@ -331,8 +331,19 @@ def draw(lib):
         d.rect(M1, s[0], y, s[2], s[1] + 0.05)
         d.via1(xc(s), y)
     d.hline(M2, x_sj - 0.25, max(sdr) + 0.25, yS1)      # S1 = the tail's S bus
-    # the inverter's PMOS sits in the tail's ring, right of the tail
-    x_ip = snap(t.bbox[2] + 1.0 + 1.7)
+    # the mirror's row (below, in the p-tap ring) sets the x of everything right of it: its left
+    # dummy 1 um inside the ring, then the 24 fingers, then the right dummy (dgap between them)
+    mir, ndum = cells["lin_mir"], cells["lin_ndum"]
+    nw = max(b[1][0] for b in (p.bounding_box() for p in ndum.polygons if (p.layer, p.datatype) == DIFF))
+    nbw = ndum.bounding_box()[1][0]
+    mdw = max(b[1][0] for b in (p.bounding_box() for p in mir.polygons if (p.layer, p.datatype) == DIFF))
+    xdl = snap(xR + RW + 1.0 + nbw)
+    Xm = snap(xdl + nw + dgap + mdw)
+    xdr = snap(Xm + mdw + dgap + nw)
+    swh = cells["lin_sw"].bounding_box()[1][0]
+    # the inverter's PMOS sits in the tail's ring, right of the tail, and right of the mirror's
+    # row by the switches' column (x_ip - 5.6 is the leftmost switch, 3 um clear of the dummy)
+    x_ip = snap(max(t.bbox[2] + 1.0 + 1.7, xdr + nbw + 3.0 + swh + 5.6 + 0.5))
     tL, tR = xR, snap(x_ip + 1.7 + RW)
     tB = snap(yVt - W / 2 - 0.6 - RW)
     d.ring(tL, tB, tR, Ytop, "n")
@@ -357,23 +368,21 @@ def draw(lib):
     # ------------------------------------------------------------ mirror and switches
     rT = snap(tB - 0.25 - 1.5)             # p-tap ring top, clear of the tail's n-well
     xr0, xr1 = snap(xR + RW), snap(tR - RW)   # p-tap ring inner left / right
-    mir, ndum = cells["lin_mir"], cells["lin_ndum"]
-    nw = max(b[1][0] for b in (p.bounding_box() for p in ndum.polygons if (p.layer, p.datatype) == DIFF))
-    nbw = ndum.bounding_box()[1][0]
-    mdw = max(b[1][0] for b in (p.bounding_box() for p in mir.polygons if (p.layer, p.datatype) == DIFF))
     m0 = Dev(gdstk.Cell("tmp"), mir, 0, 0)
     Ym = snap(rT - RW - 0.6 - W / 2 - (m0.gates[0][3] + 0.45 - 0.3))   # TP line under the ring top
-    xdl = snap(xr0 + 1.0 + nbw)
-    Xm = snap(xdl + nw + dgap + mdw)
-    xdr = snap(Xm + mdw + dgap + nw)
     m = Dev(top, mir, Xm, Ym)
     mdl = Dev(top, ndum, xdl, Ym)
     mdr = Dev(top, ndum, xdr, Ym)
+    # drain strips, each shared by two fingers, in the pattern ABBA ABBA ABBA (A = XM3, the
+    # diode on TP; B = XM4 on TN): both halves have their centroid at the row's centre
+    MIR = "ABBA" * 3
+    assert len(MIR) == len(m.strips) // 2
+    diode = [2 * j + 1 for j, ch in enumerate(MIR) if ch == "A"]
     g = m.gates
     bt = snap(g[0][3] + 0.45)
     yTPm = snap(bt - 0.3)
     d.rect(M1, g[0][0], g[0][1], g[-1][2], bt)
-    for k in (1, len(m.strips) - 2):       # XM3 drains (TP) join the gate bar
+    for k in diode:                        # XM3 drains (TP) join the gate bar
         s = m.strips[k]
         d.rect(M1, g[k - 1][2], s[3] - 0.05, g[k][0], g[k][1] + 0.05)
     for gp in g:
@@ -385,7 +394,7 @@ def draw(lib):
     for k, s in enumerate(m.strips):
         if k % 2 == 0:
             y = yVm
-        elif k in (1, len(m.strips) - 2):
+        elif k in diode:
             continue
         else:
             y = yTNm

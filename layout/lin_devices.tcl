@@ -27,8 +27,8 @@ lin_gen sky130_fd_pr__pfet_01v8_lvt lin_pdum  200 w 16 l 6 nf 1 guard 0 topc 1 b
 # Fingers of w16 rather than the schematic's w32 (same total W): a 32 um tall p-diffusion
 # cannot have an n-tap within the 15 um that latch-up rule LU.3 asks.
 lin_gen sky130_fd_pr__pfet_01v8_lvt lin_tail  250 w 16 l 2 nf 28 guard 0 topc 1 botc 0
-# NMOS mirror: 8 fingers, drains paired ABBA by wiring, w11 l4
-lin_gen sky130_fd_pr__nfet_01v8_lvt lin_mir   300 w 11 l 4 nf 8 guard 0 topc 1 botc 0
+# NMOS mirror: 24 fingers (12 a side), drains paired ABBA ABBA ABBA by wiring, w11 l4
+lin_gen sky130_fd_pr__nfet_01v8_lvt lin_mir   300 w 11 l 4 nf 24 guard 0 topc 1 botc 0
 lin_gen sky130_fd_pr__nfet_01v8_lvt lin_ndum  350 w 11 l 4 nf 1 guard 0 topc 1 botc 0
 # calibration switches and the CAL inverter
 lin_gen sky130_fd_pr__nfet_01v8     lin_sw    400 w 4 l 0.15 nf 1 guard 0 topc 1 botc 0

@@ -5,18 +5,19 @@ The core is four parts, each drawn by its own gdstk module from device cells tha
 Magic generators make (the Tcl script beside each module):
   lin   the input stage: the common-centroid pfet_01v8_lvt pair, the nfet_01v8_lvt mirror, the
         tail and the bias diode, the CAL switches                     (layout/lin.py)
-  lout  the output stage: M6 with its replica M11 and MD beside it, M7, Mz, M10/MF, the NULLEN
-        and ARST switches                                             (layout/lout.py)
+  lout  the output stage: M6 with its replica M11 in the middle of its row and MD beside it, M7,
+        Mz, M10/MF, the NULLEN and ARST switches                      (layout/lout.py)
   ltd   the trim DAC: one array of stacked units, each binary group about the centre, dummies
         round it, and its switches                                    (layout/ltd.py)
-  lcp   the passives: Cc, CFF and CPB as MIM columns, the interdigitated divider, RPB
-                                                                      (layout/lcp.py)
+  lcp   the passives: Cc, CFF and CPB as MIM columns (top plates on X, FB, PB), the
+        interdigitated divider, RPB, over a p-tap grid on VSS          (layout/lcp.py)
 This script runs the generators, places the parts and draws the wires between them:
 horizontal runs on met3 in the channels between the parts (the parts use met3 inside), vertical
-runs on met4 (no part but lcp's MIM plates uses met4), a via3 at every corner, and via stacks
-down to the parts' pads. Every port of the core is labelled on met4 in the top cell, and so are
-the inner nets that benches probe (TP, TN, PB, X, G11, XR). Writes build/layout/llatune_core.gds,
-then extracts it for simulation (layout/pex.py: build/layout/llatune_core_pex.spice).
+runs on met4 (no part but lcp's MIM plates uses met4, so they may cross a part: ltd's come down
+over lout), a via3 at every corner, and via stacks down to the parts' pads. Every port of the
+core is labelled on met4 in the top cell, and so are the inner nets that benches probe (TP, TN,
+PB, X, G11, XR). Writes build/layout/llatune_core.gds, then extracts it for simulation
+(layout/pex.py: build/layout/llatune_core_pex.spice).
 """
 import os
 import subprocess
@@ -189,17 +190,21 @@ class Top:
 def main():
     drawn = parts()
     t = Top(drawn)
-    # ---- floorplan: the input stage along the bottom; above a channel, the passives, the
-    # output stage and the trim DAC side by side, with a channel between the last two
+    # ---- floorplan: the input stage along the bottom; above a channel, the passives and the
+    # output stage side by side, and the trim DAC over the output stage. lout leaves met4 free:
+    # ltd's wires come down over it on met4, between lout's foot pads and its OUT pad: TN, TP
+    # and VSS straight down from ltd's pad staircase, PB, VDD and CAL from verticals 9, 6 and
+    # 3 um left of it
     t.place("lin", 0.0, 0.0)
     yrow = 70.0
     t.place("lcp", 0.0, yrow)
     t.place("lout", 135.0, yrow)
-    c1 = t.box("lout")[2] + 2.5                  # first vertical of the channel left of ltd
-    t.place("ltd", c1 + 18.0, yrow)
+    x_ltd = t.pad("lout", "VSS")[3][2] + 13.0
+    t.place("ltd", x_ltd, t.box("lout")[3] + 5.0)
+    x_pb, x_vdd, x_cal = x_ltd - 9.0, x_ltd - 6.0, x_ltd - 3.0
+    assert t.pad("ltd", "TP")[3][2] + 3.0 < t.pad("lout", "OUT")[3][0]
     # channel tracks (met3) between the input stage and the row above
     y = dict(TN=49.0, TP=50.6, CAL=52.2, FB=53.8, IBIAS=55.4, PB=57.0, X=58.6, OUT=60.2, VSS=62.6)
-    x_pb, x_vdd, x_cal = c1 + 1.0, c1 + 8.0, c1 + 13.0
 
     def up(net, part, port, yt, w=W4):
         """A pad straight up or down on met4 to its channel track."""
@@ -221,25 +226,26 @@ def main():
     t.path("CAL", [(t.pad("ltd", "CAL")[1], yc), (x_cal, yc), (x_cal, y["CAL"])])
     t.corner("CAL", x_cal, y["CAL"])
     track("CAL", [x0, x_cal])
-    # FB: lin; lcp's divider tap and CFF's bottom plate joined by a met3 run under the MIMs
+    # FB: lin; lcp's divider tap and CFF's top plate (met4, from its centre straight down) joined
+    # by a met3 run in the gap under the MIMs, then down right of CFF to the channel
     x0 = up("FB", "lin", "FB", y["FB"])
-    _, xf, yf, _ = t.pad("lcp", "FB@mim")
+    _, xf, yf, _ = t.pad("lcp", "SENSE@mim")    # CFF's bottom-plate tongue, at its right
     xfv = xf + 0.5
-    t.drop("FB", "lcp", "FB@mim", at=(xfv, yf))
+    _, xp, yp, _ = t.pad("lcp", "FB@mim")
     # the gap between the divider's pads and the MIMs (lcp's y = 0 to MIM_Y, its own y)
     import lcp
     yg = t.at["lcp"][1] + lcp.MIM_Y - 3.0
     xd, yd = t.drop("FB", "lcp", "FB")
-    t.path("FB", [(xd, yd), (xd, yg), (xfv, yg)])
-    t.corner("FB", xfv, yg)
-    t.path("FB", [(xfv, yf), (xfv, y["FB"])])
+    t.path("FB", [(xp, yp), (xp, yg)])
+    t.corner("FB", xp, yg)
+    t.path("FB", [(xd, yd), (xd, yg), (xfv, yg), (xfv, y["FB"])])
     t.corner("FB", xfv, y["FB"])
     track("FB", [x0, xfv])
-    # SENSE: the divider's top and CFF's top plate, over the gap
+    # SENSE: the divider's top and CFF's bottom plate (the tongue), over the gap
     xs, ys = t.drop("SENSE", "lcp", "SENSE")
-    _, xp, yp, _ = t.pad("lcp", "SENSE@mim")
-    t.path("SENSE", [(xs, ys), (xs, yg + 1.6), (xp, yg + 1.6), (xp, yp)])
-    t.label("SENSE", xp, yp)
+    t.drop("SENSE", "lcp", "SENSE@mim", at=(xfv, yf))
+    t.path("SENSE", [(xs, ys), (xs, yg + 1.6), (xfv, yg + 1.6), (xfv, yf)])
+    t.label("SENSE", xfv, yf)
     # IBIAS: lin; lcp's RPB end, out of the passives to the right, then down
     x0 = up("IBIAS", "lin", "IBIAS", y["IBIAS"])
     xi, yi = t.drop("IBIAS", "lcp", "IBIAS")
@@ -247,36 +253,34 @@ def main():
     t.path("IBIAS", [(xi, yi), (xi, yg - 1.6), (xr, yg - 1.6), (xr, y["IBIAS"])])
     t.corner("IBIAS", xr, y["IBIAS"])
     track("IBIAS", [x0, xr])
-    # PB: lin, RPB's other end, CPB's top plate, lout and ltd (through stubs into the channel)
-    xs_pb = [up("PB", "lin", "PB", y["PB"]), up("PB", "lcp", "PB", y["PB"])]
+    # PB: lin, RPB's other end, CPB's top plate, lout (straight down over its output row) and
+    # ltd (through a stub to its vertical)
+    xs_pb = [up("PB", "lin", "PB", y["PB"]), up("PB", "lcp", "PB", y["PB"]),
+             up("PB", "lout", "PB", y["PB"])]
     _, xc, yc, _ = t.pad("lcp", "PB@mim")
     t.path("PB", [(xc, yc), (xc, y["PB"])])
     t.corner("PB", xc, y["PB"])
     xs_pb.append(xc)
-    for part in ("lout", "ltd"):
-        _, yy = t.drop("PB", part, "PB", to=M3)
-        t.path("PB", [(t.pad(part, "PB")[1], yy), (x_pb, yy)])
-        t.corner("PB", x_pb, yy)
-    top_pb = max(t.pad(p, "PB")[2] for p in ("lout", "ltd"))
-    t.path("PB", [(x_pb, top_pb), (x_pb, y["PB"])])
+    _, yy = t.drop("PB", "ltd", "PB", to=M3)
+    t.path("PB", [(t.pad("ltd", "PB")[1], yy), (x_pb, yy), (x_pb, y["PB"])])
     t.corner("PB", x_pb, y["PB"])
     xs_pb.append(x_pb)
     track("PB", xs_pb)
-    # X: Cc's bottom plate (tongue at the column's right) and lout
+    # X: lout and Cc's top plate (met4, down from 9 um right of its centre)
     x0 = up("X", "lout", "X", y["X"])
-    _, xx, yx, _ = t.pad("lcp", "X@mim")
-    xxv = xx + 3.0
-    t.drop("X", "lcp", "X@mim", to=M3)
-    t.path("X", [(xx, yx), (xxv, yx), (xxv, y["X"])])
-    t.corner("X", xxv, y["X"])
-    track("X", [x0, xxv])
-    # OUT: lout's OUT spine and Cc's top plate
-    x0 = up("OUT", "lout", "OUT", y["OUT"])
-    _, xo, yo, _ = t.pad("lcp", "OUT@mim")
+    _, xo, yo, _ = t.pad("lcp", "X@mim")
     xov = xo + 9.0
-    t.path("OUT", [(xov, yo), (xov, y["OUT"])])
-    t.corner("OUT", xov, y["OUT"])
-    track("OUT", [x0, xov])
+    t.path("X", [(xov, yo), (xov, y["X"])])
+    t.corner("X", xov, y["X"])
+    track("X", [x0, xov])
+    # OUT: lout's OUT spine and Cc's bottom plate (tongue at the column's right)
+    x0 = up("OUT", "lout", "OUT", y["OUT"])
+    _, xx, yx, _ = t.pad("lcp", "OUT@mim")
+    xxv = xx + 3.0
+    t.drop("OUT", "lcp", "OUT@mim", to=M3)
+    t.path("OUT", [(xx, yx), (xxv, yx), (xxv, y["OUT"])])
+    t.corner("OUT", xxv, y["OUT"])
+    track("OUT", [x0, xxv])
     # VSS: lout, ltd, the divider; down to lin's VSS rail at the left
     xs_vss = [up("VSS", "lout", "VSS", y["VSS"], WP), up("VSS", "ltd", "VSS", y["VSS"], 0.6),
               up("VSS", "lcp", "VSS", y["VSS"], WP)]

@@ -16,9 +16,10 @@ magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 lcp_cff w 30 l 30 nx 1 ny 4
 # CPB: one unit of 30 x 30 um
 box 400 0 400 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 lcp_cpb w 30 l 30
-# divider unit: res_high_po w = 2.85, l = 33 (four in series make R1, four R2)
+# divider unit: res_high_po w = 2.85, l = 55 (four in series make R1, four R2); no guard ring:
+# layout/lcp.py draws p-tap strips between the bars and a ring round them all
 box 600 0 600 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 lcp_rdiv l 33 guard 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 lcp_rdiv l 55 guard 0
 # RPB: res_high_po w = 0.69, l = 20
 box 700 0 700 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 lcp_rpb l 20 guard 0

@@ -11,9 +11,11 @@ Floorplan (x right, y up):
           Source/drain strips reach met2 bands (VDD / OUT / ZB over MR) through via1 columns;
           met3 spines run down over the bands: VDD (left), OUT (right, on down to M6), ZB (over
           MR). Gate bars on met1 (PB) join a met1 line on the right, with the PB pad.
-  bottom  right: row N1 in a p-tap ring, MD | M11 | M6 | MZ, all w=20 fingers of one height and
-          orientation, M11 and MD the replicas beside M6, MZ at M6's gate: M6's top gate bar (TN)
-          runs on over MZ to its TN source strips. met2 bands: VSS / OUT+G11 / VSS / OUT+XR / VSS.
+  bottom  right: row N1 in a p-tap ring, MD | dummy | M6 (24) | M11 | M6 (24) | dummy | MZ, all
+          w=20 fingers of one height and orientation: M11, M6's replica, in the middle of M6's
+          48 fingers (one centroid), MD its copy beside the row, MZ at M6's gate: M6's top gate
+          bar (TN) runs on over M11, the dummy and MZ to MZ's TN source strips; G11 leaves from
+          M11's bottom bar. met2 bands: VSS / OUT / VSS / OUT+XR / VSS.
           Under N1: M10 | MF side by side (turned a quarter), in their own p-tap ring.
           middle: a bus of met3 columns, one a net, each ending in its pad at the foot.
           left: the switches in an n-well island with its n-tap ring (I2P, TZP, MXP) and in a
@@ -343,26 +345,47 @@ def draw(lib):
     lay.via2(xVDDs - 1.0, yr, xVDDs + 1.0, yr + 0.41, "VDD", ix=0.09, iy=0.065, m2=False)
 
     # ============================================================ row N1
-    n20 = lay.cells["lout_n20"]
+    n4 = lay.cells["lout_n4"]
+    dum = lay.cells["lout_dum"]
     m6c = lay.cells["lout_m6"]
     mzc = lay.cells["lout_mz"]
 
     def dhw(c):
         return [p for p in c.polygons if (p.layer, p.datatype) == DIFF][0].bounding_box()[1][0]
 
+    def dyc(c):
+        """The diffusion's centre in y: cells with gate contacts on one side only are offset."""
+        b = [p for p in c.polygons if (p.layer, p.datatype) == DIFF][0].bounding_box()
+        return (b[0][1] + b[1][1]) / 2
+
+    # one row, left to right: MD | dummy | M6 (24) | M11 (4) | M6 (24) | dummy | MZ, every
+    # diffusion gN apart. M11 sits in the middle of M6's 48 fingers, so that its centroid is
+    # M6's (Rz tracks 1/gm6, design review R23); the end dummies give both halves of M6 the same
+    # neighbours. The row's left edge keeps the bus's columns (11 at 2.2 um, left of the row's
+    # ring) 4.5 um right of MR's ZB spine, so that the ZB and VDD jogs above cross no column;
+    # the OUT spine then lands on M6's left half.
     gN = 0.6
     yN1 = snap(rP[1] - 0.4 - 2.0 - 1.2 - 10.46)
-    xM6 = xOUT
-    xMZ = snap(xM6 + dhw(m6c) + gN + dhw(mzc))
-    xM11 = snap(xM6 - dhw(m6c) - gN - dhw(n20))
-    xMD = snap(xM11 - 2 * dhw(n20) - gN)
-    M6 = Dev(lay, "lout_m6", xM6, yN1, ("VSS", "OUT"), "TN", "M6")
-    mzd = [p for p in mzc.polygons if (p.layer, p.datatype) == DIFF][0].bounding_box()
-    MZ = Dev(lay, "lout_mz", xMZ, yN1 - (mzd[0][1] + mzd[1][1]) / 2, ("TN", "X"), "ZG", "MZ")
-    # M11 and MD: 2 fingers each, strips source | drain | source (VSS | G11 | VSS, VSS | XR | VSS)
-    M11 = Dev(lay, "lout_n20", xM11, yN1, ("VSS", "G11"), "G11", "M11")
-    MD = Dev(lay, "lout_n20", xMD, yN1, ("VSS", "XR"), "XR", "MD")
-    ndevs = [MD, M11, M6, MZ]
+    xrow = snap(xMR + 4.5 + 0.9 + 10 * 2.2 + 1.6 + 1.0)
+    xMD = snap(xrow + dhw(n4))
+    xDl = snap(xMD + dhw(n4) + gN + dhw(dum))
+    xM6L = snap(xDl + dhw(dum) + gN + dhw(m6c))
+    assert xM6L - dhw(m6c) + 1.0 < xOUT - wOUT / 2 and xOUT + wOUT / 2 < xM6L + dhw(m6c) - 1.0
+    xM11 = snap(xM6L + dhw(m6c) + gN + dhw(n4))
+    xM6R = snap(xM11 + dhw(n4) + gN + dhw(m6c))
+    xDr = snap(xM6R + dhw(m6c) + gN + dhw(dum))
+    xMZ = snap(xDr + dhw(dum) + gN + dhw(mzc))
+    M6L = Dev(lay, "lout_m6", xM6L, yN1, ("VSS", "OUT"), "TN", "M6L")
+    M6R = Dev(lay, "lout_m6", xM6R, yN1, ("VSS", "OUT"), "TN", "M6R")
+    MZ = Dev(lay, "lout_mz", xMZ, yN1 - dyc(mzc), ("TN", "X"), "ZG", "MZ")
+    # M11 and MD: 4 fingers each, strips VSS | G11 | VSS | G11 | VSS (MD: XR for G11), gate
+    # contacts at the bottom only, so that M6's top gate bar (TN) runs on over M11
+    M11 = Dev(lay, "lout_n4", xM11, yN1 - dyc(n4), ("VSS", "G11"), "G11", "M11")
+    MD = Dev(lay, "lout_n4", xMD, yN1 - dyc(n4), ("VSS", "XR"), "XR", "MD")
+    # the dummies: one finger each, gate (bottom contact), source and drain on VSS
+    DL = Dev(lay, "lout_dum", xDl, yN1 - dyc(dum), ("VSS", "VSS"), "VSS", "DL")
+    DR = Dev(lay, "lout_dum", xDr, yN1 - dyc(dum), ("VSS", "VSS"), "VSS", "DR")
+    ndevs = [MD, DL, M6L, M11, M6R, DR, MZ]
     for layer in (NSDM, LVTN):
         lay.fill(ndevs, layer)
     nbb = (min(d.bbox[0] for d in ndevs), min(d.bbox[1] for d in ndevs),
@@ -370,15 +393,16 @@ def draw(lib):
     rN1 = (snap(nbb[0] - 1.0), snap(nbb[1] - 1.6), snap(nbb[2] + 1.6), snap(nbb[3] + 1.0))
     lay.ring(*rN1, "p", "VSS")
 
-    # N1 bands: VSS / OUT+G11 / VSS / OUT+XR / VSS
-    t0, t1 = M6.strips[0][1] - yN1, M6.strips[0][3] - yN1
+    # N1 bands: VSS / OUT / VSS / OUT+XR / VSS (OUT runs on over M11's strips, unconnected)
+    t0, t1 = M6L.strips[0][1] - yN1, M6L.strips[0][3] - yN1
     nbn, gapn = 5, 1.0
     bhn = (t1 - t0 - (nbn - 1) * gapn) / nbn
     nband = []
     for i in range(nbn):
         y0 = snap(yN1 + t0 + i * (bhn + gapn))
         nband.append((y0, snap(y0 + bhn)))
-    vss_x = [d.sx(k) for d in (M6, M11, MD) for k in range(0, len(d.strips), 2)]
+    vss_x = [d.sx(k) for d in (MD, DL, M6L, M11, M6R) for k in range(0, len(d.strips), 2)]
+    vss_x += [DL.sx(1), DR.sx(0), DR.sx(1)]
     for i in (0, 2, 4):
         y0, y1 = nband[i]
         lay.rect(M2, min(vss_x) - 0.165, y0, max(vss_x) + 0.165, y1, "VSS")
@@ -386,7 +410,7 @@ def draw(lib):
             lay.via1(x - 0.165, y0, x + 0.165, y1, "VSS", m2=False)
     for i in (1, 3):
         y0, y1 = nband[i]
-        xs = [M6.sx(k) for k in range(1, len(M6.strips), 2)]
+        xs = [d.sx(k) for d in (M6L, M6R) for k in range(1, len(d.strips), 2)]
         lay.rect(M2, min(xs) - 0.165, y0, max(xs) + 0.165, y1, "OUT")
         for x in xs:
             lay.via1(x - 0.165, y0, x + 0.165, y1, "OUT", m2=False)
@@ -399,26 +423,29 @@ def draw(lib):
         lay.rect(M2, min(xzx) - 0.165, y0, xXv + 0.4, y1, "X")
         for x in xzx:
             lay.via1(x - 0.165, y0, x + 0.165, y1, "X", m2=False)
-    # M6's top gate bar runs on over MZ; MZ's TN strips reach it
-    gt = M6.ptop
+    # M6's top gate bar runs on over M11, the right dummy and MZ; MZ's TN strips reach it
+    gt = M6L.ptop
     lay.rect(M1, gt[0][0], gt[0][1], MZ.strips[-1][2], gt[0][3] + 0.3, "TN")
     for k in range(0, len(MZ.strips), 2):
         r = MZ.strips[k]
         lay.rect(M1, r[0], r[3] - 0.1, r[2], gt[0][1] + 0.1, "TN")
-    gb = M6.pbot
+    gb = M6L.pbot
     lay.rect(M1, gb[0][0], gb[0][1] - 0.6, gb[-1][2], gb[0][3], "TN")
+    lay.rect(M1, M6R.pbot[0][0], gb[0][1], M6R.pbot[-1][2], gb[0][3], "TN")
     zb = MZ.pbot
     lay.rect(M1, zb[0][0], zb[0][1] - 0.6, zb[-1][2], zb[0][3], "ZG")
-    # diodes M11 (G11) and MD (XR): a met1 bar over both fingers' gate pads, top and bottom,
-    # and the middle (drain) strip run on up and down into the bars
+    # diodes M11 (G11) and MD (XR): a met1 bar over the fingers' gate pads (bottom), the drain
+    # strips run down into it
     for d in (M11, MD):
-        r = d.strips[1]
-        for ps in (d.ptop, d.pbot):
-            lay.rect(M1, ps[0][0], ps[0][1], ps[-1][2], ps[0][3], d.gate)
-            if ps[0][1] > r[3]:
-                lay.rect(M1, r[0], r[3] - 0.2, r[2], ps[0][3], d.gate)
-            else:
-                lay.rect(M1, r[0], ps[0][1], r[2], r[1] + 0.2, d.gate)
+        ps = d.pbot
+        lay.rect(M1, ps[0][0], ps[0][1] - (0.6 if d is M11 else 0), ps[-1][2], ps[0][3], d.gate)
+        for k in range(1, len(d.strips), 2):
+            r = d.strips[k]
+            lay.rect(M1, r[0], ps[0][1], r[2], r[1] + 0.2, d.gate)
+    # dummies: the gate pad and both strips joined on met1 (VSS through the bands)
+    for d in (DL, DR):
+        s0_, s1_, p = d.strips[0], d.strips[1], d.pbot[0]
+        lay.rect(M1, s0_[0], p[1], s1_[2], s0_[1] + 0.2, "VSS")
 
     # ============================================================ bus columns
     order = ["ZB", "VDD", "NULLEN", "NULLB", "ARST", "ZG", "X", "TN", "XR", "G11", "VSS"]
@@ -437,7 +464,7 @@ def draw(lib):
     cols["VSS"].ys += [y0, y1]
     lay.take(snap((y0 + y1) / 2), y1 - y0, (cols["VSS"].x0, MD.sx(0)), "VSS")
     lay.via1(rN1[0], y0, rN1[0] + 0.41, y1, "VSS", m1=False, m2=False)   # ties the N1 ring
-    for net, i, d in (("G11", 1, M11), ("XR", 3, MD)):
+    for net, i, d in (("XR", 3, MD),):
         y = snap((nband[i][0] + nband[i][1]) / 2)
         y0, y1 = snap(y - 0.25), snap(y + 0.25)
         lay.rect(M2, cols[net].x0, y0, d.sx(1) + 0.165, y1, net)
@@ -448,7 +475,7 @@ def draw(lib):
 
     # N1 exits at the bottom: TN (M6's bottom gate bar), ZG (MZ's), X (MZ's X line)
     ych = snap(rN1[1] - 0.8)
-    yTN, yZG, yX = ych, snap(ych - 0.5), snap(ych - 1.0)
+    yTN, yZG, yX, yG = ych, snap(ych - 0.5), snap(ych - 1.0), snap(ych - 1.7)
     xtn = snap(gb[0][0] + 0.5)
     lay.via1(xtn - 0.165, gb[0][1] - 0.6, xtn + 0.165, gb[0][1] - 0.27, "TN", m1=False)
     lay.rect(M2, xtn - 0.165, yTN - 0.165, xtn + 0.165, gb[0][1] - 0.27, "TN")
@@ -459,7 +486,15 @@ def draw(lib):
     lay.rect(M2, cols["ZG"].x0, yZG - 0.165, xzg + 0.165, yZG + 0.165, "ZG")
     lay.rect(M2, xXv, yX - 0.165, xXv + 0.4, nband[3][1], "X")
     lay.rect(M2, cols["X"].x0, yX - 0.165, xXv + 0.4, yX + 0.165, "X")
-    for net, y in (("TN", yTN), ("ZG", yZG), ("X", yX)):
+    # G11: from M11's bar (the row's middle) down on met3 over the lines above, then met2
+    xg = snap((M11.pbot[0][0] + M11.pbot[-1][2]) / 2)
+    yb = snap(M11.pbot[0][1] - 0.6)
+    lay.via1(xg - 0.3, yb, xg + 0.3, yb + 0.6, "G11", m1=False)
+    lay.via2(xg - 0.3, yb, xg + 0.3, yb + 0.6, "G11", m2=False)
+    lay.rect(M3, xg - 0.3, yG - 0.3, xg + 0.3, yb + 0.6, "G11")
+    lay.via2(xg - 0.3, yG - 0.3, xg + 0.3, yG + 0.3, "G11", m3=False)
+    lay.rect(M2, cols["G11"].x0, yG - 0.165, xg + 0.3, yG + 0.165, "G11")
+    for net, y in (("TN", yTN), ("ZG", yZG), ("X", yX), ("G11", yG)):
         lay.via2(cols[net].x0, y - 0.165, cols[net].x1, y + 0.165, net, ix=0.09, iy=0.065,
                  m2=False)
         cols[net].ys += [y - 0.165, y + 0.165]
@@ -583,7 +618,7 @@ def draw(lib):
     (_, _), (n8hw, n8hh) = n8.bounding_box()
     xM10 = snap(cols["VSS"].x1 + 1.0 + 1.0 + n8hh)
     xpin8 = snap(xM10 - n8hh + 1.1)
-    top8 = min(yX - 0.165 - 0.6, rN1[1] - 0.6)
+    top8 = min(yG - 0.165 - 0.6, rN1[1] - 0.6)
     y8 = snap(top8 - 1.0 - n8hw - (2 * hw8 + gN))
     nets8 = ("G11", "ZB", "VDD", "XR")
     while True:

@@ -19,10 +19,12 @@ proc dev {name type args} {
 # every p-diffusion lies within 15 um of an n-tap; MR, its 3-finger copy, as 2 x 3 of w=16
 dev lout_m7   pfet_01v8_lvt w 16 l 2 nf 26
 dev lout_mr   pfet_01v8_lvt w 16 l 2 nf 3
-# output NMOS M6 (24 fingers w=20 l=1); two fingers of the same for M11 and MD (replicas,
-# source-drain-source, so that each is one more finger-group beside M6's)
-dev lout_m6   nfet_01v8_lvt w 20 l 1 nf 24
-dev lout_n20  nfet_01v8_lvt w 20 l 1 nf 2
+# output NMOS M6 (48 fingers w=20 l=2) as two halves of 24, one each side of M11; M11 and MD
+# (replicas, 4 fingers of M6's finger) with gate contacts at the bottom only, so that M6's top
+# gate bar runs on over M11; a one-finger dummy of the same at each end of M6's row
+dev lout_m6   nfet_01v8_lvt w 20 l 2 nf 24
+dev lout_n4   nfet_01v8_lvt w 20 l 2 nf 4 topc 0 botc 1
+dev lout_dum  nfet_01v8_lvt w 20 l 2 nf 1 topc 0 botc 1
 # Mz: w=40 x2 drawn as 4 fingers of w=20 (same row height as M6); gate contacts at the bottom
 # only, so that M6's gate bar (TN) runs on over its top to its TN source strips
 dev lout_mz   nfet_01v8_lvt w 20 l 0.5 nf 4 topc 0 botc 1

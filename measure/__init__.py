@@ -8,7 +8,8 @@ from .wrdata import read_wrdata
 from .timing import settle_time, window_mean
 from .loop import middlebrook, loop_margins
 from .noise import integrate_noise, spot
-from .linearity import dnl_inl
+from .linearity import cm_error, dnl_inl
+from .centroid import Device, centroid, offset, read_ext_devices, separation
 
 __all__ = [
     "read_wrdata",
@@ -19,4 +20,10 @@ __all__ = [
     "integrate_noise",
     "spot",
     "dnl_inl",
+    "cm_error",
+    "Device",
+    "read_ext_devices",
+    "centroid",
+    "separation",
+    "offset",
 ]

@@ -37,3 +37,32 @@ def dnl_inl(v):
     dnl = np.diff(v) / lsb - 1.0
     inl = (v - v[0] - lsb * np.arange(n)) / lsb
     return Linearity(float(np.max(np.abs(dnl))), float(np.max(np.abs(inl))), dnl, inl, float(lsb))
+
+
+class CmError(NamedTuple):
+    """Result of `cm_error`."""
+    worst: float        # largest |err - err(vref)|, in err's unit
+    at: float           # input level of the largest change
+    ref: float          # err at vref, interpolated
+
+
+def cm_error(vin, err, vref=0.4):
+    """Largest change of an input-referred error over an input sweep, from its value at vref.
+
+    vin is the swept input level (strictly increasing), err the error V(INP) - V(FB) at each
+    level; err(vref) is interpolated linearly between the two nearest points.  Returns a
+    `CmError` (worst, at, ref).
+
+    Raises ValueError on arrays of unequal length or fewer than two points, non-finite values,
+    an input that does not increase at every step, or vref outside the sweep.
+    """
+    from ._check import as_pair
+    vin, err = as_pair(vin, err, "vin", "err")
+    if np.any(np.diff(vin) <= 0):
+        raise ValueError("vin must increase at every step")
+    if not vin[0] <= vref <= vin[-1]:
+        raise ValueError(f"vref {vref} lies outside the sweep {vin[0]} .. {vin[-1]}")
+    ref = float(np.interp(vref, vin, err))
+    d = np.abs(err - ref)
+    k = int(np.argmax(d))
+    return CmError(float(d[k]), float(vin[k]), ref)

@@ -201,7 +201,7 @@ TRIM_SOURCES = bit_sources("t", "tc", 6, "{vdd}")   # the trim code from source 
 
 DIV_COPY = "\n".join(
     f"XRr{j} {'rep' if j == 0 else f'r{j}'} {0 if j == 7 else f'r{j + 1}'} 0 "
-    "sky130_fd_pr__res_high_po w=2.85 l=33" for j in range(8))
+    "sky130_fd_pr__res_high_po w=2.85 l=55" for j in range(8))
 
 
 def core_deck(header, netlist, p):

@@ -2,7 +2,8 @@
 // llatune_cal: start-up offset trim of the llatune buffer (successive approximation).
 //
 // Ports
-//   clk      start-up clock, 10 MHz nominal; may be stopped once done = 1
+//   clk      start-up clock, 10 MHz (the trim is shown at that clock only); may be
+//            stopped once done = 1
 //   rst_n    active low; asserts asynchronously, releases through a two-flop
 //            synchroniser on clk (any release time is safe); reset is the trim state
 //   d[9:0]   user code

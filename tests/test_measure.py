@@ -8,8 +8,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import (dnl_inl, integrate_noise, loop_margins, middlebrook,  # noqa: E402
-                     read_wrdata, settle_time, spot, window_mean)
+from measure import (centroid, cm_error, dnl_inl, integrate_noise, loop_margins,  # noqa: E402
+                     middlebrook, offset, read_ext_devices, read_wrdata, separation,
+                     settle_time, spot, window_mean)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -353,3 +354,98 @@ def test_sizing_rejects_bad_budgets(tmp_path):
     with pytest.raises(sizing.BudgetError):
         sizing.load_budgets(both)
     assert sizing.main(["--budgets", str(tmp_path / "absent.toml")]) == 1
+
+
+# ---------------------------------------------------------------- cm_error
+
+def test_cm_error_known_bend_up():
+    # flat at 10 uV, then a bend that rises 0.3 mV over the last 50 mV
+    vin = np.linspace(0.15, 0.65, 101)
+    err = 1e-5 + np.where(vin > 0.6, 0.3e-3 * (vin - 0.6) / 0.05, 0.0)
+    r = cm_error(vin, err, 0.4)
+    assert r.worst == pytest.approx(0.3e-3, rel=1e-9)
+    assert r.at == pytest.approx(0.65)
+    assert r.ref == pytest.approx(1e-5)
+
+
+def test_cm_error_known_bend_down():
+    # the bend of the pair running short of room: err falls 1.9 mV towards INP = 0.15 V
+    vin = np.linspace(0.15, 0.65, 101)
+    err = -0.2e-3 - np.where(vin < 0.2, 1.9e-3 * (0.2 - vin) / 0.05, 0.0)
+    r = cm_error(vin, err, 0.4)
+    assert r.worst == pytest.approx(1.9e-3, rel=1e-9)
+    assert r.at == pytest.approx(0.15)
+
+
+def test_cm_error_interpolates_reference_between_points():
+    vin = np.array([0.15, 0.35, 0.45, 0.65])
+    err = np.array([0.0, 1.0, 3.0, 2.0])          # err(0.4) = 2.0 by interpolation
+    r = cm_error(vin, err, 0.4)
+    assert r.ref == pytest.approx(2.0)
+    assert r.worst == pytest.approx(2.0) and r.at == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("vin, err", [
+    ([0.15, 0.4, 0.65], [0.0, float("nan"), 0.0]),   # a garbled value
+    ([0.15, 0.4, 0.4, 0.65], [0.0, 0.0, 0.0, 0.0]),  # a repeated input level
+    ([0.65, 0.4, 0.15], [0.0, 0.0, 0.0]),            # a sweep that runs backwards
+    ([0.15, 0.4], [0.0]),                            # unequal lengths
+    ([0.45, 0.65], [0.0, 0.0]),                      # 0.4 V outside the sweep
+])
+def test_cm_error_refuses_bad_input(vin, err):
+    with pytest.raises(ValueError):
+        cm_error(vin, err, 0.4)
+
+
+# ---------------------------------------------------------------- centroids
+
+def row(pattern, pitch=2.0, w=16.0, l=6.0):
+    """Devices of a one-row pattern such as 'ABBA', split into the A and B groups."""
+    groups = {"A": [], "B": []}
+    for i, c in enumerate(pattern):
+        groups[c].append((i * pitch, 0.0, w, l))
+    return groups["A"], groups["B"]
+
+
+def test_centroid_abba_gives_zero():
+    a, b = row("ABBAABBA")
+    assert separation(a, b) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_centroid_aabb_one_pitch_from_the_centre():
+    a, b = row("AABB", pitch=2.0)
+    assert offset(a, a + b) == pytest.approx(2.0)      # one pitch from the common centre
+    assert separation(a, b) == pytest.approx(4.0)      # so two pitches apart
+
+
+def test_centroid_weights_by_area():
+    # a device of four times the area pulls the centroid four times as hard
+    assert centroid([(0.0, 0.0, 1.0, 1.0), (5.0, 0.0, 2.0, 2.0)]) == pytest.approx((4.0, 0.0))
+
+
+def test_centroid_refuses_empty_and_zero_area():
+    with pytest.raises(ValueError):
+        centroid([])
+    with pytest.raises(ValueError):
+        centroid([(0.0, 0.0, 0.0, 1.0)])
+
+
+def test_read_ext_devices_units_and_nets():
+    d = read_ext_devices(CASES / "centroid_small.ext")
+    assert len(d) == 3
+    assert d[0].model == "sky130_fd_pr__pfet_01v8_lvt"
+    assert (d[0].w, d[0].l) == pytest.approx((16.0, 6.0))
+    assert (d[1].x, d[1].y) == pytest.approx((10.0, 0.0))
+    assert d[0].gate == "INP" and d[0].terms == ("TN", "S")
+    assert d[2].w == pytest.approx(2.85) and d[2].terms == ("FB", "R1B")
+
+
+def test_read_ext_devices_refuses_garbled(tmp_path):
+    bad = tmp_path / "bad.ext"
+    bad.write_text("scale 1000 1 500000\ndevice msubckt sky130_fd_pr__nfet_01v8 zero 0 1 1 l=30\n")
+    with pytest.raises(ValueError):
+        read_ext_devices(bad)
+    nodev = tmp_path / "nodev.ext"
+    nodev.write_text("scale 1000 1 500000\n")
+    with pytest.raises(ValueError):
+        read_ext_devices(nodev)

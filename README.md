@@ -26,19 +26,19 @@ noise is the main figure.
 ## Results
 
 <!-- results: begin -->
-Figures of the signoff runs of .ci/run on a clean clone of commit e2e686b, ended 2026-12-25 13:55 UTC (`signoff run signoff/llatune.toml` and `signoff run signoff/llatune_core.toml`); at each corner the worst value and, in brackets, how many were judged; the netlist column as signoff wrote it.
+Figures of the signoff runs of .ci/run on a clean clone of commit e2e686b, ended 2026-12-25 13:55 UTC (`signoff run signoff/llatune.toml` and `signoff run signoff/llatune_core.toml`); at each corner the worst value and, in brackets, how many were judged; the netlist column as signoff wrote it. Each corner's column names its supply and temperature (and res_high_po and MIM where they are not typical) as the locked limits file sets them; a row run at another condition names it beside the row.
 
-| row | limit | tt | ss | ff | status | netlist |
+| row | limit | tt: 1.8 V, 27 C | ss: 1.62 V, -40 C, res and cap high | ff: 1.98 V, 85 C, res and cap low | status | netlist |
 |---|---|---|---|---|---|---|
 | phase_margin | >= 55 deg | 68.58 (3) | 72.17 (3) | 63.41 (3) | met | schematic |
 | offset | -0.4 to 0.4 mV | 0.2062 (20) | 0.1894 (20) | 0.24 (20) | met | schematic |
-| noise | <= 80 uVrms | 49.11 (1) | 51.25 (1) | 46.33 (1) | met | schematic |
+| noise (at 85 C) | <= 80 uVrms | 49.11 (1) | 51.25 (1) | 46.33 (1) | met | schematic |
 | settling | <= 1500 ns | 614.5 (3) | 816.2 (3) | 444 (3) | met | schematic |
 | dnl | <= 1 LSB | 0.3174 (50) | 0.3259 (50) | 0.3312 (50) | met | schematic |
 | supply_current | <= 500 uA | 440.5 (3) | — | — | met | schematic |
 | model_dc | <= 0.5 LSB | 0.0073 (1) | 0.0053 (1) | 0.0303 (1) | met | schematic |
 | inl | <= 1 LSB | 0.563 (50) | 0.4544 (50) | 1.557 (50) | missed (stretch) | schematic |
-| noise_100k | <= 50 nV/rtHz | 50.29 (1) | 53.73 (1) | 46.66 (1) | missed (stretch) | schematic |
+| noise_100k (at 85 C) | <= 50 nV/rtHz | 50.29 (1) | 53.73 (1) | 46.66 (1) | missed (stretch) | schematic |
 | open_loop_gain | >= 74 dB | 76.1 (1) | 76.71 (1) | 74.62 (1) | met | configured |
 | trim_range | >= 6 mV | 7.158 (20) | 6.071 (20) | 7.731 (20) | met | configured |
 | trim_step | <= 0.3 mV | 0.2718 (20) | 0.2312 (20) | 0.2971 (20) | met | configured |
@@ -49,7 +49,7 @@ Figures of the signoff runs of .ci/run on a clean clone of commit e2e686b, ended
 | bias_start_1us | <= 10 us | 2.586 (1) | 3.734 (1) | 2.001 (1) | met | schematic |
 | bias_start_100us | <= 10 us | 0 (1) | 0 (1) | 0 (1) | met | schematic |
 | startup_branch | <= 100 nA | 53.51 (1) | 31 (1) | 82.4 (1) | met | schematic |
-| logic | <= 0 | 0 (1) | — | — | met | configured |
+| logic (no analog corner) | <= 0 | 0 (1) | — | — | met | configured |
 | headroom | >= 50 mV | 223 (3) | 87.08 (3) | 90.14 (3) | met | schematic |
 | m6_current | >= 110 uA | 239.9 (3) | 144.9 (3) | 356.7 (3) | met | schematic |
 | trim_done | <= 256 | 256 (20) | 256 (20) | 256 (20) | met | schematic |
@@ -59,14 +59,14 @@ Figures of the signoff runs of .ci/run on a clean clone of commit e2e686b, ended
 | trim_x_high | >= 0 V | 1.437 (20) | 1.208 (20) | 1.652 (20) | met | schematic |
 | trim_g11_low | >= -0.2 V | 0.2666 (20) | 0.2615 (20) | 0.3125 (20) | met | schematic |
 | trim_g11_high | >= 0 V | 1.432 (20) | 1.239 (20) | 1.643 (20) | met | schematic |
-| logic_reset | <= 0 | 0 (1) | — | — | met | configured |
+| logic_reset (no analog corner) | <= 0 | 0 (1) | — | — | met | configured |
 | model_cal | <= 0 | 0 (1) | 0 (1) | 0 (1) | met | schematic |
-| flow_drc | <= 0 | 0 (1) | — | — | met | configured |
-| flow_setup_10mhz | >= 0 ns | 58.43 (1) | — | — | met | configured |
-| flow_hold_10mhz | >= 0 ns | 0.156 (1) | — | — | met | configured |
-| flow_setup_50mhz | >= 0 ns | 10.43 (1) | — | — | met | configured |
-| flow_hold_50mhz | >= 0 ns | 0.156 (1) | — | — | met | configured |
-| drift | <= 0.4 mV | 0.4993 (20) | — | — | missed (stretch) | schematic |
+| flow_drc (no analog corner) | <= 0 | 0 (1) | — | — | met | configured |
+| flow_setup_10mhz (no analog corner) | >= 0 ns | 58.43 (1) | — | — | met | configured |
+| flow_hold_10mhz (no analog corner) | >= 0 ns | 0.156 (1) | — | — | met | configured |
+| flow_setup_50mhz (no analog corner) | >= 0 ns | 10.43 (1) | — | — | met | configured |
+| flow_hold_50mhz (no analog corner) | >= 0 ns | 0.156 (1) | — | — | met | configured |
+| drift (trimmed at -40 C, read at 85 C, and the other way) | <= 0.4 mV | 0.4993 (20) | — | — | missed (stretch) | schematic |
 | core_phase_margin | >= 55 deg | 75.08 (3) | 74.06 (3) | 72.59 (3) | met | layout |
 <!-- results: end -->
 
@@ -123,8 +123,8 @@ by the dnl row.
 `flow/run.sh` runs the kit's stock OpenROAD flow (sky130hd, slow and fast corners) on
 `rtl/llatune_cal.sv` into `build/flow/`, then times the routed block one corner at a time with
 OpenSTA and the routed parasitics, with 5 % derates: setup at ss -40 C 1.60 V and hold at ff
--40 C 1.95 V, at 100 ns (the 10 MHz start-up clock) and at 20 ns (50 MHz, the fastest clock the
-logic is closed for; the trim's accuracy is specified at 10 MHz). It prints the routed DRC
+-40 C 1.95 V, at 100 ns (the 10 MHz start-up clock) and at 20 ns (50 MHz: timing alone;
+the trim is shown at 10 MHz only, and the datasheet allows no other clock, design review R19). It prints the routed DRC
 violations (the router's and KLayout's) and the four slacks; `make flow` runs it alone.
 
 ## The drawn core
@@ -159,14 +159,20 @@ and pytest; the SAR compiled for ngspice's d_cosim). Single benches while design
 ```
 make tables                    # gm/ID tables of the four devices into build/tables/
 make netlist                   # each gm/ID-sized device's width against its budget
-make loop CORNER=ss TEMP=-40   # loop gain by double injection, one corner (CODE=512 by default)
+make loop CORNER=ss TEMP=-40   # loop gain by double injection, one corner; CODE=0..1023 (512 by
+                               # default; anything else is refused); SCHEMATIC=1 for the
+                               # schematic core; runs in build/make/loop_ss_T-40_C512
 make cal SEED=7                # start-up trim transient with mismatch (draw 7: two samples)
-make trim|noise|step|startup|ladder|op|drift CORNER=tt
-make layout                    # the core drawn: build/layout/llatune_core.gds, and its
-                               # extraction build/layout/llatune_core_pex.spice
+make op|step|noise CORNER=tt [CODE=N]
+make trim|startup|ladder|comparator|drift CORNER=tt
+make layout                    # the core drawn (build/layout/llatune_core.gds and its extraction),
+                               # the extraction's capacitance against Magic's flat extraction, then
+                               # signoff's DRC and LVS of it: Magic's DRC count, netgen's verdict
+make crossings                 # op, cm, trim, loop, startup, comparator, step and cal at six
+                               # crossed corners (signoff/crossings.toml), nominal: doc/crossings.md
 make model CORNER=tt           # the model's block runs at one corner and its OpenVAF build
 make flow                      # the SAR through the OpenROAD flow: DRC and slacks
-make datasheet                 # doc/datasheet.md and doc/plots/ from the last `make`
+make datasheet                 # doc/datasheet.md and doc/plots/ from the last `make` (it runs none)
 make layout-png                # its picture, doc/llatune_core_layout.png
 make core                      # signoff run signoff/llatune_core.toml
 ```
@@ -204,7 +210,7 @@ configuration, constraints and timing script ·
 `layout/` the core's drawing (parts and top script, their Magic device scripts) · `measure/`
 measurement code (tested by `tests/test_measure.py`) · `design/` gm/ID tables and the sizing check
 · `signoff/` configurations, locked limits and pending list · `tests/` logic bench, planted
-faults, cases · `doc/` review table (`doc/review.md`), design failures (`doc/failures.md`),
-changes to the plan (`doc/plan-changes.md`), the second review's cases (`doc/design_review.rst`),
-the results table's generator, the datasheet and its generator, the layout picture with its
+faults, cases · `doc/` review table with the second review's cases (`doc/design_review.rst`),
+design failures (`doc/failures.md`), changes to the plan (`doc/plan-changes.md`), the crossed
+corners' table and its generator (`doc/crossings.md`), the results table's generator, the datasheet and its generator, the layout picture with its
 generator.

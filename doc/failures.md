@@ -280,6 +280,60 @@ synchroniser's output; in a 2-state simulator that output starts at 0 and never 
 state was never cleared (Icarus, starting from x, saw an edge). Fix: the state clears on rst_n
 itself and holds its reset values until the synchroniser lets go; both simulators 0 failures.
 
+## The whole range: crossings of supply, temperature and process
+
+Runs named here are `signoff sim` runs of 2026-12-25 on the schematic core (`--schematic`), from
+the project's root, unless an extracted run is named.
+
+**The pair ran short of room at ff, 85 C, 1.62 V, and OUT bent near 0.3 V (design review R14).**
+`signoff sim signoff/llatune.toml cm --schematic --corner ff --at vdd=1.62`: the input-referred
+error V(INP) - V(FB) moved 1.91 mV over INP from 0.15 to 0.65 V (0.80 mV at ff, 1.98 V), the op
+bench's headroom 44.2 mV on XM2 at code 0. Cause: the mirror's VGS (TP, XM2's drain) stood 80 mV
+above M6's VGS (TN, XM1's drain), so XM2 neared triode first and its output conductance grew as
+INP fell; the headroom row (VDS - VDSAT) can't see the bend, which starts at about 100 mV of it.
+Attempts, each run at ff, 85 C, 1.62 V (cm, trim and loop benches):
+1. the mirror widened at l = 4 (8 and 16 fingers a side, from 4): with 8, the change fell to
+   0.097 mV but the open-loop gain to 72.9 dB (row 74); with 16 TP fell below TN, XM1 became the
+   short side, 0.38 mV and 71.8 dB;
+2. the mirror longer (w 11, l 6, 12 fingers, as wide as 1.): the gain rose 0.2 dB only: in weak
+   inversion its gds follows the current, not L (2.53 to 2.43 uS); phase margin at ff, code
+   1023 fell 4.5 deg;
+3. M6 longer at the same W/L (l 1.5 and 2): the gain rose 0.65 and 0.94 dB, but TN rose with
+   M6's VGS and the change grew again (0.27, 0.33 mV) until the mirror was widened to meet it.
+Fix: the mirror at 12 fingers of w 11 l 4 a side (TP within 10 mV of TN), M6 48 fingers of w 20
+l 2, and the divider at 2 x 25 kOhm (its load on M6 was a third of the second stage's
+conductance): over the 12 crossings of tt, ss, ff with 1.62 and 1.98 V and -40 and 85 C the change
+is at most 0.071 mV (row cm_error, 0.25), the gain at least 74.78 dB (ff, 85 C, 1.62 V), the
+headroom at least 96 mV (the tail at ss, -40 C, 1.62 V, code 1023) and M6 at least 140 uA
+(`signoff sim signoff/llatune.toml op cm trim startup --schematic --samples 0`). The cost: output
+noise 55.2 uVrms at ss, 85 C (51.3 before; row 80) and spot noise at 100 kHz 60.6 nV/rtHz
+(53.7 before; the stretch row's 50 was already missed), phase margin 58.4 deg at ff, code 1023
+(63.4 before), settling 1202 ns at ss (816 before; row 1500) (`signoff sim signoff/llatune.toml
+loop step noise --schematic`).
+
+**The bias ran over 15 uA at ff once loaded by the buffer's own diode (R15).** The startup bench
+loaded the bias with a pfet_01v8_lvt of w 8, a quarter of the buffer's XMPB (w 32); with the
+buffer itself as the load IBIAS read 15.19 uA at ff and 10.90 uA at tt, 7.44 uA at ss: MN5's drain
+(IBIAS, one VSG under VDD) stands far above MN1's (its VGS), and l = 1 lets the current follow.
+Fix: the startup bench loads each bias copy with a whole llatune_buffer; RS from l 19.9 to l 22.4:
+6.63 uA (ss, -40 C, 1.62 V) to 13.58 uA (ff, 85 C, 1.98 V) over every corner and crossing (row
+bias_current, 6 to 15 uA, design review R30).
+
+**The extraction for simulation dropped a fifth of the capacitance (R20).** layout/pex.py
+extracted the hierarchy and wrote it flat: the caps between one part's wires and another's or the
+top cell's were lost (5754 fF against 7006 fF in Magic's flat extraction). Fix: Magic flattens
+the GDS before it extracts; tests/pex_caps.py compares every net's total capacitance with an
+unmerged flat extraction of the same GDS (73 nets, 7006.0 fF both on the drawing before this
+issue's redraw, 7651.5 fF both on the redrawn core); run with the old order it reports 112 nets
+apart and fails.
+
+**LVS found the trim DAC's VDD open after the output row grew (the core redrawn for R14, R23).**
+With 48 fingers of M6, M11 in the middle and a dummy at each end, the output stage grew to 183 um;
+the trim DAC's VDD wire came down to the right of the end of the input stage's VDD rail, because
+the channel's x was taken from the output stage's right edge and never checked against the rail.
+Fix: the trim DAC placed above the output stage, so that its wires come down within the rail
+(`signoff run signoff/llatune_core.toml --only drc,lvs`: both pass).
+
 ## Stretch rows missed
 
 **The trimmed offset moves with temperature (stretch row drift, 0.4 mV).** A die trimmed at one

@@ -26,12 +26,15 @@ Plan: 5 uA units from PB, sized for headroom at 1.62 V. Found: the tail in triod
 (Design failures). Now every PMOS source of PB (the diode, the tail, I7, the replica's source and
 the trim DAC's feed) copies a unit of pfet_01v8_lvt w = 32 l = 2 (drawn as two w = 16 fingers).
 
-## 4. The divider at 2 x 15 kOhm
+## 4. The divider at 2 x 25 kOhm
 
 Plan: R1 = R2 = 10 kOhm (20 nV/rtHz at OUT). Found: with 10 kOhm the open-loop gain at ff was
-73.2 dB (trim bench), under 74 dB. Now R1 = R2 = 15 kOhm, each four equal units (w = 2.85, l = 33)
-drawn interdigitated with dummies: 24 nV/rtHz at OUT at 85 C, and 74.6 dB at ff. CFF is four MIM
-units (7 pF), matched to the pair's gate capacitance at INN; Cc is six units (9 pF).
+73.2 dB (trim bench), under 74 dB; with 15 kOhm it held at the locked ff corner (74.6 dB) but
+fell to 73.7 dB at ff, 85 C, 1.62 V (design review R14), where the divider is a third of the
+second stage's load. Now R1 = R2 = 25 kOhm, each four equal units (w = 2.85, l = 55) drawn
+interdigitated with dummies: 31 nV/rtHz at OUT at 85 C, 74.78 dB at ff, 85 C, 1.62 V with the
+changes of section 16, and 26 uA less in the divider at code 1023 for M6. CFF is four MIM units
+(7 pF), matched to the pair's gate capacitance at INN; Cc is six units (9 pF).
 
 ## 5. Trim DAC: nfet_01v8 units from a local diode
 
@@ -87,7 +90,7 @@ Plan: 380 uA. The cal bench reads at most 440.5 uA at tt (the drawn core, the CI
 the README), under the specification's 500 uA: I7 of 52 units (260 uA at tt, so that M6 keeps 110 uA at ss, code 1023),
 a 60 uA tail, the replica and XR's 30 uA.
 
-## 12. The core's extraction for simulation: parallel fingers merged
+## 12. The core's extraction for simulation: flattened, parallel fingers merged
 
 The plan simulated signoff's own extraction of the drawn core, one instance per finger: 802
 transistors and resistors, where the schematic has about 60. One start-up transient on it took
@@ -99,7 +102,11 @@ mult = M, so that the kit's mismatch (which scales with 1/sqrt(W L mult)) keeps 
 device's spread at its fingers' average, as the schematic's m = N mult = N does. The netlist has
 113 instances and 461 capacitors; signoff takes it as the core's `extracted` netlist and matches
 it against the schematic (`signoff run signoff/llatune_core.toml --only drc,lvs,pex`: 100
-devices and 16 ports match, 5754 fF of wiring). One cal run at tt on it took 37 s
+devices and 16 ports match). It first extracted the hierarchy and wrote it flat, which lost the
+capacitance between the parts' wires (5754 fF against 7006 fF in Magic's flat extraction, design
+review R20); Magic now flattens the GDS before it extracts, and `tests/pex_caps.py` (run by
+`make layout` and `make test`) holds every net's total within 1 % of an unmerged flat extraction
+of the same GDS. One cal run at tt on it took 37 s
 (`signoff sim signoff/llatune.toml cal --corner tt --at code=512`), the model bench's nominal run
 at tt 18 s.
 
@@ -117,13 +124,14 @@ needed, each recorded in Design failures:
 The model's trim, comparator and CAL behaviour (open loop with Mz off, the half-step unit, ARST,
 the comparator tracking while CMPCLK is high) serve the calibration bench `model_cal`.
 
-## 14. The flow's second clock: 50 MHz
+## 14. The flow's second clock: 50 MHz, timing alone
 
-The issue asks for timing at 10 MHz and at the fastest clock the SAR may see. The trim's accuracy
-is specified at 10 MHz only (each bit's 40 cycles let OUT recover from a rail); the project sets
-the fastest clock the logic must survive at 50 MHz, so that a faster clock can never break the
-state machine. The flow is routed once, constrained at 50 MHz, and timed at both periods
-(`flow/run.sh`).
+The issue asked for timing at 10 MHz and at the fastest clock the SAR may see. The flow is routed
+once, constrained at 50 MHz, and timed at both periods (`flow/run.sh`), so that a faster clock
+can never break the state machine. That closure is timing alone: the trim is shown at 10 MHz
+only (each bit's 40 cycles let OUT recover from a rail), and at 50 MHz the nominal die ends one
+trim code off (design review R19: code 32 instead of 33, offset 0.338 mV). The datasheet allows
+only the clock of the cal rows, 10 MHz.
 
 ## 15. A reset synchroniser in the SAR
 
@@ -133,3 +141,33 @@ failures). The sequence proper starts on the third rising edge after rst_n: the 
 edges 3 to 242, nullen rises on edge 243 and cal falls on edge 251 (eight cycles for Mz, as
 before), and done rises on edge 256, five cycles after cal instead of seven, so that the code is
 still set within the specification's 256 cycles (rows trim_done and logic).
+
+## 16. The first stage for the whole range (design review R14)
+
+The mirror's VGS sets the pair's drains: XM2's at TP (the diode) and XM1's at TN (M6's gate). At
+ff, 85 C, 1.62 V the mirror of 4 fingers stood 80 mV above M6's VGS, XM2 neared triode at
+INP = 0.15 V, and the input-referred error moved 1.9 mV over the input range. Now the mirror has
+12 fingers of w 11 l 4 a side (gm/ID 17 at tt, `design/budgets.toml`) and M6 48 fingers of w 20
+l 2 (the same W/L as 24 of l 1, a higher VGS and gm6/gds6): TP and TN within about 10 mV, so both
+halves keep the same room, and the error moves at most 0.07 mV at every corner at both supply
+ends and both temperature ends (project row cm_error). M11 and MD follow M6 (4 fingers of l 2).
+The attempts that failed are in Design failures. Cost: output noise 55.1 uVrms at ss, 85 C
+(51.3 before), phase margin 58.7 deg at ff (63.4), settling 1244 ns at ss (816), all on the
+extracted core (`signoff sim signoff/llatune.toml loop step noise --samples 0`, 2026-12-25).
+
+## 17. The bias's RS for the whole range (design review R15, R30)
+
+Loaded by the buffer itself, the bias read 15.19 uA at ff, over the row's 15 uA. RS is now l 22.4
+(was 19.9): 6.63 uA at ss, -40 C, 1.62 V to 13.58 uA at ff, 85 C, 1.98 V, 9.73 uA at tt; the
+row is 6 to 15 uA, where M6 keeps 110 uA at code 1023 (R30), at both supply ends and both
+temperature ends of every corner.
+
+## 18. The core redrawn (design review R22, R23)
+
+The MIMs' top plates (the first terminal, met4 side) face the quiet nodes: Cc's on X, CFF's on
+FB, CPB's on PB; their bottom plates (met3, over the substrate) on OUT, SENSE and VDD. The
+substrate under the passives is tapped to VSS (a ring, strips between the divider's bars and
+under the MIM columns): FB's capacitance to VSS fell from 77.9 to 41.6 fF, X's from 94.5 to 33.2
+fF. M11 sits in the middle of M6's row (MD | dummy | 24 of M6 | M11 | 24 of M6 | dummy | Mz), so
+that the replica that sets Mz's gate shares M6's centroid. The wider output row moved the trim
+DAC above the output stage: the core is 336.7 x 369.6 um (124,449 um2; 391 x 305 um before).
