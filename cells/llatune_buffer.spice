@@ -37,7 +37,7 @@ XM4   TN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=4 m=12 mult=12     $ mirr
 XM6   OUT TN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 m=48 mult=48   $ M6, weak inversion for gm6; l=2 for gm6/gds6 (open-loop gain 74.8 dB at ff, 85 C, 1.62 V, trim bench) and a VGS that the mirror meets; 140 uA (ss, -40 C, 1.62 V, code 1023) to 379 uA (ff, 85 C, 1.98 V, code 0), op bench
 XM7   OUT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=52 mult=52    $ I7 = 52 units, 250 uA at tt: M6 keeps 140 uA at ss, -40 C, 1.62 V, code 1023 (R3, op bench)
 * ---- Miller compensation and nulling
-XCC   X OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=6 mult=6             $ Cc ~9 pF: phase margin 64 deg or more (loop bench, drawn core)
+XCC   X OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=25 m=6 mult=6             $ Cc ~9 pF, top plate on X (R22): phase margin 58 deg or more (loop bench, extracted core, every corner and crossing; 58.2 at ff, 85 C, 1.62 V, code 1023)
 XMZ   X ZG TN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 m=2 mult=2     $ triode, its resistance set by its W/L against XM10 (drawn as 4 fingers of w=20)
 * replica: M11 at M6's density at code 1023 (15 uA on 1/12 of M6), M10 a copy of Mz's gate drive
 XMR   ZB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=3 mult=3      $ 15 uA at tt

@@ -4,9 +4,9 @@
 * M6's gate down, raises OUT in open loop) or to TP (the mirror's diode side, which lowers OUT).
 * A unit is four nfet_01v8 w=1 l=20 in series under one gate VBT (l=20 is the kit's longest
 * bin): nfet_01v8 has the kit's smallest threshold mismatch (3.36 mV.um), and the 80 um2 stack
-* keeps the steps over the seeds: trim bench, 20 seeds a corner, step 0.19 to 0.29 mV, trim DNL
-* at most 0.09 step, range at least 6.18 mV (ss) (design review R11). The units sit below TP and TN
-* (0.37 to 0.6 V over the corners), which leaves them saturated.
+* keeps the steps over the seeds (design review R11; rows trim_step, trim_dnl and trim_range, 20
+* seeds a corner: their figures are in the README's results). The units sit below TP and TN, a
+* mirror VGS above VSS, where a stack at 39 nA is saturated.
 * VBT: a diode of 18 units fed at VBA by a copy of PB's unit at 4.5/32 of its width (0.7 uA at
 * tt), so a unit carries about 39 nA; the diode copies PB (design review R5: the buffer keeps the
 * only diode of IBIAS). XHLP, a follower from VBA, drives the 82 units' gates (about 50 pF): a
