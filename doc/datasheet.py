@@ -72,7 +72,8 @@ DEPARTURES = [
         "text": "The stretch row asks at most 50 nV/rtHz at 100 kHz. The first stage's mirror, "
                 "the feedback divider and the ladder share the noise; the mirror's gm/ID is set by "
                 "the pair's headroom at INP = 0.15 V, so it cannot fall, and three attempts each "
-                "broke another row.",
+                "broke another row; the divider's 2 x 25 kOhm, which the open-loop gain at ff, "
+                "85 C, 1.62 V needs, adds to it.",
         "refs": [("failures.md", "Spot noise at 100 kHz over 50 nV/rtHz at ss (stretch row)"),
                  ("plan-changes.md", "4. The divider at 2 x 25 kOhm")],
     },
@@ -95,22 +96,6 @@ DEPARTURES = [
                 "4 us. ARST is a port of the analog top.",
         "refs": [("plan-changes.md", "7. A reset of M6's gate during trim (port ARST)"),
                  ("failures.md", "The SAR read a stale OUT: 3 of 20 seeds outside +-0.4 mV (cal bench, tt)")],
-    },
-    {
-        "title": "INL above the stretch row at ff",
-        "row": "inl",
-        "text": "At ff (85 C, 1.98 V) the buffer's offset moves as its input nears 0.15 V, "
-                "which bends OUT near 0.3 V; the model takes the bend from the core's INP sweep "
-                "and its INL over the 50 seeds exceeds the stretch row's 1 LSB there. DNL and the "
-                "model's agreement with the transistors are met.",
-        "refs": [("failures.md", "At ff the model missed by 1.12 LSB at code 0 (model_dc 0.5)")],
-    },
-    {
-        "title": "Offset drift after trim above the stretch row",
-        "row": "drift",
-        "text": "A die trimmed at one end of the temperature range and read at the other moves "
-                "by more than the stretch row's 0.4 mV on some seeds.",
-        "refs": [("failures.md", "The trimmed offset moves with temperature (stretch row drift, 0.4 mV)")],
     },
     {
         "title": "A reset synchroniser in the SAR, and five cycles from the loop's closing to done",
@@ -1144,7 +1129,15 @@ def generate(a, runs_dir, out, tmp_plots):
           f"(`llatune_core.area_um2`, configuration llatune_core, {labels['llatune_core']}). "
           "Its DRC, LVS and extraction are checks of that run: "
           + "; ".join(f"{k} {v['status']}" for k, v in core_rep.get("checks", {}).items()
-                      if k in ("drc", "lvs", "pex")) + ".")
+                      if k in ("drc", "lvs", "pex")) + ". "
+          "The benches simulate the project's extraction (`layout/pex.py`): Magic's extraction "
+          "of the flattened GDS, with the devices and every capacitance to the substrate and "
+          "between nets, no wire resistance, parallel fingers merged; `tests/pex_caps.py` holds "
+          "each net's total capacitance within 1 % of Magic's unmerged flat extraction. The "
+          "MIMs' top plates face X, FB and PB, the substrate under the passives is tapped to VSS, "
+          "and the rows `pair_centroid`, `mirror_centroid`, `m6_m11_centroid`, "
+          "`trim_group_centroid`, `trim_b0_centroid` and `divider_centroid` hold the drawing's "
+          "common centroids (centroid bench).")
     w("")
 
     w("## Departures from the specification")

@@ -18,6 +18,9 @@ Runs named in the tables:
   2026-12-25 13:55 UTC (``signoff run signoff/llatune.toml`` and ``signoff run
   signoff/llatune_core.toml``, every bench of the core on its extraction from the drawing); the
   worst figure over tt, ss and ff unless a corner is named.
+- *CI run of 611fbc2*: the same for commit 611fbc2 (the range issue), ended 2026-12-25 18:54 UTC,
+  19 min 10 s; its rows at the crossings of supply and temperature run within it, and
+  ``make crossings`` (*llatune at crossed corners*) adds six crossed corners.
 - *design runs*: runs on the schematic while designing, named in *Design failures*.
 - *the review's run*: the run or calculation the design review gives in its finding, with the
   command where it names one. For a finding still open, that figure is the latest one: no run of
@@ -48,7 +51,8 @@ Findings
        AC); row ``offset`` (20 seeds at every corner)
      - open-loop gain 74.6 dB (ff) to 76.7 dB (ss); largest offset 0.240 mV (ff) (CI run of
        e2e686b)
-     - closed at the locked corners; R14 finds 73.7 dB at ff, 1.62 V
+     - closed; at every crossing since R14's fix (74.78 dB at ff, 85 C, 1.62 V, CI run of
+       611fbc2)
    * - R2. Trim range and step follow absolute temperature (offset)
      - major: the offset row
      - Made: the pair at W.L = 2304 um2 a side; the trim DAC's units of nfet_01v8 from a local
@@ -65,7 +69,7 @@ Findings
      - ``op`` bench at codes 0, 512, 1023: project row ``m6_current`` (>= 110 uA); row
        ``phase_margin`` at code 1023
      - M6 144.9 uA (ss, code 1023); phase margin 63.4 deg (ff) or more (CI run of e2e686b)
-     - closed; R30 finds the bias window too wide for it
+     - closed; M6 139.6 uA or more at every crossing since R30's fix (CI run of 611fbc2)
    * - R4. The ladder's DNL sensitivity is about 460 times a unit's sigma (dnl)
      - major: the dnl row
      - Made: the model's ladder is its resistor network with each switch's own on-resistance,
@@ -91,7 +95,7 @@ Findings
      - ``op`` bench (schematic buffer and trim DAC): project row ``headroom`` (>= 50 mV) at codes
        0, 512, 1023, every corner
      - 87.1 mV (ss, code 1023, the tail) (CI run of e2e686b)
-     - closed at the locked corners; R14 finds 44.2 mV at ff, 1.62 V
+     - closed; at every crossing since R14's fix (96.3 mV, CI run of 611fbc2)
    * - R7. The Miller capacitor's inner node X floats during trim (offset, start-up)
      - major: the offset row
      - Made: while NULLEN is low a switch clamps X (to XR since R10); the offset is averaged from
@@ -143,8 +147,9 @@ Findings
        model issue.
      - command bench ``drift`` (trim at -40 C, read at 85 C, and the other way, same die),
        stretch row ``drift`` (<= 0.4 mV, 20 seeds at tt)
-     - 0.499 mV, 3 of 20 seeds over 0.4 mV (CI run of e2e686b)
-     - open: the stretch row is missed
+     - 0.345 mV at most over 20 seeds (CI run of 611fbc2; 0.499 mV in the CI run of e2e686b)
+     - open: the stretch row is met on the project's seeds with the new first stage, nothing done
+       to the trim; the trim that follows gm1 comes in the fine-range and model issue
    * - R13. Comments that the runs contradict
      - minor: comments
      - Made: ARST's level (RTL header, buffer header), X's excursion, M6's current, the trim step
@@ -157,27 +162,27 @@ Findings
        points below)
    * - R14. The first stage runs out of room at ff, 85 C, 1.62 V (INL, offset)
      - major: a crossing inside the specification's ranges (INL, headroom, gain)
-     - None yet. Planned in the range issue: the mirror's VGS lowered (or the pair's room made
-       otherwise) until the input-referred error changes by at most 0.25 mV over INP 0.15 to
-       0.65 V at every corner, both supply ends and both temperature ends.
-     - planned: that change as a project row, with the ``headroom`` and ``open_loop_gain`` rows,
-       at those conditions; today ``headroom`` and ``open_loop_gain`` run at the locked corners
-       only
-     - ``signoff sim signoff/llatune.toml op --corner ff --at vdd=1.62``: headroom 44.2 mV on XM2
-       at code 0 (row >= 50); open-loop gain 73.7 dB (row >= 74); input-referred error 2.54 mV
-       at code 0, 0.63 mV at 512; INL without mismatch 2.57 LSB (the review's run)
-     - open
+     - Made in the range issue: the mirror at 12 fingers a side and M6 at l = 2 (48 fingers), so
+       that the mirror's VGS (TP) meets M6's (TN) and both halves of the pair keep the same room;
+       the divider at 2 x 25 kOhm for the gain (*Changes to the plan of record*, sections 4 and
+       16; the attempts in *Design failures*).
+     - ``cm`` bench: project row ``cm_error`` (<= 0.25 mV); rows ``headroom``,
+       ``open_loop_gain`` and ``m6_current``, each at 1.62 and 1.98 V and -40 and 85 C of every
+       corner; stretch rows ``inl`` (every corner) and ``inl_low_supply`` (ff, 1.62 V, 20 seeds);
+       ``make crossings`` (*llatune at crossed corners*)
+     - ``cm_error`` 0.077 mV at most; ``headroom`` 96.3 mV (ss, -40 C, 1.62 V, code 1023, the
+       tail); ``open_loop_gain`` 74.78 dB (ff, 85 C, 1.62 V); ``inl`` 0.58 LSB (ff),
+       ``inl_low_supply`` 0.60 LSB (CI run of 611fbc2); crossings 180 of 180 figures met
+     - closed
    * - R15. The start-up bench loads the bias with a quarter of its real load (bias current)
      - major: leaves the bias window unguarded (M6's current, R3)
-     - None yet. Planned in the range issue: ``benches/startup.spice`` loads the bias with the
-       buffer's diode as ``cells/llatune_buffer.spice`` draws it; the bias mended until the row
-       holds at every corner and crossing.
-     - project row ``bias_current`` (5 to 15 uA; 6 to 15 uA planned, R30); later the
-       specification's locked row ``bias_start`` of ``llatune_bias``, loaded by the buffer's
-       diode as drawn, which comes with drawing the bias
-     - IBIAS 15.19 uA at ff with the real diode (row <= 15) where the bench reads 14.97 uA (the
-       review's run)
-     - open
+     - Made in the range issue: ``benches/startup.spice`` loads each bias copy with a whole
+       ``llatune_buffer``; RS at l = 22.4 (was 19.9), the start-up stack at twelve devices
+       (*Changes to the plan of record*, section 17).
+     - project row ``bias_current`` (6 to 15 uA) at 1.62 and 1.98 V and -40 and 85 C of every
+       corner; ``make crossings``
+     - 6.63 uA (ss, -40 C, 1.62 V) to 13.58 uA (ff, 85 C, 1.98 V) (CI run of 611fbc2)
+     - closed
    * - R16. The model rings where the transistors do not (model)
      - major: the product's use (a PLL simulated with the model)
      - None yet. Planned in the fine-range and model issue: the model's second stage as a Miller
@@ -207,61 +212,61 @@ Findings
      - open
    * - R19. The datasheet claims a clock that trims wrongly (trim)
      - major: the product's use (the rules of use)
-     - In the range issue. Made in ``doc/datasheet.py``: the rules of use allow only the clock
-       of every trim run (the corners' parameter fclk, 10 MHz), and the flow's 50 MHz closure is
-       stated as timing alone. ``doc/datasheet.md`` still reads "up to 50 MHz" until it is
-       generated again from a signoff run.
-     - row ``offset`` and the ``cal`` bench's rows, all at fclk = 10 MHz, the one clock now
-       claimed; the flow rows ``flow_setup_50mhz`` and ``flow_hold_50mhz`` for timing alone
-     - ``signoff sim signoff/llatune.toml cal --corner tt --samples 0 --at fclk=50e6``: trim
-       code 32 instead of 33, offset 0.338 mV against 0.087 mV at 10 MHz (the review's run)
-     - open
+     - Made in the range issue: the datasheet's rules of use allow only the clock of every trim
+       run (the corners' parameter fclk, 10 MHz); the flow's 50 MHz closure is stated as timing
+       alone (datasheet, README, the flow's constraints, the rows' descriptions).
+     - row ``offset`` and the ``cal`` bench's rows, all at fclk = 10 MHz; the flow rows
+       ``flow_setup_50mhz`` and ``flow_hold_50mhz`` for timing alone
+     - the datasheet generated from the CI run of 611fbc2: rule 2 allows 10 MHz only
+     - closed
    * - R20. The core's extraction for simulation drops a fifth of the capacitance (extraction)
      - major: the rows judged on the extracted core (phase margin, noise)
-     - None yet. Planned in the range issue: flatten before extracting (the review's trial: every
-       net equal to Magic's, still 113 instances), so that the README's and the datasheet's "every
-       capacitance" holds.
-     - no row yet compares ``layout/pex.py``'s netlist with Magic's flat extraction; the
-       review's comparison against ``signoff extract`` is the check
-     - 5754 fF of wiring against 7006 fF in Magic's flat extraction (``signoff extract``): FB
-       -21 %, PB -29 %, VDD -70 %; junction areas on signal nets 4.8 times Magic's (the
-       review's run)
-     - open
+     - Made in the range issue: ``layout/pex.py`` has Magic flatten the GDS before it extracts
+       (*Changes to the plan of record*, section 12).
+     - ``tests/pex_caps.py`` (run by ``make layout`` and ``make test``): each net's total
+       capacitance against Magic's unmerged flat extraction of the same GDS, within 1 %; the
+       README and the datasheet say what the extraction holds
+     - 73 nets, 7651.5 fF against 7651.5 fF (CI run of 611fbc2); with the old order it reports 112 nets apart
+     - closed
    * - R21. Nothing checks the common centroid, and the layout fault changes counts (matching)
      - major: leaves the specification's common-centroid pair unguarded
-     - None yet. Planned in the range issue: a command bench on the drawn core printing the
-       centroid distances of the pair, the mirror, M6 against M11, each trim group and the
-       divider, with project rows; a count-keeping planted fault caught by it.
-     - today LVS only; the planted fault ``pair_unit_swapped`` changes the counts (22/26), so it
-       shows only that LVS counts
-     - the pair's row ``ABBAABBAABBA`` changed to ``ABBAABBAABAB`` moves the halves' centroids
-       2.1 um apart, and LVS passes (the review's run)
-     - open
+     - Made in the range issue: command bench ``centroid`` in configuration ``llatune_core``
+       (Magic's flat extraction of the GDS, devices grouped by their nets), six project rows, and
+       the planted fault ``pair_fingers_exchanged`` (two units of the pair exchanged, counts
+       kept).
+     - rows ``pair_centroid``, ``mirror_centroid``, ``m6_m11_centroid``,
+       ``trim_group_centroid``, ``divider_centroid`` (<= 0.05 um), ``trim_b0_centroid`` (<= half
+       a row pitch and a grid step, 0.955 um); faults ``pair_unit_swapped`` (LVS) and
+       ``pair_fingers_exchanged`` (``pair_centroid``)
+     - 0 um for every group, 0.95 um for bit 0's single unit; both faults caught (CI run of 611fbc2)
+     - closed
    * - R22. The MIM bottom plates face the loop's sensitive nodes (substrate)
      - major: the product's use (substrate noise into the input)
-     - None yet. Planned in the range issue: top plates on X and FB, bottom plates on OUT and
-       SENSE; the substrate under the passives tapped to VSS.
-     - no bench yet; the drawing and its extraction show the plates' nets
-     - 80 to 100 fF from substrate to FB, about -45 dB across the noise band (the review's
-       calculation, no bench)
-     - open
+     - Made in the range issue: Cc's top plate on X and CFF's on FB (first terminal, met4 side),
+       bottom plates on OUT and SENSE; the substrate under the passives tapped to VSS
+       (*Changes to the plan of record*, section 18).
+     - LVS of the drawn core against the schematic's terminal order (``XCC X OUT``, ``XCFF FB
+       SENSE``); the extraction
+     - FB to VSS 41.6 fF (77.9 before), X to VSS 33.2 fF (94.5 before), redrawn core's
+       extraction; LVS PASS (CI run of 611fbc2)
+     - closed
    * - R23. M11 is not matched to M6 (Rz tracking)
      - major: phase margin (Rz's tracking of 1/gm6)
-     - None yet. Planned in the range issue: M11 in the middle of M6's row, a dummy at each end.
-     - planned: R21's centroid bench (M6 against M11) and its row
-     - M11 17.7 um from M6's centroid, no dummy fingers in the row (the review's reading of the
-       drawing)
-     - open
+     - Made in the range issue: M11 in the middle of M6's row, a dummy at each end.
+     - row ``m6_m11_centroid`` (centroid bench)
+     - 0 um (CI run of 611fbc2); ``core_phase_margin`` 66.2 deg or more
+     - closed
    * - R24. The specification's own make command fails on a fresh clone (use)
      - major: the product's use (the specification's usage lines)
-     - None yet. Planned in the range issue: TEMP no longer reaches iverilog; ``make datasheet``
-       starts no run unasked; ``make layout`` runs DRC and LVS; ``CODE=1024`` no longer runs code 0
-       as met; TEMP and CODE in the run folders' names; a way to run a bench on the schematic.
-     - no test yet runs the specification's usage lines; the review's run of them is the check
-     - ``make loop CORNER=ss TEMP=-40`` stops with "iverilog: Error opening temporary file
-       -40/ivrlg..."; ``make loop CODE=1024`` simulates code 0 and says it met (the review's
-       run)
-     - open
+     - Made in the range issue: TEMP read from make's command line only and never exported;
+       CODE outside 0 to 1023 refused; TEMP and CODE in the run folders' names; ``SCHEMATIC=1``;
+       ``make datasheet`` starts no run; ``make layout`` ends with Magic's DRC count and netgen's
+       verdict.
+     - ``make loop CORNER=ss TEMP=-40`` run in a fresh clone with an empty HOME
+     - in a fresh clone of b6358a8 with this issue's Makefile: phase margin 77.0 deg (ss, -40 C,
+       code 512, ``build/make/loop_ss_T-40_C512``); ``make loop CODE=1024`` stops with a message
+       before any run
+     - closed
    * - R25. The layout scripts repeat their helpers (maintenance)
      - minor: maintenance
      - None yet. Planned in the drawing issue: one drawing module of primitives that every part
@@ -314,12 +319,12 @@ Findings
      - open
    * - R30. The bias window allows a current that starves M6 (budget)
      - major: phase margin at code 1023 (R3)
-     - None yet. Planned in the range issue: the window 6 to 15 uA with margin at every corner
-       and crossing; trim range and step added to the crossings' table.
-     - project rows ``bias_current`` (5 to 15 uA today) and ``m6_current`` (>= 110 uA)
-     - at 5 uA M6 keeps about 87 uA at code 1023 beside the divider's 39 uA (under R3's 110 uA);
-       ff reads 14.97 uA, 15.19 uA with the real diode (the review's calculation and run)
-     - open
+     - Made in the range issue: the window 6 to 15 uA, met with about 10 % of margin at both ends
+       at every corner and crossing; trim range and step in the crossings' table.
+     - project rows ``bias_current`` (6 to 15 uA) and ``m6_current`` (>= 110 uA), each at both
+       supply ends and both temperature ends; ``make crossings``
+     - bias 6.63 to 13.58 uA; M6 139.6 uA or more (CI run of 611fbc2)
+     - closed
    * - R31. Drawing the ladder would move the noise row off its definition (budget)
      - major: the noise row's definition
      - None yet (the ladder is not drawn). Planned in the drawing issue: the noise row's bench
@@ -388,23 +393,25 @@ Smaller points
      - Made: the review table of the first landing merged here and its file removed.
      - this file
      - one table, R1 to R31 and both cases
-     - closed in ``doc/``; the README's list of files still names the removed file
+     - closed
    * - The datasheet's header names a build folder of another machine (drawn core)
      - minor: documents
      - Made in ``doc/datasheet.py``: the header names the runs by paths relative to the checkout
        that holds them, and the checkout by its HEAD alone.
      - the generated header
-     - ``doc/datasheet.md`` of the CI run of e2e686b still names that folder until it is
-       generated again
-     - open
+     - ``doc/datasheet.md`` generated from the CI run of 611fbc2 names ``build/signoff/...``
+       of this checkout only
+     - closed
    * - Comments that the runs contradict: the trim DAC's header, XCC's phase margin, the bias
        spread (drawn core)
      - minor: comments
-     - None yet: each comment to say what the runs show, as for R13. No issue is named for it
-       yet.
+     - Made in the range issue: the trim DAC's header points to the rows and the README for its
+       seeded figures; XCC's comment quotes the loop bench on the extracted core (58 deg or more,
+       58.2 at ff, 85 C, 1.62 V, code 1023); the bias header quotes the startup bench with the
+       buffer as its load.
      - the comments against the runs they quote
-     - the review's reading of the cells
-     - open
+     - phase margin 58.67 deg at ff, code 1023; bias 6.63 to 13.58 uA (CI run of 611fbc2)
+     - closed
    * - In ``model_cal`` the half-step unit is half the LSB weight instead of measured, and the
        comparator has no offset (drawn core)
      - minor: the model's calibration record, which no row of the specification reads
@@ -413,6 +420,30 @@ Smaller points
      - project row ``model_cal``
      - 0 failures (CI run of e2e686b), with the unit and offset as the review describes
      - open
+
+Found in the range issue's runs
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 7 29 22 22 6
+
+   * - Finding
+     - Severity
+     - Fix made, or fix planned and its issue
+     - Covered by
+     - Latest figure (run)
+     - Status
+   * - The trim's decisions lean one way: the offset after trim sits mostly positive, up to one
+       step high (offset)
+     - major: the offset row's margin
+     - None kept: three attempts (M6 back to l = 1 with a 2 x 35 kOhm divider, which missed
+       settling at ss; X's clamp doubled; the ARST level moved) are in *Design failures*. The
+       trial's start level and speed go with the trim's rework in the fine-range and model issue.
+     - row ``offset`` (20 seeds at every corner)
+     - 0.391 mV at ff, seed 14 (limit 0.4); mean 0.17 mV at tt, 0.10 at ss, 0.20 at ff (CI run
+       of 611fbc2)
+     - open: met with 2 % margin
 
 Second review of the plan: cases that held
 ------------------------------------------
@@ -448,8 +479,8 @@ What stands now:
   the offset row is judged where the rule is tightest; ``trim_done`` (``cal.done_cycle`` at most
   256) holds the timing.
 
-The start-up bench gives the bias within 10 % of its final current 2.6 us (tt) to 3.7 us (ss)
-after VDD reaches 1.62 V, inside the 20 us.
+The start-up bench (the bias loaded by the buffer itself) gives the bias within 10 % of its final
+current 2.9 us (ff) to 5.4 us (ss) after VDD reaches 1.62 V, inside the 20 us (CI run of 611fbc2).
 
 2. LD after ``done`` without the start-up clock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

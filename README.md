@@ -26,39 +26,40 @@ noise is the main figure.
 ## Results
 
 <!-- results: begin -->
-Figures of the signoff runs of .ci/run on a clean clone of commit e2e686b, ended 2026-12-25 13:55 UTC (`signoff run signoff/llatune.toml` and `signoff run signoff/llatune_core.toml`); at each corner the worst value and, in brackets, how many were judged; the netlist column as signoff wrote it. Each corner's column names its supply and temperature (and res_high_po and MIM where they are not typical) as the locked limits file sets them; a row run at another condition names it beside the row.
+Figures of the signoff runs of .ci/run on a clean clone of commit 611fbc2, ended 2026-12-25 18:54 UTC (`signoff run signoff/llatune.toml` and `signoff run signoff/llatune_core.toml`); at each corner the worst value and, in brackets, how many were judged; the netlist column as signoff wrote it. Each corner's column names its supply and temperature (and res_high_po and MIM where they are not typical) as the locked limits file sets them; a row run at another condition names it beside the row.
 
 | row | limit | tt: 1.8 V, 27 C | ss: 1.62 V, -40 C, res and cap high | ff: 1.98 V, 85 C, res and cap low | status | netlist |
 |---|---|---|---|---|---|---|
-| phase_margin | >= 55 deg | 68.58 (3) | 72.17 (3) | 63.41 (3) | met | schematic |
-| offset | -0.4 to 0.4 mV | 0.2062 (20) | 0.1894 (20) | 0.24 (20) | met | schematic |
-| noise (at 85 C) | <= 80 uVrms | 49.11 (1) | 51.25 (1) | 46.33 (1) | met | schematic |
-| settling | <= 1500 ns | 614.5 (3) | 816.2 (3) | 444 (3) | met | schematic |
-| dnl | <= 1 LSB | 0.3174 (50) | 0.3259 (50) | 0.3312 (50) | met | schematic |
-| supply_current | <= 500 uA | 440.5 (3) | — | — | met | schematic |
-| model_dc | <= 0.5 LSB | 0.0073 (1) | 0.0053 (1) | 0.0303 (1) | met | schematic |
-| inl | <= 1 LSB | 0.563 (50) | 0.4544 (50) | 1.557 (50) | missed (stretch) | schematic |
-| noise_100k (at 85 C) | <= 50 nV/rtHz | 50.29 (1) | 53.73 (1) | 46.66 (1) | missed (stretch) | schematic |
-| open_loop_gain | >= 74 dB | 76.1 (1) | 76.71 (1) | 74.62 (1) | met | configured |
-| trim_range | >= 6 mV | 7.158 (20) | 6.071 (20) | 7.731 (20) | met | configured |
-| trim_step | <= 0.3 mV | 0.2718 (20) | 0.2312 (20) | 0.2971 (20) | met | configured |
-| trim_dnl | <= 0.25 step | 0.08233 (20) | 0.09779 (20) | 0.07681 (20) | met | configured |
+| phase_margin | >= 55 deg | 63.35 (3) | 66.42 (3) | 58.67 (3) | met | schematic |
+| offset | -0.4 to 0.4 mV | 0.3364 (20) | 0.2797 (20) | 0.3906 (20) | met | schematic |
+| noise (at 85 C) | <= 80 uVrms | 53.78 (1) | 55.14 (1) | 51.79 (1) | met | schematic |
+| settling | <= 1500 ns | 979.3 (3) | 1243 (3) | 739.6 (3) | met | schematic |
+| dnl | <= 1 LSB | 0.3175 (50) | 0.3258 (50) | 0.3314 (50) | met | schematic |
+| supply_current | <= 500 uA | 394.9 (3) | — | — | met | schematic |
+| model_dc | <= 0.5 LSB | 0.0057 (1) | 0.0054 (1) | 0.0055 (1) | met | schematic |
+| inl | <= 1 LSB | 0.4997 (50) | 0.4479 (50) | 0.5811 (50) | met (stretch) | schematic |
+| noise_100k (at 85 C) | <= 50 nV/rtHz | 57.08 (1) | 60.53 (1) | 53.32 (1) | missed (stretch) | schematic |
+| open_loop_gain (at -40 and 85 C; at 1.62 and 1.98 V) | >= 74 dB | 75.7 (4) | 76.32 (4) | 74.78 (4) | met | configured |
+| cm_error (at -40 and 85 C; at 1.62 and 1.98 V) | <= 0.25 mV | 0.06896 (4) | 0.07688 (4) | 0.07056 (4) | met | schematic |
+| trim_range | >= 6 mV | 7.31 (20) | 6.166 (20) | 7.875 (20) | met | configured |
+| trim_step | <= 0.3 mV | 0.2728 (20) | 0.2318 (20) | 0.2893 (20) | met | configured |
+| trim_dnl | <= 0.25 step | 0.1173 (20) | 0.1379 (20) | 0.1071 (20) | met | configured |
 | ladder_dnl | <= 0.7 LSB | 0.1698 (1) | 0.1536 (1) | 0.1926 (1) | met | schematic |
 | comparator_decisions | >= 1 | 1 (1) | 1 (1) | 1 (1) | met | schematic |
-| bias_current | 5 to 15 uA | 10.74 (1) | 7.329 (1) | 14.97 (1) | met | schematic |
-| bias_start_1us | <= 10 us | 2.586 (1) | 3.734 (1) | 2.001 (1) | met | schematic |
+| bias_current (at -40 and 85 C; at 1.62 and 1.98 V) | 6 to 15 uA | 7.664 (4) | 6.628 (4) | 13.58 (4) | met | schematic |
+| bias_start_1us | <= 10 us | 3.743 (1) | 5.442 (1) | 2.867 (1) | met | schematic |
 | bias_start_100us | <= 10 us | 0 (1) | 0 (1) | 0 (1) | met | schematic |
-| startup_branch | <= 100 nA | 53.51 (1) | 31 (1) | 82.4 (1) | met | schematic |
+| startup_branch | <= 100 nA | 44.53 (1) | 25.8 (1) | 68.56 (1) | met | schematic |
 | logic (no analog corner) | <= 0 | 0 (1) | — | — | met | configured |
-| headroom | >= 50 mV | 223 (3) | 87.08 (3) | 90.14 (3) | met | schematic |
-| m6_current | >= 110 uA | 239.9 (3) | 144.9 (3) | 356.7 (3) | met | schematic |
+| headroom (at -40 and 85 C; at 1.62 and 1.98 V) | >= 50 mV | 142.8 (12) | 96.32 (12) | 146.4 (12) | met | schematic |
+| m6_current (at -40 and 85 C; at 1.62 and 1.98 V) | >= 110 uA | 164.3 (12) | 139.6 (12) | 198.9 (12) | met | schematic |
 | trim_done | <= 256 | 256 (20) | 256 (20) | 256 (20) | met | schematic |
 | release_wait | <= 20 us | 20 (20) | 20 (20) | 20 (20) | met | schematic |
-| trim_x_excursion | <= 300 mV | 220.8 (20) | 273.1 (20) | 140.1 (20) | met | schematic |
-| trim_x_low | >= -0.2 V | 0.3923 (20) | 0.4452 (20) | 0.3499 (20) | met | schematic |
-| trim_x_high | >= 0 V | 1.437 (20) | 1.208 (20) | 1.652 (20) | met | schematic |
-| trim_g11_low | >= -0.2 V | 0.2666 (20) | 0.2615 (20) | 0.3125 (20) | met | schematic |
-| trim_g11_high | >= 0 V | 1.432 (20) | 1.239 (20) | 1.643 (20) | met | schematic |
+| trim_x_excursion | <= 300 mV | 194 (20) | 177.7 (20) | 159.1 (20) | met | schematic |
+| trim_x_low | >= -0.2 V | 0.4188 (20) | 0.4689 (20) | 0.3845 (20) | met | schematic |
+| trim_x_high | >= 0 V | 1.486 (20) | 1.261 (20) | 1.699 (20) | met | schematic |
+| trim_g11_low | >= -0.2 V | 0.2647 (20) | 0.3308 (20) | 0.2632 (20) | met | schematic |
+| trim_g11_high | >= 0 V | 1.472 (20) | 1.269 (20) | 1.672 (20) | met | schematic |
 | logic_reset (no analog corner) | <= 0 | 0 (1) | — | — | met | configured |
 | model_cal | <= 0 | 0 (1) | 0 (1) | 0 (1) | met | schematic |
 | flow_drc (no analog corner) | <= 0 | 0 (1) | — | — | met | configured |
@@ -66,8 +67,15 @@ Figures of the signoff runs of .ci/run on a clean clone of commit e2e686b, ended
 | flow_hold_10mhz (no analog corner) | >= 0 ns | 0.156 (1) | — | — | met | configured |
 | flow_setup_50mhz (no analog corner) | >= 0 ns | 10.43 (1) | — | — | met | configured |
 | flow_hold_50mhz (no analog corner) | >= 0 ns | 0.156 (1) | — | — | met | configured |
-| drift (trimmed at -40 C, read at 85 C, and the other way) | <= 0.4 mV | 0.4993 (20) | — | — | missed (stretch) | schematic |
-| core_phase_margin | >= 55 deg | 75.08 (3) | 74.06 (3) | 72.59 (3) | met | layout |
+| drift (trimmed at -40 C, read at 85 C, and the other way) | <= 0.4 mV | 0.3445 (20) | — | — | met (stretch) | schematic |
+| inl_low_supply (at 1.62 V) | <= 1 LSB | — | — | 0.5951 (20) | met (stretch) | schematic |
+| core_phase_margin (vin = 0.15 and 0.4 and 0.65) | >= 55 deg | 68.64 (3) | 67.62 (3) | 66.23 (3) | met | layout |
+| pair_centroid (no analog corner) | <= 0.05 um | 0 (1) | — | — | met | layout |
+| mirror_centroid (no analog corner) | <= 0.05 um | 0 (1) | — | — | met | layout |
+| m6_m11_centroid (no analog corner) | <= 0.05 um | 0 (1) | — | — | met | layout |
+| trim_group_centroid (no analog corner) | <= 0.05 um | 0 (1) | — | — | met | layout |
+| trim_b0_centroid (no analog corner) | <= 0.955 um | 0.95 (1) | — | — | met | layout |
+| divider_centroid (no analog corner) | <= 0.05 um | 0 (1) | — | — | met | layout |
 <!-- results: end -->
 
 The table is written by `doc/results.py` from the runs' `build/signoff/llatune/spec/values.csv` and
@@ -75,19 +83,23 @@ The table is written by `doc/results.py` from the runs' `build/signoff/llatune/s
 project's own rows follow (open-loop gain, trim range, step and linearity, ladder DNL, comparator,
 bias start-up, logic and its reset test, headroom, M6's current, trim timing, the levels of X and
 G11 in trim, the model's calibration record, the flow's DRC and slacks, the drift after trim),
-then the drawn core's locked row. `signoff/pending` is empty: no row is open. The stretch rows
-missed (inl at ff, noise_100k, drift) gate nothing; their causes are in the datasheet's
-departures and in `doc/failures.md`.
+then the drawn core's locked row. `signoff/pending` holds no row: it names the four blocks whose
+drawings (and locked limits) come with the drawing issue. The stretch row missed (noise_100k)
+gates nothing; its cause is in the datasheet's departures and in `doc/failures.md`. The offset
+row is met with 2 % margin at ff (0.391 mV on seed 14): the trim's decisions lean one way, which
+`doc/failures.md` records with three attempts. `make crossings` runs each block's shortest bench at
+six crossed corners (`doc/crossings.md`: 180 of 180 figures met).
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from the same runs by
 `doc/datasheet.py` (`make datasheet`, after `make`): pins, rules of use, modes, every row at every
 corner with its margin, the drift, the area, the departures from the specification, and its plots
 in `doc/plots/`.
 
-Every bench that runs the core (trim, loop, noise, step, cal, drift, model, model_cal) simulates
-its extracted netlist: `build/layout/llatune_core_pex.spice`, written by `layout/pex.py` (Magic,
-every capacitance, parallel fingers merged into one instance with M and mult; signoff matches it
-against the schematic). The op bench, which reads device operating points by name, builds the
+Every bench that runs the core (trim, cm, loop, noise, step, cal, drift, model, model_cal)
+simulates its extracted netlist: `build/layout/llatune_core_pex.spice`, written by
+`layout/pex.py` (Magic's extraction of the flattened GDS: the devices and every capacitance to the
+substrate and between nets, no wire resistance; parallel fingers merged into one instance with M
+and mult; signoff matches it against the schematic). The op bench, which reads device operating points by name, builds the
 core from the schematic buffer and trim DAC. The netlist column is signoff's own word: in this
 configuration (kind `models`) it writes `configured` when every block of a bench has its netlist
 from the configuration and `schematic` when any block is simulated from its SPICE file; the
@@ -134,16 +146,25 @@ violations (the router's and KLayout's) and the four slacks; `make flow` runs it
 `llatune_core` (the buffer and its trim DAC) is drawn by `layout/llatune_core.py`
 (`make layout`): four parts, each a gdstk module placing the kit's Magic-generated device cells
 and drawing its own wires: the input stage (`layout/lin.py`: the pair common-centroid, ABBA over
-BAAB, with dummies and an n-tap ring; the mirror interdigitated), the output stage
-(`layout/lout.py`: M6 with its replica M11 and MD beside it in one row, M7, Mz), the trim DAC
-(`layout/ltd.py`: one array of stacked units, each binary group about the array's centre, a ring
-of dummies) and the passives (`layout/lcp.py`: Cc, CFF and CPB as MIM columns, the divider
-interdigitated A B B A A B B A between dummies). The top script places them and wires them (met3
-across the channels, met4 up and down), and labels every port and the probed nets TP, TN, PB, X,
-G11 and XR. Area: 391 x 305 um, 119,178 um2 (`llatune_core.area_um2` of the same run). `signoff run signoff/llatune_core.toml` runs KLayout's and Magic's
-DRC, LVS, the extraction, the core's own phase-margin row at every corner and a planted layout
-fault (one unit of the pair drawn on the other side, caught by LVS). The picture is made by
-`doc/plot_layout.py` (`make layout-png`).
+BAAB, with dummies and an n-tap ring; the mirror interdigitated ABBA, 12 fingers a side), the
+output stage (`layout/lout.py`: M6's 48 fingers in one row with its replica M11 in the middle and
+a dummy at each end, MD beside it, M7, Mz), the trim DAC (`layout/ltd.py`: one array of stacked
+units, each binary group about the array's centre, a ring of dummies) and the passives
+(`layout/lcp.py`: Cc, CFF and CPB as MIM columns with their top plates on X, FB and PB, the
+divider interdigitated A B B A A B B A between dummies, the substrate under them tapped to VSS).
+The top script places them and wires them (met3 across the channels, met4 up and down), and
+labels every port and the probed nets TP, TN, PB, X, G11 and XR. Area: 336.7 x 369.6 um,
+124,449 um2 (`llatune_core.area_um2`). Its extraction for simulation (`layout/pex.py`) is
+Magic's flat extraction of the GDS with every capacitance to the substrate and between nets, no
+wire resistance, and parallel fingers merged; `tests/pex_caps.py` holds each net's total
+capacitance within 1 % of Magic's unmerged flat extraction. `signoff run
+signoff/llatune_core.toml` runs KLayout's and Magic's DRC, LVS, the extraction, the core's own
+phase-margin row at every corner, the `centroid` bench (the W.L-weighted centroids of the pair's
+halves, the mirror's, M6 against M11, each trim group against the array's centre and R1 against
+R2, read from Magic's flat extraction of the GDS) with its rows, and two planted layout faults:
+one unit of the pair drawn on the other side (counts change, caught by LVS) and two units of the
+pair exchanged in its pattern (counts kept, caught by the row `pair_centroid`). The picture is
+made by `doc/plot_layout.py` (`make layout-png`).
 
 ## Using it
 
@@ -179,10 +200,12 @@ make core                      # signoff run signoff/llatune_core.toml
 
 On the drawn core's merged extraction one cal run takes about 40 s of one core (37 s at tt,
 code 512, `signoff sim`), and the model bench's nominal run about 18 s. `.ci/run` on a clean
-clone of commit e2e686b took 20 min 31 s on this machine's 8 cores, with an empty HOME: pytest 26
-passed, logic and reset benches 0 failures, `signoff run signoff/llatune.toml` SIGNOFF PASS (spec
-34 of 34 items in 521 s, the four planted faults caught in 575 s), `signoff run
-signoff/llatune_core.toml` SIGNOFF PASS.
+clone of commit 611fbc2 took 19 min 10 s on this machine's 8 cores, with an empty HOME (ended
+2026-12-25 18:54 UTC): pytest 72 passed, logic and reset benches 0 failures, the extraction's
+capacitance 7651.5 fF against Magic's flat 7651.5 fF (73 nets within 1 %), `signoff run
+signoff/llatune.toml` SIGNOFF PASS (spec 35 of 35 items in 559 s, the four planted faults caught
+in 504 s), `signoff run signoff/llatune_core.toml` SIGNOFF PASS (DRC, LVS, extraction, 8 of 8
+rows, both planted layout faults caught).
 
 The project needs `signoff`, the machine's sign-off command, on the PATH (with ngspice, Icarus
 Verilog and the sky130A kit under `PDK_ROOT`). Only a last line of `SIGNOFF PASS` from

@@ -334,6 +334,29 @@ the channel's x was taken from the output stage's right edge and never checked a
 Fix: the trim DAC placed above the output stage, so that its wires come down within the rail
 (`signoff run signoff/llatune_core.toml --only drc,lvs`: both pass).
 
+**The trim lands up to one code high: offset 0.391 mV at ff, seed 14, against the row's 0.4
+(CI run of 611fbc2; 0.240 mV in the CI run of e2e686b).** Over the 20 seeds the offsets after trim
+sit mostly on the positive side (mean 0.17 mV at tt, 0.10 at ss, 0.20 at ff, where an exact SAR
+would centre them on zero within half a step, 0.14 mV). Cause, read in seed 14's transient: each
+trial starts with OUT high (the last trial's level, or the rail after ARST) and open-loop OUT must
+fall through VREFH within the trial's 4 us; near balance it falls too slowly (0.825 V and still
+falling 0.2 V/us at the last decision), so a bit that should be kept is dropped and the code ends
+low. The same bias is in the committed design before this issue (6 seeds at ff on the schematic,
+`signoff sim signoff/llatune.toml cal --schematic --corner ff --samples 6`: four of six between
+0.13 and 0.19 mV); the larger M6 gate (l 2) makes TN slower and the worst seed worse. Attempts,
+each `signoff sim ... cal --schematic` at ff over seeds 1 to 6 (then 20) on copies of the design:
+1. M6 back to l 1 (24 fingers), the mirror at 8 fingers a side to meet its VGS, the divider at
+   2 x 35 kOhm for the gain: offset at most 0.228 mV over 20 seeds a corner, open-loop gain 74.96
+   dB, but settling 1583 ns at ss (row 1500; the divider's slower compensated doublet) and X's
+   excursion 292.5 mV at ss (row 300);
+2. the same with MF and MD doubled (X's clamp twice as strong): excursion 282.9 mV, settling as 1.;
+3. the ARST level moved by the replica's source (XMR 4 and 5 units, from 3): the decisions move
+   with it (seed 4 to -0.124 mV, seed 5 to -0.321 mV with 5 units): the trial's outcome depends on
+   where OUT starts, not only on the offset.
+Kept: the design as signed off (M6 l 2), its offset row met on every seed with 2 % margin at ff. The
+trial's start level and speed belong to the trim's rework in the next issue (a trim whose weight
+follows gm1); until then the margin is the datasheet's worst figure.
+
 ## Stretch rows missed
 
 **The trimmed offset moves with temperature (stretch row drift, 0.4 mV).** A die trimmed at one
@@ -342,4 +365,5 @@ on the merged extraction (`signoff run signoff/llatune.toml` of 2026-12-25 12:37
 machine, 3 of 20 seeds over 0.4 mV; 0.71 mV on the unmerged extraction in the CI run of
 f71d5dc). The trim DAC's nfet_01v8 units and the offset they cancel (the pair's and the mirror's
 mismatch) follow temperature differently; no attempt to match them was made. The row gates
-nothing; the datasheet gives the figure.
+nothing; the datasheet gives the figure. With this issue's first stage the same bench reads at most
+0.345 mV (CI run of 611fbc2, 20 seeds at tt): met, with nothing done to the trim itself.

@@ -160,7 +160,10 @@ extracted core (`signoff sim signoff/llatune.toml loop step noise --samples 0`, 
 Loaded by the buffer itself, the bias read 15.19 uA at ff, over the row's 15 uA. RS is now l 22.4
 (was 19.9): 6.63 uA at ss, -40 C, 1.62 V to 13.58 uA at ff, 85 C, 1.98 V, 9.73 uA at tt; the
 row is 6 to 15 uA, where M6 keeps 110 uA at code 1023 (R30), at both supply ends and both
-temperature ends of every corner.
+temperature ends of every corner. The start-up branch's always-on stack has twelve devices (was
+ten): at ff, -40 C, 1.98 V it drew 94 nA against the row's 100 (crossings); now 78 nA, and the
+bias starts within 5.4 us at ss (3.8 before; row 10 us, `make crossings` and the CI run of
+611fbc2).
 
 ## 18. The core redrawn (design review R22, R23)
 
