@@ -285,6 +285,13 @@ itself and holds its reset values until the synchroniser lets go; both simulator
 Runs named here are `signoff sim` runs of 2026-12-25 on the schematic core (`--schematic`), from
 the project's root, unless an extracted run is named.
 
+**The first `make crossings` (on b6358a8, before this issue's circuit changes) missed 2 of 174
+figures, both at ff, 85 C, 1.62 V: headroom 44.2 mV at code 0 (row 50) and open-loop gain
+73.7 dB (row 74); the start-up branch drew 94 nA at ff, -40 C, 1.98 V (row 100).** The first two
+are R14's, below; the third is met but with 6 % margin: the start-up stack went from ten devices
+to twelve (78 nA). After the changes `make crossings` meets 180 of 180 (*llatune at crossed
+corners*).
+
 **The pair ran short of room at ff, 85 C, 1.62 V, and OUT bent near 0.3 V (design review R14).**
 `signoff sim signoff/llatune.toml cm --schematic --corner ff --at vdd=1.62`: the input-referred
 error V(INP) - V(FB) moved 1.91 mV over INP from 0.15 to 0.65 V (0.80 mV at ff, 1.98 V), the op
