@@ -93,8 +93,8 @@ def capacitance_by_net(lines):
             v = float(m.group(1)) * (scale[m.group(2).lower()] if m.group(2) else 1e15)
         except ValueError:
             raise ValueError(f"capacitance does not read as a number: {line!r}") from None
-        for net in toks[1:3]:
-            caps[net.replace("/", "_")] = caps.get(net.replace("/", "_"), 0.0) + v
+        for net in (t.replace("/", "_") for t in toks[1:3]):
+            caps[net] = caps.get(net, 0.0) + v
     return caps
 
 

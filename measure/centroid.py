@@ -40,7 +40,7 @@ def read_ext_devices(path):
             m = re.match(r'device (\S+) (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (.*)$', line.rstrip())
             if not m:
                 raise ValueError(f"{path}:{lineno}: cannot parse device line: {line.rstrip()!r}")
-            kind, model = m.group(1), m.group(2)
+            model = m.group(2)
             x, y = int(m.group(3)) * unit, int(m.group(4)) * unit
             rest = m.group(7)
             params = dict(re.findall(r'(\w+)=(\S+)', rest.split('"', 1)[0]))

@@ -4,6 +4,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from ._check import as_pair
+
 
 class Linearity(NamedTuple):
     """Result of `dnl_inl`."""
@@ -56,7 +58,6 @@ def cm_error(vin, err, vref=0.4):
     Raises ValueError on arrays of unequal length or fewer than two points, non-finite values,
     an input that does not increase at every step, or vref outside the sweep.
     """
-    from ._check import as_pair
     vin, err = as_pair(vin, err, "vin", "err")
     if np.any(np.diff(vin) <= 0):
         raise ValueError("vin must increase at every step")

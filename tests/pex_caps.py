@@ -2,10 +2,11 @@
 """The extraction for simulation keeps Magic's capacitance (design review R20).
 
 Extracts build/layout/llatune_core.gds again with Magic, flat and without merging any device
-(layout/pex.py's flat_extract, written out without ext2spice's merging), and compares each net's total capacitance with the
-netlist that layout/pex.py wrote (build/layout/llatune_core_pex.spice). Prints the number of
+(layout/pex.py's flat_extract, written out without ext2spice's merging), and compares each net's
+total capacitance with the netlist that layout/pex.py wrote (build/layout/llatune_core_pex.spice). Prints the number of
 nets, both totals and the largest difference; exits non-zero when a net differs by more than 1 %
-(and 0.01 fF), when either netlist is missing or unreadable, or when Magic fails.
+(and 0.01 fF), when either netlist is missing or unreadable, when either extraction holds a
+subcell (not flat), or when Magic fails.
 Run by `make layout` after the drawing; writes its work to build/layout/pex_ref/.
 """
 import sys
@@ -14,6 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 from pex import capacitance_by_net, compare_capacitance, flat_extract  # noqa: E402
+
 
 def main():
     build = ROOT / "build" / "layout"
@@ -26,10 +28,17 @@ def main():
     out = work / "llatune_core_flat.spice"
     if out.exists():
         out.unlink()
-    flat_extract(gds, work, "llatune_core_ref", name="ref",
-                 then=f"ext2spice lvs\next2spice cthresh 0\next2spice merge none\next2spice -o {out}")
+    ext = flat_extract(gds, work, "llatune_core_ref", name="ref",
+                       then=f"ext2spice lvs\next2spice cthresh 0\next2spice merge none\next2spice -o {out}")
     if not out.exists():
         sys.exit(f"pex_caps: Magic wrote no netlist (see {work / 'ref.log'})")
+    # both come from layout/pex.py's flat_extract: each .ext must hold one cell, no subcell, or a
+    # hierarchical extraction (design review R20) would pass against itself
+    for e in (ext, build / "pex" / "llatune_core_flat.ext"):
+        if not e.exists():
+            sys.exit(f"pex_caps: {e} is missing (make layout)")
+        if any(line.startswith("use ") for line in e.read_text().splitlines()):
+            sys.exit(f"pex_caps: {e} uses subcells: the extraction is not flat")
     ref = capacitance_by_net(out.read_text().splitlines())
     got = capacitance_by_net(pex.read_text().splitlines())
     if not ref:
