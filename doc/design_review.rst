@@ -442,8 +442,9 @@ Found in the range issue's runs
        trial's start level and speed go with the trim's rework in the fine-range and model issue.
      - row ``offset`` (20 seeds at every corner)
      - 0.391 mV at ff, seed 14 (limit 0.4); mean 0.17 mV at tt, 0.10 at ss, 0.20 at ff (CI run
-       of 611fbc2)
-     - open: met with 2 % margin
+       of 611fbc2); other draws at ff: 0.392 mV (``--seed 2``), 0.419 mV with 2 of 20 outside
+       (``--seed 3``)
+     - open: met on the project's seeds, missed on another draw
 
 Second review of the plan: cases that held
 ------------------------------------------

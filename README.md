@@ -86,8 +86,9 @@ G11 in trim, the model's calibration record, the flow's DRC and slacks, the drif
 then the drawn core's locked row. `signoff/pending` holds no row: it names the four blocks whose
 drawings (and locked limits) come with the drawing issue. The stretch row missed (noise_100k)
 gates nothing; its cause is in the datasheet's departures and in `doc/failures.md`. The offset
-row is met with 2 % margin at ff (0.391 mV on seed 14): the trim's decisions lean one way, which
-`doc/failures.md` records with three attempts. `make crossings` runs each block's shortest bench at
+row is met with 2 % margin at ff on the project's seeds (0.391 mV on seed 14) and missed on another
+draw of mismatch (`--seed 3`: 0.419 mV, 2 of 20 outside): the trim's decisions lean one way, which
+`doc/failures.md` records with three attempts; it is open for the trim's rework. `make crossings` runs each block's shortest bench at
 six crossed corners (`doc/crossings.md`: 180 of 180 figures met).
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from the same runs by

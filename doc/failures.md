@@ -360,9 +360,11 @@ each `signoff sim ... cal --schematic` at ff over seeds 1 to 6 (then 20) on copi
 3. the ARST level moved by the replica's source (XMR 4 and 5 units, from 3): the decisions move
    with it (seed 4 to -0.124 mV, seed 5 to -0.321 mV with 5 units): the trial's outcome depends on
    where OUT starts, not only on the offset.
-Kept: the design as signed off (M6 l 2), its offset row met on every seed with 2 % margin at ff. The
-trial's start level and speed belong to the trim's rework in the next issue (a trim whose weight
-follows gm1); until then the margin is the datasheet's worst figure.
+Kept: the design as signed off (M6 l 2), its offset row met on the project's seeds with 2 % margin
+at ff. Other draws of mismatch at ff (`signoff sim signoff/llatune.toml cal --corner ff --seed N`,
+20 samples each, 2026-12-25): seed 2 at most 0.392 mV (met); seed 3 at most 0.419 mV, 2 of 20
+outside +-0.4 mV (missed). The row is at risk and not mended here: the trial's start level and
+speed belong to the trim's rework in the next issue (a trim whose weight follows gm1).
 
 ## Stretch rows missed
 
