@@ -10,7 +10,7 @@
 #   make cal SEED=7 [CORNER=tt] [CODE=512]    the start-up trim transient with mismatch: draw SEED
 #                        (signoff sim runs two samples of a draw at least), and the nominal run
 #   make op|step|noise CORNER=tt [CODE=N]     one bench at one corner, at its rows' codes or at CODE
-#   make trim|startup|ladder|comparator|drift CORNER=tt   one bench at one corner (they take no code)
+#   make trim|startup|ladder|comparator|drift|trial CORNER=tt   one bench at one corner (they take no code)
 #   make layout          the core drawn (layout/llatune_core.py): build/layout/llatune_core.gds and its
 #                        extraction build/layout/llatune_core_pex.spice, the extraction's capacitance
 #                        against Magic's flat extraction, net by net (tests/pex_caps.py, 1 %), then signoff's DRC (KLayout's
@@ -23,12 +23,15 @@
 #   make model CORNER=tt the model's block runs at one corner (signoff sim, bench `model`, nominal):
 #                        build/model/<corner>/params, and the OpenVAF build build/model/llatune.osdi
 #   make flow            the SAR through the stock OpenROAD flow (flow/run.sh): DRC and slacks
-#   make crossings [JOBS=3]   the benches op, cm, trim, loop, startup, comparator, step and cal (nominal,
+#   make crossings [JOBS=3]   the benches op, cm, trim, loop, startup, comparator, step, cal and trial (nominal,
 #                        no mismatch) at the six crossed corners of signoff/crossings.toml, JOBS
 #                        `signoff sim` runs at a time, one core each, into build/crossings/; then
 #                        doc/crossings.py writes doc/crossings.md (each figure that has a row, against
 #                        the row's limit, naming its run) and exits non-zero when any is not met or
-#                        missing. 84 runs, 7 minutes at JOBS=3. Not part of `make` or `make test`.
+#                        missing. 90 runs. Not part of `make` or `make test`.
+#   make offset-draws    the cal bench on three further draws of mismatch (seeds 101, 202, 303), 20
+#                        samples each, at every corner: doc/offset_draws.md (doc/offset_draws.py).
+#                        Not part of `make` or `make test`.
 #   make datasheet       doc/datasheet.md and doc/plots/ from the last `make` (both signoff runs);
 #                        it starts no run: when build/signoff holds none it stops and names `make`
 #
@@ -77,7 +80,7 @@ else
 endif
 
 CODE_BENCHES   := loop cal op step noise
-NOCODE_BENCHES := trim startup ladder comparator drift
+NOCODE_BENCHES := trim startup ladder comparator drift trial
 BENCH_GOALS    := $(filter $(CODE_BENCHES) $(NOCODE_BENCHES),$(MAKECMDGOALS))
 
 ifneq ($(BENCH_GOALS),)
@@ -108,7 +111,7 @@ SIMFLAGS = --corner $(CORNER) $(if $(TEMPC),--at temp=$(TEMPC)) $(if $(IS_SCH),-
 # the run folder's name after BENCH_CORNER; $(1) is the code, or nothing
 RUNTAG   = $(if $(TEMPC),_T$(TEMPC))$(if $(1),_C$(1))$(if $(IS_SCH),_sch)
 
-.PHONY: all venv tables netlist cosim layout layout-png core logic pytest test signoff loop cal trim noise step startup ladder comparator op drift model flow crossings datasheet clean
+.PHONY: all venv tables netlist cosim layout layout-png core logic pytest test signoff loop cal trim noise step startup ladder comparator op drift model flow crossings offset-draws datasheet clean
 
 all: venv cosim $(GDS)
 	status=0; signoff run $(CONFIG) || status=$$?; \
@@ -186,7 +189,7 @@ op step noise: venv cosim $(CORE)
 	signoff sim $(CONFIG) $@ $(SIMFLAGS) $(if $(CODE),--at code=$(CODE)) \
 	    --out build/make/$@_$(CORNER)$(call RUNTAG,$(CODE))
 
-trim startup ladder comparator drift: venv cosim $(CORE)
+trim startup ladder comparator drift trial: venv cosim $(CORE)
 	signoff sim $(CONFIG) $@ $(SIMFLAGS) --out build/make/$@_$(CORNER)$(call RUNTAG,)
 
 model: venv cosim $(GDS)
@@ -211,7 +214,7 @@ CROSS_CONFIG  := signoff/crossings.toml
 CROSS_CORNERS := ff_hot_low:1.62:85 ss_hot_low:1.62:85 ff_cold_high:1.98:-40 ss_cold_high:1.98:-40 \
                  ss_rc_low:1.62:-40 ff_rc_high:1.98:85
 CROSS_BENCHES := op:0 op:512 op:1023 cm:- trim:- loop:0 loop:512 loop:1023 startup:- comparator:- \
-                 step:0 step:384 step:767 cal:512
+                 step:0 step:384 step:767 cal:512 trial:-
 # corner vdd temp bench code -> build/crossings/CORNER/BENCH[_cCODE]/ (signoff's) and .txt (what
 # it printed)
 CROSS_RUN := c=$$1 v=$$2 t=$$3 b=$$4 k=$$5; \
@@ -234,6 +237,29 @@ crossings: venv cosim $(GDS)
 	xargs -P $(JOBS) -L 1 bash -c '$(CROSS_RUN)' run < build/crossings/runs.txt || true
 	echo "ended $$(date -u '+%Y-%m-%d %H:%M UTC')" >> build/crossings/run.txt
 	$(PY) doc/crossings.py --runs build/crossings --out doc/crossings.md
+
+# ---------------------------------------------------------------- the offset row on further draws
+
+# The cal bench at code 512 on three draws of mismatch that the project's rows never use, 20 samples
+# each, at each corner (DRAW_JOBS signoff sim runs at a time, one core each), and the trim bench's
+# nominal run at each corner for its mean step; then doc/offset_draws.py writes doc/offset_draws.md
+# and exits non-zero when a draw misses. 180 cal runs, about 16 minutes on 8 cores.
+DRAW_SEEDS := 101 202 303
+DRAW_JOBS  ?= 8
+offset-draws: venv cosim $(GDS)
+	rm -rf build/offset_draws
+	mkdir -p build/offset_draws
+	{ echo "started $$(date -u '+%Y-%m-%d %H:%M UTC')"; echo "commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"; \
+	  ch=$$(git status --porcelain -- cells benches layout rtl signoff 2>/dev/null | cut -c4- | paste -sd, -); \
+	  echo "uncommitted $${ch:-none}"; } > build/offset_draws/run.txt
+	{ for c in tt ss ff; do echo "trim $$c -"; for s in $(DRAW_SEEDS); do echo "cal $$c $$s"; done; done; } | \
+	  xargs -P $(DRAW_JOBS) -L 1 bash -c 'if [ "$$0" = trim ]; then o=build/offset_draws/trim_$$1; \
+	    signoff sim $(CONFIG) trim --corner $$1 --samples 0 -j 1 --out $$o > $$o.txt 2>&1; \
+	  else o=build/offset_draws/$$1_s$$2; echo "signoff sim $(CONFIG) cal --corner $$1 --seed $$2 --samples 20 --at code=512"; \
+	    signoff sim $(CONFIG) cal --corner $$1 --seed $$2 --samples 20 -j 1 --at code=512 --out $$o > $$o.txt 2>&1; fi; \
+	  echo "exit status $$?" >> $$o.txt' || true
+	echo "ended $$(date -u '+%Y-%m-%d %H:%M UTC')" >> build/offset_draws/run.txt
+	$(PY) doc/offset_draws.py --runs build/offset_draws --out doc/offset_draws.md
 
 # ---------------------------------------------------------------- datasheet
 

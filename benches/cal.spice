@@ -53,7 +53,7 @@ Ain [clk rstn cmpout d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
 Acal [clk_d rstn_d q_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
 +    [done_d cmpclk_d arst_d nullen_d cal_d tr5_d tr4_d tr3_d tr2_d tr1_d tr0_d
 +     ld9_d ld8_d ld7_d ld6_d ld5_d ld4_d ld3_d ld2_d ld1_d ld0_d] llcal
-.model llcal d_cosim simulation="ivlng" delay=100p
+.model llcal d_cosim simulation="ivlng" delay=1n
 + sim_args=["$ROOT/build/rtl/llatune_cal_cosim.vvp"]
 Aout [done_d cmpclk_d arst_d nullen_d cal_d tr5_d tr4_d tr3_d tr2_d tr1_d tr0_d
 +     ld9_d ld8_d ld7_d ld6_d ld5_d ld4_d ld3_d ld2_d ld1_d ld0_d]

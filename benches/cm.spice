@@ -18,7 +18,8 @@ Vt5 t5 0 {vdd}
 Vt0 t0 0 0
 Vcal cal 0 0
 Vnul nul 0 {vdd}
-Xcore vdd 0 inp out out fb ibias t5 t0 t0 t0 t0 t0 cal nul 0 llatune_core
+Vrh vrefh 0 {vrefh}
+Xcore vdd 0 inp out out fb ibias t5 t0 t0 t0 t0 t0 cal nul 0 vrefh llatune_core
 Xbias vdd 0 ibias llatune_bias
 Cl out 0 {cload}
 Cbk out bk 1

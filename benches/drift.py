@@ -37,11 +37,12 @@ DECK = """llatune drift: trimmed offset at one end of the temperature range, rea
 .nodeset v(out)=0.8 v(fb)=0.4
 Vdd vdd 0 {{vdd}}
 Vinp inp 0 {{vin}}
+Vrh vrh 0 {{vrefh}}
 Vtc tc 0 0
 {trim}
 Vcal cal 0 0
 Vnul nul 0 {{vdd}}
-Xdut vdd 0 inp out out fb ibias t5 t4 t3 t2 t1 t0 cal nul 0 llatune_core
+Xdut vdd 0 inp out out fb ibias t5 t4 t3 t2 t1 t0 cal nul 0 vrh llatune_core
 Xbias vdd 0 ibias llatune_bias
 Cl out 0 {{cload}}
 Cbk out bk 1

@@ -7,15 +7,16 @@ llatune bias: start-up from two VDD ramps (1 us and 100 us, 0 to vdd)
 * tsettle_*_us: from VDD reaching 1.62 V (or its final value if lower) until IBIAS stays within
 *   10 % of its final value.  istart_na: start-up branch current (pull-up stack + start device)
 *   at the end, once running.  vib, va, vb2, vs: node voltages once running (headroom).
-.param vdd=1.8 cload=10e-12
+.param vdd=1.8 cload=10e-12 vrefh=0.65
 .csparam vfin={vdd}
 Vdd1 vdd1 0 PWL(0 0 1u {vdd})
 Vdd2 vdd2 0 PWL(0 0 100u {vdd})
 Xb1 vdd1 0 ib1 llatune_bias
 Xb2 vdd2 0 ib2 llatune_bias
 Vin in 0 0.4
-Xbuf1 vdd1 0 in out1 out1 fb1 pb1 pbf1 tp1 tn1 0 vdd1 0 x1 g111 llatune_buffer
-Xbuf2 vdd2 0 in out2 out2 fb2 pb2 pbf2 tp2 tn2 0 vdd2 0 x2 g112 llatune_buffer
+Vrh vrh 0 {vrefh}
+Xbuf1 vdd1 0 in out1 out1 fb1 pb1 pbf1 tp1 tn1 0 vdd1 0 x1 g111 vrh llatune_buffer
+Xbuf2 vdd2 0 in out2 out2 fb2 pb2 pbf2 tp2 tn2 0 vdd2 0 x2 g112 vrh llatune_buffer
 Cl1 out1 0 {cload}
 Cl2 out2 0 {cload}
 Vs1 pb1 ib1 0

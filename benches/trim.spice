@@ -38,7 +38,8 @@ Bt1 t1 0 V = {vdd}*(floor((v(tc)+0.5)/2) - 2*floor((v(tc)+0.5)/4))
 Bt0 t0 0 V = {vdd}*(floor((v(tc)+0.5)/1) - 2*floor((v(tc)+0.5)/2))
 Vcal cal 0 0
 Vnul nul 0 {vdd}
-Xdut vdd 0 inp out sense fb ibias t5 t4 t3 t2 t1 t0 cal nul 0 llatune_core
+Vrh vrefh 0 {vrefh}
+Xdut vdd 0 inp out sense fb ibias t5 t4 t3 t2 t1 t0 cal nul 0 vrefh llatune_core
 Lbrk out sense 1e9
 Cbrk sense 0 1
 Crep out rep 1

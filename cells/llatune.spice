@@ -11,7 +11,7 @@
 .subckt llatune VDD VSS VREFH VREFL OUT SENSE LD9 LD8 LD7 LD6 LD5 LD4 LD3 LD2 LD1 LD0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL NULLEN ARST CMPCLK CMPOUT
 XLAD  VDD VSS VREFH VREFL LD9 LD8 LD7 LD6 LD5 LD4 LD3 LD2 LD1 LD0 VLAD llatune_ladder
-XCORE VDD VSS VLAD OUT SENSE FB IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL NULLEN ARST llatune_core
+XCORE VDD VSS VLAD OUT SENSE FB IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL NULLEN ARST VREFH llatune_core
 XCMP  VDD VSS OUT VREFH CMPCLK CMPOUT llatune_comparator
 XBIAS VDD VSS IBIAS llatune_bias
 CWLAD VLAD VSS 50f   $ wire: ladder output to the buffer's input pair

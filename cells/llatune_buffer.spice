@@ -19,7 +19,7 @@
 * about 1.2 V of VSG (gm/ID tables) and leave no headroom at 1.62 V.
 * X and G11 are ports so that the core names them (the cal bench probes them on the drawn core).
 
-.subckt llatune_buffer VDD VSS INP OUT SENSE FB IBIAS PB TP TN CAL NULLEN ARST X G11
+.subckt llatune_buffer VDD VSS INP OUT SENSE FB IBIAS PB TP TN CAL NULLEN ARST X G11 VREFH
 
 * ---- bias: the only diode for IBIAS, and its filtered gate PB
 XMPB  IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=2 mult=2 $ diode, 10 uA from the bias block (two PB units); L=2 for mirror accuracy
@@ -53,9 +53,46 @@ XMD   XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 m=4 mult=4     $ diode,
 XTZN  ZB NULLEN ZG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15       $ transmission gate to Mz's gate
 XTZP  ZB NULLB ZG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15         $ ZB ~1.1 V: the pfet half passes it
 XMZO  ZG NULLB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15        $ Mz off while NULLEN=0
-XRG6  TN ARST G11 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5          $ M6's gate reset (ARST); l=0.5 for low leakage into TN when off
-XMXC  X NULLB XR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15      $ clamp of X (R7, R10), with XMXP a transmission gate: X stays 0.36 V or more above VSS in trim (cal bench, 60 seeds)
-XMXP  X NULLEN XR VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XMXC  X CLMP XR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15      $ clamp of X (R7, R10), with XMXP a transmission gate
+XMXP  X CLMPB XR VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+
+* ---- trial reset (ARST), two phases: A (ARST's first ~70 ns) TN to G11 with X clamped; B (the
+* rest) a transconductor from OUT - VREFH into TN, Miller-compensated by Cc with X on TN
+XRG6  TN RSA G11 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5          $ phase A; l=0.5 for low leakage into TN when off
+XSX   X RSB TN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5           $ phase B: Cc from OUT to TN
+XRT   RT PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=16 mult=16   $ tail: 16 PB units at half their W and L
+XRS   RS RSBB RT VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15              $ tail switch, on in phase B
+XRSD  RS RSBB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15           $ pair's source to VSS otherwise
+XRA   RA OUT RS VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5            $ OUT side
+XRB   TN VREFH RS VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5          $ VREFH side, into TN
+XRMA  RA RA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1                   $ mirror diode
+XRMB  TN RA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1                   $ mirror output, from TN; regular Vt for little leakage into TN
+XRMO  RA RSBB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15           $ mirror off outside phase B
+* phase timing: ARSTB through RDL into CDL; ARSTD follows ARST about 70 ns late
+XRDL  ARSTB DL VSS sky130_fd_pr__res_high_po w=0.35 l=130
+XCDL  VSS DL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10
+XI6N  ARSTD DL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XI6P  ARSTD DL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XI7N  ARSTDB ARSTD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XI7P  ARSTDB ARSTD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+* RSA = NOR(ARSTB, ARSTD), RSB = NOR(ARSTB, ARSTDB), RSBB = NOT RSB
+XI8N1 RSA ARSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XI8N2 RSA ARSTD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XI8P1 RSAN ARSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XI8P2 RSA ARSTD RSAN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XI9N1 RSB ARSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XI9N2 RSB ARSTDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XI9P1 RSBN ARSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XI9P2 RSB ARSTDB RSBN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XI10N RSBB RSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XI10P RSBB RSB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+* CLMP = NOR(NULLEN, RSB): X clamped in trim except in phase B
+XI4N1 CLMP NULLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XI4N2 CLMP RSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XI4P1 CN NULLEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XI4P2 CLMP RSB CN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XI5N  CLMPB CLMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XI5P  CLMPB CLMP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 
 * ---- feedback divider and input switches
 * R1 and R2 (25 kOhm each, four equal units in series: drawn interdigitated A B B A A B B A
@@ -80,4 +117,6 @@ XI1N  CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XI1P  CALB CAL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XI2N  NULLB NULLEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XI2P  NULLB NULLEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XI3N  ARSTB ARST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XI3P  ARSTB ARST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 .ends llatune_buffer

@@ -3,7 +3,7 @@
 * capacitor's inner node) and G11 (the replica's level) are nets of the core, brought out of the
 * buffer as ports, so that the drawn core's labels keep them named for the cal bench's probes.
 
-.subckt llatune_core VDD VSS INP OUT SENSE FB IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL NULLEN ARST
-XBUF VDD VSS INP OUT SENSE FB IBIAS PB TP TN CAL NULLEN ARST X G11 llatune_buffer
+.subckt llatune_core VDD VSS INP OUT SENSE FB IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL NULLEN ARST VREFH
+XBUF VDD VSS INP OUT SENSE FB IBIAS PB TP TN CAL NULLEN ARST X G11 VREFH llatune_buffer
 XTD  VDD VSS PB TP TN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL llatune_trimdac
 .ends llatune_core

@@ -90,11 +90,14 @@ DEPARTURES = [
         "title": "An extra step in each trim trial (output ARST)",
         "row": None,
         "text": "The specification's trim opens the loop, ties the inputs to the mid-ladder tap "
-                "and turns the nulling device off. The SAR also holds M6's gate at the replica's "
-                "level G11 from each decision to two cycles into the next trial (ARST), because "
-                "the open-loop first stage could not bring it back from a rail within a bit's "
-                "4 us. ARST is a port of the analog top.",
+                "and turns the nulling device off. The SAR also resets the second stage to the "
+                "comparator's trip from each decision to four cycles into the next trial (ARST): "
+                "M6's gate to the replica's level G11 for about 70 ns, then OUT servoed to VREFH "
+                "through M6's gate by a transconductor with Cc as its Miller capacitor, so that "
+                "each trial starts at its trip whatever the last decision was. ARST is a port of "
+                "the analog top; VREFH is a port of the core.",
         "refs": [("plan-changes.md", "7. A reset of M6's gate during trim (port ARST)"),
+                 ("plan-changes.md", "19. The trial's reset to the trip, in two phases (design review R32, R36, R37)"),
                  ("failures.md", "The SAR read a stale OUT: 3 of 20 seeds outside +-0.4 mV (cal bench, tt)")],
     },
     {
@@ -931,8 +934,8 @@ def generate(a, runs_dir, out, tmp_plots):
     w("3. After DONE the clock may stop: every registered output holds, and LD follows D "
       "without a clock edge.")
     w("4. A new RST_N pulse trims again. RST_N asserts asynchronously: in reset LD is 512 "
-      "whatever D is (LD = DONE ? D : 512), and OUT is not valid (the loop is open) until DONE "
-      "rises again. After a release with the clock stopped the logic stays in the reset state "
+      "whatever D is (LD = DONE ? D : 512), and OUT is not valid (the loop is open; held at "
+      "VREFH while RST_N is low) until DONE rises again. After a release with the clock stopped the logic stays in the reset state "
       "until the clock runs.")
     w("5. RST_N may rise at any time: its release reaches the SAR's state through two flops on "
       "CLK, so the sequence starts on the third rising edge (Changes to the plan of record, "
@@ -957,10 +960,11 @@ def generate(a, runs_dir, out, tmp_plots):
     w("| mode | when | CAL | NULLEN | ARST | CMPCLK | TRIM | DONE | LD | OUT |")
     w("|---|---|---|---|---|---|---|---|---|---|")
     w("| reset | RST_N low (no clock needed) | 1: loop open, inputs on the mid-ladder tap | 0: Mz "
-      "off, X clamped | 1: M6's gate at G11 | 0 | 0 | 0 | 512 | not valid (open loop) |")
+      "off, X clamped | 1: OUT servoed to VREFH through M6's gate | 0 | 0 | 0 | 512 | at VREFH, "
+      "not valid (open loop) |")
     w("| trim | RST_N high, clock running, DONE low (edges counted from RST_N's rise; the first "
       "two release the reset synchroniser) | 1 until edge 251 | 1 from edge 243 | low while "
-      "each trial integrates, high from each decision to two cycles into the next | one-cycle "
+      "each trial integrates, high from each decision to four cycles into the next | one-cycle "
       "pulse at edges 40i + 41, i = 0..5 | bits 5..0 tried in turn, 40 cycles each | 0, 1 at edge "
       "256 | 512 | not valid |")
     w("| run | DONE high | 0: loop closed | 1 | 0 | 0 | held | 1 | D | 2 x ladder |")

@@ -1,22 +1,25 @@
 #!/usr/bin/env python3
 """llatune_core, drawn: the buffer and its trim DAC (`make layout`).
 
-The core is four parts, each drawn by its own gdstk module from device cells that the kit's
+The core is five parts, each drawn by its own gdstk module from device cells that the kit's
 Magic generators make (the Tcl script beside each module):
   lin   the input stage: the common-centroid pfet_01v8_lvt pair, the nfet_01v8_lvt mirror, the
         tail and the bias diode, the CAL switches                     (layout/lin.py)
   lout  the output stage: M6 with its replica M11 in the middle of its row and MD beside it, M7,
-        Mz, M10/MF, the NULLEN and ARST switches                      (layout/lout.py)
+        Mz, M10/MF, the NULLEN switches                               (layout/lout.py)
+  lrs   the trial reset: the phase switches RG6 and SX, the transconductor RA/RB with its tail
+        RT and mirror, X's clamp MXC/MXP, and the phase logic with its delay RDL/CDL
+                                                                      (layout/lrs.py)
   ltd   the trim DAC: one array of stacked units, each binary group about the centre, dummies
         round it, and its switches                                    (layout/ltd.py)
   lcp   the passives: Cc, CFF and CPB as MIM columns (top plates on X, FB, PB), the
         interdigitated divider, RPB, over a p-tap grid on VSS          (layout/lcp.py)
 This script runs the generators, places the parts and draws the wires between them:
 horizontal runs on met3 in the channels between the parts (the parts use met3 inside), vertical
-runs on met4 (no part but lcp's MIM plates uses met4, so they may cross a part: ltd's come down
-over lout), a via3 at every corner, and via stacks down to the parts' pads. Every port of the
-core is labelled on met4 in the top cell, and so are the inner nets that benches probe (TP, TN,
-PB, X, G11, XR). Writes build/layout/llatune_core.gds, then extracts it for simulation
+runs on met4 (no part but lcp's MIMs uses met4, so they may cross a part: ltd's come down over
+lout, lrs's over lout's output row), a via3 at every corner, and via stacks down to the parts'
+pads. Every port of the core is labelled on met4 in the top cell, and so are the inner nets that
+benches probe (TP, TN, PB, X, G11, XR). Writes build/layout/llatune_core.gds, then extracts it for simulation
 (layout/pex.py: build/layout/llatune_core_pex.spice).
 """
 import os
@@ -76,9 +79,10 @@ def parts():
     import lcp
     import lin
     import lout
+    import lrs
     import ltd
     out = {}
-    for name, mod, env in (("lin", lin, None), ("lout", lout, None),
+    for name, mod, env in (("lin", lin, None), ("lout", lout, None), ("lrs", lrs, None),
                            ("ltd", ltd, {"LTD_DEVICES_GDS": str(OUT / "ltd" / "ltd_devices.gds")})):
         lib = magic(HERE / f"{name}_devices.tcl", OUT / name / f"{name}_devices.gds", env)
         for c in list(lib.cells):
@@ -202,9 +206,14 @@ def main():
     x_ltd = t.pad("lout", "VSS")[3][2] + 13.0
     t.place("ltd", x_ltd, t.box("lout")[3] + 5.0)
     x_pb, x_vdd, x_cal = x_ltd - 9.0, x_ltd - 6.0, x_ltd - 3.0
+    # the trial reset right of lout's PMOS block, 2.35 um over its output row's p-tap ring (lout's
+    # OUT pad sits 1 um over it)
+    t.place("lrs", t.pad("lout", "PB")[3][2] + 2.0, t.pad("lout", "OUT")[3][1] + 1.35)
+    assert t.box("lrs")[3] + 1.0 < t.box("ltd")[1] and t.box("lrs")[2] < t.box("ltd")[2]
     assert t.pad("ltd", "TP")[3][2] + 3.0 < t.pad("lout", "OUT")[3][0]
     # channel tracks (met3) between the input stage and the row above
-    y = dict(TN=49.0, TP=50.6, CAL=52.2, FB=53.8, IBIAS=55.4, PB=57.0, X=58.6, OUT=60.2, VSS=62.6)
+    y = dict(TN=49.0, TP=50.6, CAL=52.2, FB=53.8, IBIAS=55.4, PB=57.0, X=58.6, OUT=60.2, VSS=62.6,
+             G11=65.0, XR=66.6, NULLEN=68.2)
 
     def up(net, part, port, yt, w=W4):
         """A pad straight up or down on met4 to its channel track."""
@@ -216,9 +225,9 @@ def main():
     def track(net, xs, w=W3):
         t.hrun(net, y[net], min(xs), max(xs), w)
 
-    # TN: lin, lout, ltd;  TP: lin, ltd
+    # TN: lin, lout, ltd, lrs;  TP: lin, ltd
     track("TN", [up("TN", "lin", "TN", y["TN"], 0.6), up("TN", "lout", "TN", y["TN"], 0.6),
-                 up("TN", "ltd", "TN", y["TN"], 0.6)], 0.6)
+                 up("TN", "ltd", "TN", y["TN"], 0.6), up("TN", "lrs", "TN", y["TN"], 0.6)], 0.6)
     track("TP", [up("TP", "lin", "TP", y["TP"], 0.6), up("TP", "ltd", "TP", y["TP"], 0.6)], 0.6)
     # CAL: lin, and ltd through a met3 stub into the channel left of it
     x0 = up("CAL", "lin", "CAL", y["CAL"])
@@ -266,13 +275,16 @@ def main():
     t.corner("PB", x_pb, y["PB"])
     xs_pb.append(x_pb)
     track("PB", xs_pb)
-    # X: lout and Cc's top plate (met4, down from 9 um right of its centre)
+    # X: lout, lrs and Cc's top plate (met4, down from 9 um right of its centre)
     x0 = up("X", "lout", "X", y["X"])
     _, xo, yo, _ = t.pad("lcp", "X@mim")
     xov = xo + 9.0
     t.path("X", [(xov, yo), (xov, y["X"])])
     t.corner("X", xov, y["X"])
-    track("X", [x0, xov])
+    track("X", [x0, xov, up("X", "lrs", "X", y["X"])])
+    # G11, XR, NULLEN: lout's pads to lrs's (RG6, X's clamp, the clamp's NOR), under lout's foot
+    for net in ("G11", "XR", "NULLEN"):
+        track(net, [up(net, "lout", net, y[net]), up(net, "lrs", net, y[net])])
     # OUT: lout's OUT spine and Cc's bottom plate (tongue at the column's right)
     x0 = up("OUT", "lout", "OUT", y["OUT"])
     _, xx, yx, _ = t.pad("lcp", "OUT@mim")
@@ -280,17 +292,17 @@ def main():
     t.drop("OUT", "lcp", "OUT@mim", to=M3)
     t.path("OUT", [(xx, yx), (xxv, yx), (xxv, y["OUT"])])
     t.corner("OUT", xxv, y["OUT"])
-    track("OUT", [x0, xxv])
-    # VSS: lout, ltd, the divider; down to lin's VSS rail at the left
+    track("OUT", [x0, xxv, up("OUT", "lrs", "OUT", y["OUT"])])
+    # VSS: lout, ltd, the divider, lrs; down to lin's VSS rail at the left
     xs_vss = [up("VSS", "lout", "VSS", y["VSS"], WP), up("VSS", "ltd", "VSS", y["VSS"], 0.6),
-              up("VSS", "lcp", "VSS", y["VSS"], WP)]
+              up("VSS", "lcp", "VSS", y["VSS"], WP), up("VSS", "lrs", "VSS", y["VSS"], 1.2)]
     _, _, yr, rb = t.pad("lin", "VSS")
     xv = rb[0] + 3.0
     t.drop("VSS", "lin", "VSS", w=WP, at=(xv, yr))
     t.path("VSS", [(xv, yr), (xv, y["VSS"])], WP)
     t.corner("VSS", xv, y["VSS"], WP)
     track("VSS", xs_vss + [xv], WP)
-    # VDD: lout, ltd (through a stub) and CPB's bottom plate, each down onto lin's VDD rail
+    # VDD: lout, ltd (through a stub), CPB's bottom plate and lrs, each down onto lin's VDD rail
     _, _, yr, rb = t.pad("lin", "VDD")
     x, yp = t.drop("VDD", "lout", "VDD", w=1.2)
     t.path("VDD", [(x, yp), (x, yr)], 1.2)
@@ -302,9 +314,17 @@ def main():
     t.drop("VDD", "lcp", "VDD@mim", w=1.2)
     t.path("VDD", [(xm, ym), (xm, yr)], 1.2)
     t.drop("VDD", "lin", "VDD", w=1.2, at=(xm, yr))
+    x, yp = t.drop("VDD", "lrs", "VDD", w=1.2)
+    t.path("VDD", [(x, yp), (x, yr)], 1.2)
+    t.drop("VDD", "lin", "VDD", w=1.2, at=(x, yr))
+    # PB into lrs: up lout's PB pad on met4, across on met3 to lrs's PB pad
+    _, xl, yl, _ = t.pad("lout", "PB")
+    _, xq, yq, _ = t.pad("lrs", "PB")
+    t.path("PB", [(xl, yl), (xl, yq), (xq, yq)])
     # ---- labels: every port of the core on metal, and the inner nets that benches probe
-    for net, part in (("INP", "lin"), ("NULLEN", "lout"), ("ARST", "lout"), ("G11", "lout"),
-                      ("XR", "lout")) + tuple((f"TRIM{k}", "ltd") for k in range(6)):
+    for net, part in (("INP", "lin"), ("NULLEN", "lout"), ("G11", "lout"), ("XR", "lout"),
+                      ("ARST", "lrs"), ("VREFH", "lrs")) + tuple(
+                          (f"TRIM{k}", "ltd") for k in range(6)):
         x, yy = t.drop(net, part, net)
         t.label(net, x, yy)
     for net, part in (("TN", "lin"), ("TP", "lin"), ("CAL", "lin"), ("FB", "lin"),

@@ -18,8 +18,8 @@ Floorplan (x right, y up):
           M11's bottom bar. met2 bands: VSS / OUT / VSS / OUT+XR / VSS.
           Under N1: M10 | MF side by side (turned a quarter), in their own p-tap ring.
           middle: a bus of met3 columns, one a net, each ending in its pad at the foot.
-          left: the switches in an n-well island with its n-tap ring (I2P, TZP, MXP) and in a
-          p-tap ring (I2N, MZO, TZN, RG6, MXC).
+          left: the switches in an n-well island with its n-tap ring (I2P, TZP) and in a
+          p-tap ring (I2N, MZO, TZN); X's clamp (MXC, MXP) is lrs's.
           Every pin reaches its bus column by a met2 stub on a row of its own (Lay.free/take).
 Ports are pads on met3 (VDD and VSS too, at the bus's foot), each with a 70/5 label.
 met4 and above are left free.
@@ -52,7 +52,7 @@ PSDM = (94, 20)
 LVTN = (125, 44)
 SPACE = {LI: 0.17, M1: 0.14, M2: 0.14, M3: 0.3}
 
-PORTS = ["VDD", "VSS", "PB", "TN", "OUT", "X", "NULLEN", "ARST", "G11", "XR"]
+PORTS = ["VDD", "VSS", "PB", "TN", "OUT", "X", "NULLEN", "G11", "XR"]
 
 
 def snap(v):
@@ -361,12 +361,12 @@ def draw(lib):
     # one row, left to right: MD | dummy | M6 (24) | M11 (4) | M6 (24) | dummy | MZ, every
     # diffusion gN apart. M11 sits in the middle of M6's 48 fingers, so that its centroid is
     # M6's (Rz tracks 1/gm6, design review R23); the end dummies give both halves of M6 the same
-    # neighbours. The row's left edge keeps the bus's columns (11 at 2.2 um, left of the row's
+    # neighbours. The row's left edge keeps the bus's columns (10 at 2.2 um, left of the row's
     # ring) 4.5 um right of MR's ZB spine, so that the ZB and VDD jogs above cross no column;
     # the OUT spine then lands on M6's left half.
     gN = 0.6
     yN1 = snap(rP[1] - 0.4 - 2.0 - 1.2 - 10.46)
-    xrow = snap(xMR + 4.5 + 0.9 + 10 * 2.2 + 1.6 + 1.0)
+    xrow = snap(xMR + 4.5 + 0.9 + 9 * 2.2 + 1.6 + 1.0)
     xMD = snap(xrow + dhw(n4))
     xDl = snap(xMD + dhw(n4) + gN + dhw(dum))
     xM6L = snap(xDl + dhw(dum) + gN + dhw(m6c))
@@ -448,7 +448,7 @@ def draw(lib):
         lay.rect(M1, s0_[0], p[1], s1_[2], s0_[1] + 0.2, "VSS")
 
     # ============================================================ bus columns
-    order = ["ZB", "VDD", "NULLEN", "NULLB", "ARST", "ZG", "X", "TN", "XR", "G11", "VSS"]
+    order = ["ZB", "VDD", "NULLEN", "NULLB", "ZG", "X", "TN", "XR", "G11", "VSS"]
     pitch = 2.2
     xbus1 = snap(rN1[0] - 1.6)
     cols = {}
@@ -562,13 +562,12 @@ def draw(lib):
         return d, out
 
     pins = []
-    # n-well island: I2P, TZP, MXP (its n-well 1.3 um under the big one)
+    # n-well island: I2P, TZP (its n-well 1.3 um under the big one)
     cur = snap(rP[1] - 0.4 - 1.3 - 0.4 - 1.0)
     yisl = cur
     pis = []
     for cellname, nets, gate, name in (("lout_pi2", ("VDD", "NULLB"), "NULLEN", "I2P"),
-                                       ("lout_ptz", ("ZB", "ZG"), "NULLB", "TZP"),
-                                       ("lout_pxp", ("XR", "X"), "NULLEN", "MXP")):
+                                       ("lout_ptz", ("ZB", "ZG"), "NULLB", "TZP")):
         d, p = place(cellname, nets, gate, name, True, "VDD")
         pis.append(d)
         pins += p
@@ -585,20 +584,17 @@ def draw(lib):
     lay.take(ytie, 0.33, xr, "VDD")
     lay.via1(rI[2] - 0.41, ytie - 0.165, rI[2], ytie + 0.165, "VDD", m1=False)
     pins.append((snap(rI[2] - 0.205), ytie, "VDD"))
-    # p-tap ring with I2N, MZO, TZN, RG6, MXC
+    # p-tap ring with I2N, MZO, TZN
     cur = snap(rI[1] - 0.4 - 1.0 - 1.0)
     ysw = cur
     sws = []
     for cellname, nets, gate, name in (("lout_ni2", ("VSS", "NULLB"), "NULLEN", "I2N"),
                                        ("lout_nsw", ("VSS", "ZG"), "NULLB", "MZO"),
-                                       ("lout_nsw", ("ZB", "ZG"), "NULLEN", "TZN"),
-                                       ("lout_nrg", ("G11", "TN"), "ARST", "RG6"),
-                                       ("lout_nxc", ("XR", "X"), "NULLB", "MXC")):
+                                       ("lout_nsw", ("ZB", "ZG"), "NULLEN", "TZN")):
         d, p = place(cellname, nets, gate, name, False, "VSS")
         sws.append(d)
         pins += p
     lay.fill(sws, NSDM)
-    lay.fill([d for d in sws if d.name == "MXC"], LVTN)
     bb = (min(d.bbox[0] for d in sws), min(d.bbox[1] for d in sws),
           max(d.bbox[2] for d in sws), max(d.bbox[3] for d in sws))
     rS = (xring0, snap(bb[1] - 1.0), xring1, snap(ysw + 1.0))

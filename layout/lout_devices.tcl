@@ -32,11 +32,8 @@ dev lout_mz   nfet_01v8_lvt w 20 l 0.5 nf 4 topc 0 botc 1
 dev lout_n8   nfet_01v8_lvt w 8 l 1 nf 1
 # switches: NMOS with the gate contact on top only, PMOS with it at the bottom only
 dev lout_nsw  nfet_01v8     w 1 l 0.15 nf 1 botc 0
-dev lout_nrg  nfet_01v8     w 1 l 0.5 nf 1 botc 0
 dev lout_ni2  nfet_01v8     w 0.5 l 0.15 nf 1 botc 0
-dev lout_nxc  nfet_01v8_lvt w 4 l 0.15 nf 1 botc 0
 dev lout_ptz  pfet_01v8     w 2 l 0.15 nf 1 topc 0
-dev lout_pxp  pfet_01v8     w 4 l 0.15 nf 1 topc 0
 dev lout_pi2  pfet_01v8     w 1 l 0.15 nf 1 topc 0
 gds write $out
 quit -noprompt

@@ -31,7 +31,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "layout"
-PORTS = ("VDD VSS INP OUT SENSE FB IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL NULLEN ARST").split()
+PORTS = ("VDD VSS INP OUT SENSE FB IBIAS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL NULLEN ARST "
+         "VREFH").split()
 
 # Magic: the drawn core read from its GDS, flattened into one cell, extracted with every
 # capacitance (the .ext file keeps each device's position, size and nets); `then` holds the

@@ -213,12 +213,13 @@ def core_deck(header, netlist, p):
 .nodeset v(out)=0.8 v(fb)=0.4
 Vdd vdd 0 {p['vdd']}
 Vinp inp 0 dc 0.4 ac 1
+Vrh vrh 0 {p['vrefh']}
 Iout 0 out dc 0 ac 0
 Vtc tc 0 0
 {TRIM_SOURCES}
 Vcal cal 0 0
 Vnul nul 0 {p['vdd']}
-Xdut vdd 0 inp out sense fb ibias t5 t4 t3 t2 t1 t0 cal nul 0 llatune_core
+Xdut vdd 0 inp out sense fb ibias t5 t4 t3 t2 t1 t0 cal nul 0 vrh llatune_core
 Xbias vdd 0 ibias llatune_bias
 Lbrk out sense 1e9
 Cbrk sense 0 1

@@ -23,7 +23,7 @@
 //   ecm(v) = cm1 u + cm2 u^2 + .. + cm5 u^5, u = (v - vcm0) / vcms: the offset's change with the
 //          input level (the pair's common-mode rejection, steep near 0.15 V at ff)
 //   x    = a0 * (vd + en)  low-passed by one pole: fp with Mz biased, fp_cal with Mz off (NULLEN
-//          = 0); brought back to 0 within tarst while ARST = 1 (TN at the replica's level)
+//          = 0); brought back to 0 within tarst while ARST = 1 (the reset servoes OUT to VREFH)
 //   vo   = vc + x;  vc = vmid (closed loop: the unloaded output at which vos was taken) or
 //          V(VREFH) (1 + rout / (r1 + r2)) (CAL: the level that puts OUT, loaded by the divider,
 //          at the comparator's threshold)
@@ -212,7 +212,7 @@ module llatune(VDD, VSS, VREFH, VREFL, OUT, SENSE,
         vd  = (1 - cal) * (V(n9, FB) - vos - ecm) + cal * (-vos - whalf);
         x   = (1 - ars) * a0 * (vd + V(nn, VSS));
         tau = (nul / fp + (1 - nul) / fp_cal) / (2 * `M_PI);
-        // ARST returns x to 0 within a nanosecond, as the transistors' switch returns TN to G11
+        // ARST returns x to 0 within a nanosecond: the transistors' reset starts each trial at the trip
         tau = (1 - ars) * tau + ars * tarst;
         I(xa, VSS) <+ V(xa, VSS) - x + tau * ddt(V(xa, VSS));
         vc  = (1 - cal) * vmid + cal * V(VREFH, VSS) * (1 + rout / (r1 + r2));

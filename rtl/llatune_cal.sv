@@ -13,7 +13,7 @@
 //   cal      1: loop open, both inputs on the mid-ladder tap, half-step unit on
 //   nullen   0: Mz off and node X clamped; 1: Mz biased
 //   cmpclk   comparator clock, one-cycle pulse per bit
-//   arst     1: the first-stage output (M6's gate, TN) is held at the replica's level G11
+//   arst     1: the second stage reset to the trip: OUT servoed to VREFH through TN
 //   done     1: trim finished, ld follows d
 //
 // Sequence (edge n = the n-th rising clk edge after rst_n goes high;
@@ -22,11 +22,11 @@
 //   reset      cal = 1, nullen = 0, trim = 0, cmpclk = 0, arst = 1, done = 0, ld = 512
 //   bits 5..0  40 cycles each; bit b = 5 - i owns cycles 40i+3 .. 40i+42:
 //                edge 40i+3   the trial bit b is set (and the previous bit decided)
-//                edge 40i+5   arst falls: TN leaves the replica's level and integrates
-//                             the first stage's imbalance for 36 cycles
+//                edge 40i+7   arst falls: TN leaves the trip level and integrates
+//                             the first stage's imbalance for 34 cycles
 //                edge 40i+41  cmpclk rises; the comparator decides on this edge and holds Q
-//                edge 40i+42  cmpclk falls; arst rises (i < 5), holding TN across the
-//                             change of trial bit
+//                edge 40i+42  cmpclk falls; arst rises (i < 5): OUT and TN reset to the
+//                             trip across the change of trial bit
 //                edge 40i+43  end of the bit's last cycle: the bit is kept if cmp = 0,
 //                             cleared if cmp = 1
 //   edge 243   bit 0 decided; nullen = 1 (Mz biased, clamp on X released)
@@ -38,13 +38,13 @@
 // The order keeps the amplifier from ever being closed without Mz: loop open
 // before Mz off (reset), Mz on before loop closed.
 // Why arst: in trim the open-loop first stage drives M6's gate (TN) with only gm1
-// times the residual offset, about 40 nA at half a trim step, into a few pF;
-// from a rail TN needs longer than a bit's 4 us to come back, and the comparator
-// then reads a stale OUT. Each trial therefore starts with TN held at G11, the
-// level at which M6 carries the replica's current density; OUT is then wherever
-// I7 and the divider put it (not near the trip point), and the trial's 36 free
-// cycles let the first stage's imbalance take it to one side (Design failures).
-//
+// times the residual offset, about 45 nA at half a trim step, into about 25 pF, so
+// a trial decides right only if it starts at the comparator's trip whatever the
+// last decision left (design review R32, R36). While arst is high the buffer servos
+// OUT to VREFH through TN; its five cycles let OUT come back from a rail and settle
+// (the trial bench), and the trial's 34 free cycles let the first stage's
+// imbalance take OUT to one side.
+
 // Reset rule: rst_n must stay low until at least 20 us after VDD reaches 1.62 V
 // and the references are valid (the bias needs up to 10 us to start).
 //
@@ -65,6 +65,7 @@ module llatune_cal (
 );
 
     localparam int unsigned BIT_CYCLES = 40;    // per bit: OUT recovers from a rail
+    localparam int unsigned ARST_END   = 4;     // tick at whose edge arst falls: five cycles of reset
     localparam int unsigned T_NULLEN   = 240;   // count before the edge that sets nullen (243)
     localparam int unsigned T_CAL_OFF  = 248;   // eight cycles after nullen (edge 251)
     localparam int unsigned T_DONE     = 253;   // done on edge 256, the synchroniser's two included
@@ -113,9 +114,9 @@ module llatune_cal (
                 mask <= mask_next;
             end
 
-            // TN held from the end of each bit's decision to two cycles into the next trial
+            // reset from the end of each bit's decision to four cycles into the next trial
             if (tick == 6'(BIT_CYCLES - 1) && cnt < 9'(T_NULLEN - 1)) arst <= 1'b1;
-            if (tick == 6'd2)                                      arst <= 1'b0;
+            if (tick == 6'(ARST_END))                              arst <= 1'b0;
 
             if (cnt == 9'(T_NULLEN))  nullen <= 1'b1;
             if (cnt == 9'(T_CAL_OFF)) cal    <= 1'b0;

@@ -82,9 +82,9 @@ module tb_llatune_cal;
             for (int b = 0; b < 6; b++)
                 if (trim[5-b] && e_trial[b] < 0) e_trial[b] = edges;
             // arst: high in reset and the synchroniser's edges, after the sequence's edges
-            // 40i+40 .. 40i+42 (i < 5) and 1, 2; never at a decision
+            // 40i+40 .. 40i+44 (i < 5) and 1 .. 4; never at a decision
             if (edges <= 256 && arst !== (((edges - SYNC) <= 0 ||
-                                           (((edges - SYNC) % 40) <= 2 && (edges - SYNC) <= 202)) ? 1'b1 : 1'b0))
+                                           (((edges - SYNC) % 40) <= 4 && (edges - SYNC) <= 204)) ? 1'b1 : 1'b0))
                 arst_bad = arst_bad + 1;
             if (cmpclk && arst) arst_bad = arst_bad + 1;
             // cal stays high and nullen low through the bits; order nullen, cal, done

@@ -145,17 +145,19 @@ violations (the router's and KLayout's) and the four slacks; `make flow` runs it
 ![llatune_core](doc/llatune_core_layout.png)
 
 `llatune_core` (the buffer and its trim DAC) is drawn by `layout/llatune_core.py`
-(`make layout`): four parts, each a gdstk module placing the kit's Magic-generated device cells
+(`make layout`): five parts, each a gdstk module placing the kit's Magic-generated device cells
 and drawing its own wires: the input stage (`layout/lin.py`: the pair common-centroid, ABBA over
 BAAB, with dummies and an n-tap ring; the mirror interdigitated ABBA, 12 fingers a side), the
 output stage (`layout/lout.py`: M6's 48 fingers in one row with its replica M11 in the middle and
 a dummy at each end, MD beside it, M7, Mz), the trim DAC (`layout/ltd.py`: one array of stacked
-units, each binary group about the array's centre, a ring of dummies) and the passives
+units, each binary group about the array's centre, a ring of dummies), the passives
 (`layout/lcp.py`: Cc, CFF and CPB as MIM columns with their top plates on X, FB and PB, the
-divider interdigitated A B B A A B B A between dummies, the substrate under them tapped to VSS).
-The top script places them and wires them (met3 across the channels, met4 up and down), and
-labels every port and the probed nets TP, TN, PB, X, G11 and XR. Area: 336.7 x 369.6 um,
-124,449 um2 (`llatune_core.area_um2`). Its extraction for simulation (`layout/pex.py`) is
+divider interdigitated A B B A A B B A between dummies, the substrate under them tapped to VSS)
+and the trial's reset (`layout/lrs.py`: the transconductor, its 16-finger tail, XRG6 and XSX, X's
+clamp, the phase timing's RC and gates, one table line a device). The top script places them
+and wires them (met3 across the channels, met4 up and down), and labels every port and the
+probed nets TP, TN, PB, X, G11 and XR. Area: 334.5 x 369.6 um, 123,619 um2
+(`llatune_core.area_um2`). Its extraction for simulation (`layout/pex.py`) is
 Magic's flat extraction of the GDS with every capacitance to the substrate and between nets, no
 wire resistance, and parallel fingers merged; `tests/pex_caps.py` holds each net's total
 capacitance within 1 % of Magic's unmerged flat extraction. `signoff run
@@ -186,12 +188,14 @@ make loop CORNER=ss TEMP=-40   # loop gain by double injection, one corner; CODE
                                # schematic core; runs in build/make/loop_ss_T-40_C512
 make cal SEED=7                # start-up trim transient with mismatch (draw 7: two samples)
 make op|step|noise CORNER=tt [CODE=N]
-make trim|startup|ladder|comparator|drift CORNER=tt
+make trim|startup|ladder|comparator|drift|trial CORNER=tt
 make layout                    # the core drawn (build/layout/llatune_core.gds and its extraction),
                                # the extraction's capacitance against Magic's flat extraction, then
                                # signoff's DRC and LVS of it: Magic's DRC count, netgen's verdict
-make crossings                 # op, cm, trim, loop, startup, comparator, step and cal at six
+make crossings                 # op, cm, trim, loop, startup, comparator, step, cal and trial at six
                                # crossed corners (signoff/crossings.toml), nominal: doc/crossings.md
+make offset-draws              # the cal bench on three further draws of mismatch (seeds 101, 202,
+                               # 303), 20 samples each, every corner: doc/offset_draws.md
 make model CORNER=tt           # the model's block runs at one corner and its OpenVAF build
 make flow                      # the SAR through the OpenROAD flow: DRC and slacks
 make datasheet                 # doc/datasheet.md and doc/plots/ from the last `make` (it runs none)
@@ -220,7 +224,8 @@ the pending list. `signoff/llatune.limits.toml` is a locked copy of the specific
   `done = 1`.
 - The 10 MHz clock runs from `rst_n` high until `done` (256 cycles); after `done`, LD follows D
   combinationally and the clock may stop. A new `rst_n` pulse trims again.
-- Without a clock, or with `rst_n` held low, OUT sits at an open-loop level and `done` stays low.
+- With `rst_n` held low, OUT sits at VREFH (the trial's reset holds it there) and `done` stays
+  low; without a clock mid-trim, OUT sits at an open-loop level.
 - `rst_n` may rise at any time: the SAR's reset releases through two flops on CLK, and the
   sequence starts on the third rising edge; DONE still rises on the 256th.
 - SENSE is the top of the feedback divider: join it to OUT at the load.

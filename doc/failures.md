@@ -366,6 +366,49 @@ at ff. Other draws of mismatch at ff (`signoff sim signoff/llatune.toml cal --co
 outside +-0.4 mV (missed). The row is at risk and not mended here: the trial's start level and
 speed belong to the trim's rework in the next issue (a trim whose weight follows gm1).
 
+## The trim's trial (design review R32, R36, R37)
+
+Runs named here are `signoff sim signoff/llatune.toml BENCH --schematic` runs of 2026-12-25 and
+26 on copies of the buffer, from the project's root; the trial bench is `benches/trial.spice`.
+
+**A transconductor into TN, Miller-compensated through Cc, settled too slowly in three cycles of
+ARST.** First cut of the servoed reset: a pfet pair (OUT against VREFH, 40 uA tail) into TN, X
+joined to TN while ARST, X's clamp open. Trial bench, tt: all eight decisions right, but after a
+dropped bit OUT was still 70 mV above VREFH and TN 6.5 mV off its trip when ARST fell: OUT
+slewed at the tail's 4.4 V/us over Cc from the 1.75 V rail. Cause: slew I/Cc and three cycles.
+Fix: a 60 uA tail and ARST five cycles long (the SAR's `ARST_END`; the trial keeps 34 cycles).
+The same circuit then missed the row `trim_x_excursion`: X, joined to TN at ARST's rise, jumped to
+wherever the last trial had left TN (cal bench, ss, 20 seeds: 300.7 mV at most, row 300).
+
+**M6 diode-connected through a stored level shift dragged X by 350 mV.** Second cut: a 3.6 pF
+capacitor from TN to a node D that a transmission gate joins to OUT while ARST (M6 a diode
+through the shift the capacitor holds between trials), the transconductor trimming the shift to
+VREFH, X clamped throughout. Trial bench: every decision right at every crossing tried, OUT
+within 0.26 mV of settled at ARST's fall. But the diode brought OUT back from a rail at about
+25 V/us, and Cc pulled 200 uA through X's clamp: cal bench, ss, 20 seeds, `trim_x_excursion`
+350.3 mV, 15 outside the row's 300; tt nominal 386.8 mV. A wider clamp (transmission gate w 16,
+then 8, and the follower MF w 64 or w 16) brought ss to 148 mV (226 mV) but tt to 244 mV (389 mV)
+and cost 28 uA of supply at tt (code 341 at 475 uA). Not kept.
+
+**Kept: a two-phase reset.** Phase A, ARST's first 70 ns or so: TN to G11 through XRG6 (w 4)
+with X clamped; phase B, the rest of ARST: X joined to TN, its clamp open, the transconductor
+(16 units of tail) servoing OUT to VREFH with Cc as its Miller capacitor. X joins TN when TN is
+already near G11, and OUT slews at the tail's rate over Cc. Trial bench at all twelve crossings
+of supply and temperature: 8 of 8 decisions right, lean at most 0.026 step; cal bench: in the
+README's results.
+
+**The cosimulation fell out of step once in the cal bench** (`cal --corner ss --samples 8`,
+sample 7: "time reversal in Icarus Shim VPI"): ngspice rejected an analog step after Icarus had
+run past it, with the faster edges of the new reset. Fix: d_cosim's delay 1 ns in
+`benches/cal.spice`, as `benches/model_cal.py` has had (the SAR's outputs are registered; 1 ns is
+1 % of the clock).
+
+**The drawing (`layout/lrs.py`).** The MOS capacitor CDL reached VSS only through the substrate
+(netgen matched, signoff's LVS named the device): its tap ring is now wired to the VSS column. Two
+pin rows of one net overlapped on their bus column and each drew its via2, which merged into one
+over-long cut (DRC via2.1a_b): an overlapping row now lands on the first row's via. RDL's folds at
+l 16.655 extracted at l 130.69: folds of 16.66 on the generator's grid extract at 130.03.
+
 ## Stretch rows missed
 
 **The trimmed offset moves with temperature (stretch row drift, 0.4 mV).** A die trimmed at one

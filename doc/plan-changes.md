@@ -174,3 +174,37 @@ under the MIM columns): FB's capacitance to VSS fell from 77.9 to 41.6 fF, X's f
 fF. M11 sits in the middle of M6's row (MD | dummy | 24 of M6 | M11 | 24 of M6 | dummy | Mz), so
 that the replica that sets Mz's gate shares M6's centroid. The wider output row moved the trim
 DAC above the output stage: the core is 336.7 x 369.6 um (124,449 um2; 391 x 305 um before).
+
+## 19. The trial's reset to the trip, in two phases (design review R32, R36, R37)
+
+Plan (fourth revision, *The trim's trial*): each trial starts at the comparator's trip, for
+instance by a transconductor that drives TN from OUT - VREFH while ARST is high, with the
+reset's time constant under about 40 ns and X inside its clamp. Built so, with two changes that
+runs forced (*Design failures*, *The trim's trial*):
+- The reset has two phases inside ARST. Phase A (about the first 70 ns, set by RDL and CDL, an RC
+  from ARSTB): TN to G11 through XRG6 with X clamped, so that TN comes back from wherever the last
+  trial left it while X stays put. Phase B (the rest of ARST): X joined to TN through XSX and its
+  clamp open, the transconductor RA/RB (16 units of tail, on only in phase B) servoing OUT to
+  VREFH with Cc as its Miller capacitor. Loop: unity gain at Gr/Cc, Cc with XSX's resistance as
+  its nulling resistor, a zero in the left half plane (*Feedback, Stability and Compensation*,
+  Sections 11.6 and 11.7); OUT slews at the tail's current over Cc, so Cc's current through X stays the
+  tail's. A transconductor alone (X joined to TN at ARST's rise) let X jump to TN's far level
+  (300.7 mV at ss); M6 diode-connected through a stored level shift slewed OUT at 25 V/us and
+  dragged X 350 mV through its clamp.
+- ARST lasts five cycles, not three (`ARST_END` in `rtl/llatune_cal.sv`): ARST rises at the edge
+  after each decision (edge 40i + 42), the next trial bit is set on the edge after it, and ARST
+  falls on edge 40(i+1) + 7; the trial integrates for 34 cycles before the comparator's clock
+  (36 before). With an exact start a quarter step moves OUT by about 140 mV in that time (trial
+  bench, tt), far above the comparator's offset over A0.
+- `llatune_core` and `llatune_buffer` have a port VREFH, the servo's reference, at the end:
+  `llatune_core` ends in `... CAL NULLEN ARST VREFH`, `llatune_buffer` in `... ARST X G11 VREFH`.
+  The top `llatune` joins it to its VREFH; its own ports are unchanged.
+- With `rst_n` held low the SAR holds ARST high, so OUT sits at VREFH (phase B), not at an open-loop
+  level.
+The bench `trial` (the core with the bias block, the ladder at code 512 and the comparator) runs
+one trial after a kept and after a dropped bit at residuals of +-1/4 and +-1/2 step, read as the
+SAR reads it; the residual is the trim code nearest the balance plus a current into TN, where the
+first stage's imbalance gm1*Vos arrives (INN is tied to INP in trim, so no input-referred voltage
+can be applied through the core's pins). Project row `trial_decisions` (8 of 8) at every corner's
+supply and temperature ends; the planted fault `reset_inputs_crossed` (the transconductor's inputs
+swapped in the schematic and the drawing) is aimed at it.
