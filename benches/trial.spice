@@ -1,8 +1,7 @@
 llatune trial: one trim trial after a kept and after a dropped bit, at +-1/4 and +-1/2 step
 * The core with the bias block making IBIAS, the ladder at code 512 as its input, the comparator
-* on OUT and VREFH, OUT loaded with cload and the varactor bank (its line coupled to OUT through
-* 1 F and held at VREFH through 1 GOhm: no DC current; the failures note); CAL = 1, NULLEN = 0
-* (loop open, as in trim). TRIM, ARST and CMPCLK follow the SAR's timing (rtl/llatune_cal.sv):
+* on OUT and VREFH, OUT loaded with cload and the varactor bank; CAL = 1, NULLEN = 0 (loop open,
+* as in trim). TRIM, ARST and CMPCLK follow the SAR's timing (rtl/llatune_cal.sv):
 * a previous trial (ARST falls at 3T, CMPCLK 39T to 40T), ARST from 40T to 45T with the trial's
 * code set at 41T, the trial (CMPCLK 79T to 80T).
 * The residual: C is the trim code nearest the balance; a current IINJ into TN, where the first
@@ -60,10 +59,7 @@ Iinj 0 xcore.tn dc 0
 Vsen sen 0 0
 Bsrv 0 xcore.tn I = 1e-5*(v(out) - v(vrefh))*v(sen)
 Cl out 0 {cload}
-Cbk out bk 1
-Rbk bk vbk 1G
-Vbk vbk 0 {vrefh}
-Xbank bk varactor_bank
+Xbank out varactor_bank
 
 .control
 set num_threads=1

@@ -397,6 +397,14 @@ already near G11, and OUT slews at the tail's rate over Cc. Trial bench at all t
 of supply and temperature: 8 of 8 decisions right, lean at most 0.026 step; cal bench: in the
 README's results.
 
+**The trial bench hung at ff, -40 C, 1.98 V.** Its first cut found the balance by open-loop DC
+sweeps of the current into TN (gmin stepping over 2,500 times on the schematic, no end), and
+coupled the varactor bank to OUT through 1 F for those sweeps; in the transient that 1 F capacitor
+held the time step near 0.03 ps once OUT neared its upper rail (case 4 stood at 2.83 us of
+4.8 after 20 minutes; `.option method=gear` did not help). Fix: the balance from operating points
+with a behavioural source closing the loop from OUT to TN (BSRV, on only for them), and the bank
+on OUT as in the cal bench: case 4 in 11 s, every case at ff, -40 C, 1.98 V 8 of 8 right.
+
 **The cosimulation fell out of step once in the cal bench** (`cal --corner ss --samples 8`,
 sample 7: "time reversal in Icarus Shim VPI"): ngspice rejected an analog step after Icarus had
 run past it, with the faster edges of the new reset. Fix: d_cosim's delay 1 ns in
