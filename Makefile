@@ -28,7 +28,7 @@
 #                        `signoff sim` runs at a time, one core each, into build/crossings/; then
 #                        doc/crossings.py writes doc/crossings.md (each figure that has a row, against
 #                        the row's limit, naming its run) and exits non-zero when any is not met or
-#                        missing. 90 runs. Not part of `make` or `make test`.
+#                        missing. 90 runs, 7 minutes at JOBS=5. Not part of `make` or `make test`.
 #   make offset-draws    the cal bench on three further draws of mismatch (seeds 101, 202, 303), 20
 #                        samples each, at every corner: doc/offset_draws.md (doc/offset_draws.py).
 #                        Not part of `make` or `make test`.
@@ -245,6 +245,8 @@ crossings: venv cosim $(GDS)
 # nominal run at each corner for its mean step; then doc/offset_draws.py writes doc/offset_draws.md
 # and exits non-zero when a draw misses. 180 cal runs, about 16 minutes on 8 cores.
 DRAW_SEEDS := 101 202 303
+# each corner with its own supply and temperature, for the trim bench's one nominal point
+DRAW_CORNERS := tt:1.8:27 ss:1.62:-40 ff:1.98:85
 DRAW_JOBS  ?= 8
 offset-draws: venv cosim $(GDS)
 	rm -rf build/offset_draws
@@ -252,9 +254,9 @@ offset-draws: venv cosim $(GDS)
 	{ echo "started $$(date -u '+%Y-%m-%d %H:%M UTC')"; echo "commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"; \
 	  ch=$$(git status --porcelain -- cells benches layout rtl signoff 2>/dev/null | cut -c4- | paste -sd, -); \
 	  echo "uncommitted $${ch:-none}"; } > build/offset_draws/run.txt
-	{ for c in tt ss ff; do echo "trim $$c -"; for s in $(DRAW_SEEDS); do echo "cal $$c $$s"; done; done; } | \
+	{ for c in $(DRAW_CORNERS); do echo "trim $${c//:/ }"; for s in $(DRAW_SEEDS); do echo "cal $${c%%:*} $$s"; done; done; } | \
 	  xargs -P $(DRAW_JOBS) -L 1 bash -c 'if [ "$$0" = trim ]; then o=build/offset_draws/trim_$$1; \
-	    signoff sim $(CONFIG) trim --corner $$1 --samples 0 -j 1 --out $$o > $$o.txt 2>&1; \
+	    signoff sim $(CONFIG) trim --corner $$1 --samples 0 -j 1 --at vdd=$$2 --at temp=$$3 --out $$o > $$o.txt 2>&1; \
 	  else o=build/offset_draws/$$1_s$$2; echo "signoff sim $(CONFIG) cal --corner $$1 --seed $$2 --samples 20 --at code=512"; \
 	    signoff sim $(CONFIG) cal --corner $$1 --seed $$2 --samples 20 -j 1 --at code=512 --out $$o > $$o.txt 2>&1; fi; \
 	  echo "exit status $$?" >> $$o.txt' || true

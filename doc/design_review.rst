@@ -8,7 +8,10 @@ or maintenance.
 This is the project's one review table. It holds every finding of *Design review of the plan of
 record* (R1 to R7 on the plan of record; R8 to R13, section *Review of the first landing*; R14 to
 R26, section *Review of the drawn core, the model and the datasheet*; R27 to R31, section *Review
-of the third revision of the plan*), the smaller points of those sections, and the two cases of
+of the third revision of the plan*), the findings of the later sections that the trial issue
+took (R32, section *Review of the whole-range landing*; R36, R37 and R40, section *Review of the
+fourth revision of the plan*; R33 to R35, R38, R39 and R41 to R44 go with the issues that follow
+and are not in this table yet), the smaller points of those sections, and the two cases of
 the second review of the plan, whose text follows the tables. For each: its severity, the fix
 made or why there is none yet, what covers it, and its latest figure with the run that made it.
 
@@ -27,8 +30,10 @@ Runs named in the tables:
   the project has closed it yet.
 
 Status: *closed* when the fix is made and what covers it is met in the run named; *open*
-otherwise. Open findings belong to an issue: *the range issue* (the current one), *the
-fine-range and model issue* (the next), *the drawing issue*, or *the power-down work*.
+otherwise. Open findings belong to an issue: *the trial issue* (the current one), *the
+fine-range and model issue* (now the issues of the trim's weight, of the supply rejection and
+noise, of the fine range, and of the model and datasheet, in that order), *the drawing issue*, or
+*the power-down work*.
 
 Findings
 --------
