@@ -403,7 +403,13 @@ coupled the varactor bank to OUT through 1 F for those sweeps; in the transient 
 held the time step near 0.03 ps once OUT neared its upper rail (case 4 stood at 2.83 us of
 4.8 after 20 minutes; `.option method=gear` did not help). Fix: the balance from operating points
 with a behavioural source closing the loop from OUT to TN (BSRV, on only for them), and the bank
-on OUT as in the cal bench: case 4 in 11 s, every case at ff, -40 C, 1.98 V 8 of 8 right.
+on OUT as in the cal bench: case 4 in 11 s, every case at ff, -40 C, 1.98 V 8 of 8 right. The
+first CI run with the bench (clean clone of f98f9c7) then failed at tt, -40 C, 1.98 V: "out of
+range for cosh" in the varactor model, printed while Newton's steps searched the operating points
+(ngspice recovered, signoff counts the error). Fix: each case starts from `reset` and the bank's
+line is coupled to OUT through 1 nF (a thousand times the bank, no stall) and held at VREFH
+through 1 GOhm, so that no operating point evaluates the varactor far from its bias: all twelve
+points of the row 8 of 8 with no error (`signoff sim signoff/llatune.toml trial -j 8`, 2 minutes).
 
 **The cosimulation fell out of step once in the cal bench** (`cal --corner ss --samples 8`,
 sample 7: "time reversal in Icarus Shim VPI"): ngspice rejected an analog step after Icarus had
