@@ -21,6 +21,8 @@ Runs named in the tables:
   2026-12-25 13:55 UTC (``signoff run signoff/llatune.toml`` and ``signoff run
   signoff/llatune_core.toml``, every bench of the core on its extraction from the drawing); the
   worst figure over tt, ss and ff unless a corner is named.
+- *CI run of f261cea*: the same for commit f261cea (the trial issue), on a clean clone with an
+  empty HOME, ended 2026-12-26 02:34 UTC (45 min 49 s).
 - *CI run of 611fbc2*: the same for commit 611fbc2 (the range issue), ended 2026-12-25 18:54 UTC,
   19 min 10 s; its rows at the crossings of supply and temperature run within it, and
   ``make crossings`` (*llatune at crossed corners*) adds six crossed corners.
@@ -339,6 +341,55 @@ Findings
      - once the ladder's extraction filters its noise, the signed-off figure would read a few
        per cent low (the review's estimate; no run before the ladder is drawn)
      - open
+   * - R32. The trim's decisions lean by up to a step and follow the last decision (binding row)
+     - major: the offset row
+     - Made in the trial issue: ARST resets the whole second stage to the comparator's trip, in
+       two phases (*Changes to the plan of record*, section 19), for five cycles; each trial
+       starts at its trip whatever the last decision was.
+     - project row ``trial_decisions`` (``trial`` bench: +-1/4 and +-1/2 step after a kept and
+       after a dropped bit, both supply ends and both temperature ends of every corner) with the
+       planted fault ``reset_inputs_crossed``; row ``offset`` (20 seeds at every corner);
+       ``make offset-draws`` (*The offset row on further draws of mismatch*)
+     - ``trial_decisions`` 8 of 8 at every corner, supply end and temperature end;
+       offset -0.117 to +0.160 mV over the 60 seeded runs (within the 20 % margin of ±0.32 mV)
+       (CI run of f261cea); 180 samples on three further draws at each corner all within
+       ±0.4 mV, worst +0.177 mV (ff, ``--seed 202``) (``make offset-draws`` of 2026-12-26)
+     - closed
+   * - R36. A diode reset starts OUT at M6's VGS, not at VREFH (the trial, R32)
+     - major: the offset row's mean
+     - Made: no diode reset; phase B servoes OUT to VREFH itself through TN (a transconductor
+       from OUT - VREFH, on only in phase B), so the start does not depend on M6's VGS.
+     - ``trial`` bench: ``tn_start_mv`` (TN against its trip level at ARST's fall),
+       ``out_settled_mv`` (where the reset holds OUT) and ``lean_step`` (the trial's lean from
+       its +-1/4 step outcomes); row ``offset``'s mean over 20 seeds
+     - lean at most 0.076 step (ss, -40 C, 1.62 V), OUT held 15 to 41 mV under VREFH,
+       TN at most 5.2 mV from its trip level at ARST's fall (``signoff sim signoff/llatune.toml
+       trial -j 8`` of 2026-12-26, the twelve points of the row); mean offset +0.016 to +0.031
+       mV over the project's seeds (CI run of f261cea), +0.10 to +0.22 step over each corner's
+       three further draws (``make offset-draws``)
+     - closed
+   * - R37. A long reset switch makes the reset ring (the trial, R32)
+     - major: the trial
+     - Made: TN's reset switch XRG6 is w 4, l 0.5 (about 1 kOhm on TN's 8 pF in phase A); phase
+       B's loop is compensated by Cc (unity near Gr/Cc, XSX's resistance a left-half-plane
+       zero), and OUT slews at the transconductor's tail current over Cc; X stays clamped in
+       phase A and sits on TN, already near G11, in phase B.
+     - ``trial`` bench: ``out_unsettled_mv`` and ``tn_unsettled_mv`` (OUT and TN against their
+       operating points with ARST high, at ARST's fall after a rail); rows ``trim_x_excursion``,
+       ``trim_x_low``, ``trim_x_high``, ``trim_g11_low``, ``trim_g11_high``
+     - at ARST's fall OUT within 2.7 mV of its level with ARST held (ff, 85 C, 1.98 V)
+       and TN within 4.9 mV (ss, 85 C, 1.98 V): TN follows PB back from the kick that OUT's
+       swing gives it through M7; every decision right (the same run); X at most 233 mV from
+       G11 in trim (row 300), X and G11 within the rails (CI run of f261cea)
+     - open for the settling: the review's 1 mV is not met by TN (4.9 mV) nor at every
+       point by OUT (2.7 mV); the decisions and the lean show no cost
+   * - R40. The supply row misses the ladder's worst codes (budget)
+     - major: the supply row
+     - Made: the locked limits copied again from the lock (``supply_current`` at codes 0, 341,
+       512, 682 and 1023, limit 500 uA); the cal bench runs every code.
+     - row ``supply_current`` (tt)
+     - 447.4 uA at code 341, the worst of the five codes (CI run of f261cea)
+     - closed
    * - Second review, case 1. A trim that starts before the bias runs
      - major: the offset row
      - Made: the rule for ``rst_n`` (low until at least 20 us after VDD reaches 1.62 V with the
@@ -388,7 +439,8 @@ Smaller points
        stays low (plan of record)
      - minor: documents
      - Made: the datasheet's rules of use (rule 4) and its table of modes, and the README's rules
-       of use, state it.
+       of use, state it; since the trial issue OUT sits at VREFH while ``rst_n`` is held low (the
+       reset's phase B), at an open-loop level only with the clock stopped mid-trim.
      - project row ``logic_reset`` (the SAR's reset bench: power-up with no clock among its
        cases)
      - 0 failures (CI run of e2e686b)
@@ -397,7 +449,7 @@ Smaller points
      - minor: documents
      - Made: the review table of the first landing merged here and its file removed.
      - this file
-     - one table, R1 to R31 and both cases
+     - one table, R1 to R32, R36, R37, R40 and both cases
      - closed
    * - The datasheet's header names a build folder of another machine (drawn core)
      - minor: documents
@@ -442,14 +494,15 @@ Found in the range issue's runs
    * - The trim's decisions lean one way: the offset after trim sits mostly positive, up to one
        step high (offset)
      - major: the offset row's margin
-     - None kept: three attempts (M6 back to l = 1 with a 2 x 35 kOhm divider, which missed
-       settling at ss; X's clamp doubled; the ARST level moved) are in *Design failures*. The
-       trial's start level and speed go with the trim's rework in the fine-range and model issue.
-     - row ``offset`` (20 seeds at every corner)
-     - 0.391 mV at ff, seed 14 (limit 0.4); mean 0.17 mV at tt, 0.10 at ss, 0.20 at ff (CI run
-       of 611fbc2); other draws at ff: 0.392 mV (``--seed 2``), 0.419 mV with 2 of 20 outside
-       (``--seed 3``)
-     - open: met on the project's seeds, missed on another draw
+     - Made in the trial issue (R32): each trial starts at its trip (*Changes to the plan of
+       record*, section 19). Three earlier attempts are in *Design failures*.
+     - row ``offset`` (20 seeds at every corner); ``make offset-draws``; row
+       ``trial_decisions``
+     - before: 0.391 mV at ff, seed 14; mean 0.17 mV at tt, 0.10 at ss, 0.20 at ff (CI run of
+       611fbc2); 0.419 mV on ``--seed 3``. Now: -0.117 to +0.160 mV, means +0.016 to +0.031 mV
+       (CI run of f261cea); three further draws a corner within ±0.4 mV, worst +0.177 mV
+       (``make offset-draws`` of 2026-12-26)
+     - closed
 
 Second review of the plan: cases that held
 ------------------------------------------

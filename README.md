@@ -26,50 +26,51 @@ noise is the main figure.
 ## Results
 
 <!-- results: begin -->
-Figures of the signoff runs of .ci/run on a clean clone of commit 611fbc2, ended 2026-12-25 18:54 UTC (`signoff run signoff/llatune.toml` and `signoff run signoff/llatune_core.toml`); at each corner the worst value and, in brackets, how many were judged; the netlist column as signoff wrote it. Each corner's column names its supply and temperature (and res_high_po and MIM where they are not typical) as the locked limits file sets them; a row run at another condition names it beside the row.
+Figures of the signoff runs of .ci/run on a clean clone of commit f261cea, ended 2026-12-26 02:34 UTC (`signoff run signoff/llatune.toml` and `signoff run signoff/llatune_core.toml`); at each corner the worst value and, in brackets, how many were judged; the netlist column as signoff wrote it. Each corner's column names its supply and temperature (and res_high_po and MIM where they are not typical) as the locked limits file sets them; a row run at another condition names it beside the row.
 
 | row | limit | tt: 1.8 V, 27 C | ss: 1.62 V, -40 C, res and cap high | ff: 1.98 V, 85 C, res and cap low | status | netlist |
 |---|---|---|---|---|---|---|
-| phase_margin | >= 55 deg | 63.35 (3) | 66.42 (3) | 58.67 (3) | met | schematic |
-| offset | -0.4 to 0.4 mV | 0.3364 (20) | 0.2797 (20) | 0.3906 (20) | met | schematic |
-| noise (at 85 C) | <= 80 uVrms | 53.78 (1) | 55.14 (1) | 51.79 (1) | met | schematic |
-| settling | <= 1500 ns | 979.3 (3) | 1243 (3) | 739.6 (3) | met | schematic |
-| dnl | <= 1 LSB | 0.3175 (50) | 0.3258 (50) | 0.3314 (50) | met | schematic |
-| supply_current | <= 500 uA | 394.9 (3) | — | — | met | schematic |
-| model_dc | <= 0.5 LSB | 0.0057 (1) | 0.0054 (1) | 0.0055 (1) | met | schematic |
-| inl | <= 1 LSB | 0.4997 (50) | 0.4479 (50) | 0.5811 (50) | met (stretch) | schematic |
+| phase_margin | >= 55 deg | 63.33 (3) | 66.41 (3) | 58.65 (3) | met | schematic |
+| offset | -0.4 to 0.4 mV | 0.1587 (20) | 0.1454 (20) | 0.1596 (20) | met | schematic |
+| noise (at 85 C) | <= 80 uVrms | 53.71 (1) | 55.05 (1) | 51.74 (1) | met | schematic |
+| settling | <= 1500 ns | 978.5 (3) | 1243 (3) | 738.5 (3) | met | schematic |
+| dnl | <= 1 LSB | 0.3175 (50) | 0.3259 (50) | 0.3314 (50) | met | schematic |
+| supply_current | <= 500 uA | 447.4 (5) | — | — | met | schematic |
+| model_dc | <= 0.5 LSB | 0.0057 (1) | 0.0054 (1) | 0.0063 (1) | met | schematic |
+| inl | <= 1 LSB | 0.4997 (50) | 0.4467 (50) | 0.5791 (50) | met (stretch) | schematic |
 | noise_100k (at 85 C) | <= 50 nV/rtHz | 57.08 (1) | 60.53 (1) | 53.32 (1) | missed (stretch) | schematic |
 | open_loop_gain (at -40 and 85 C; at 1.62 and 1.98 V) | >= 74 dB | 75.7 (4) | 76.32 (4) | 74.78 (4) | met | configured |
 | cm_error (at -40 and 85 C; at 1.62 and 1.98 V) | <= 0.25 mV | 0.06896 (4) | 0.07688 (4) | 0.07056 (4) | met | schematic |
-| trim_range | >= 6 mV | 7.31 (20) | 6.166 (20) | 7.875 (20) | met | configured |
-| trim_step | <= 0.3 mV | 0.2728 (20) | 0.2318 (20) | 0.2893 (20) | met | configured |
-| trim_dnl | <= 0.25 step | 0.1173 (20) | 0.1379 (20) | 0.1071 (20) | met | configured |
+| trim_range | >= 6 mV | 7.348 (20) | 6.241 (20) | 7.907 (20) | met | configured |
+| trim_step | <= 0.3 mV | 0.2748 (20) | 0.2342 (20) | 0.2909 (20) | met | configured |
+| trim_dnl | <= 0.25 step | 0.07858 (20) | 0.09187 (20) | 0.07188 (20) | met | configured |
 | ladder_dnl | <= 0.7 LSB | 0.1698 (1) | 0.1536 (1) | 0.1926 (1) | met | schematic |
 | comparator_decisions | >= 1 | 1 (1) | 1 (1) | 1 (1) | met | schematic |
 | bias_current (at -40 and 85 C; at 1.62 and 1.98 V) | 6 to 15 uA | 7.664 (4) | 6.628 (4) | 13.58 (4) | met | schematic |
-| bias_start_1us | <= 10 us | 3.743 (1) | 5.442 (1) | 2.867 (1) | met | schematic |
+| bias_start_1us | <= 10 us | 3.743 (1) | 5.448 (1) | 2.866 (1) | met | schematic |
 | bias_start_100us | <= 10 us | 0 (1) | 0 (1) | 0 (1) | met | schematic |
 | startup_branch | <= 100 nA | 44.53 (1) | 25.8 (1) | 68.56 (1) | met | schematic |
 | logic (no analog corner) | <= 0 | 0 (1) | — | — | met | configured |
 | headroom (at -40 and 85 C; at 1.62 and 1.98 V) | >= 50 mV | 142.8 (12) | 96.32 (12) | 146.4 (12) | met | schematic |
 | m6_current (at -40 and 85 C; at 1.62 and 1.98 V) | >= 110 uA | 164.3 (12) | 139.6 (12) | 198.9 (12) | met | schematic |
+| trial_decisions (at -40 and 85 C; at 1.62 and 1.98 V) | >= 8 | 8 (4) | 8 (4) | 8 (4) | met | schematic |
 | trim_done | <= 256 | 256 (20) | 256 (20) | 256 (20) | met | schematic |
 | release_wait | <= 20 us | 20 (20) | 20 (20) | 20 (20) | met | schematic |
-| trim_x_excursion | <= 300 mV | 194 (20) | 177.7 (20) | 159.1 (20) | met | schematic |
-| trim_x_low | >= -0.2 V | 0.4188 (20) | 0.4689 (20) | 0.3845 (20) | met | schematic |
-| trim_x_high | >= 0 V | 1.486 (20) | 1.261 (20) | 1.699 (20) | met | schematic |
-| trim_g11_low | >= -0.2 V | 0.2647 (20) | 0.3308 (20) | 0.2632 (20) | met | schematic |
-| trim_g11_high | >= 0 V | 1.472 (20) | 1.269 (20) | 1.672 (20) | met | schematic |
+| trim_x_excursion | <= 300 mV | 233.3 (20) | 193.5 (20) | 208.2 (20) | met | schematic |
+| trim_x_low | >= -0.2 V | 0.3256 (20) | 0.4148 (20) | 0.2413 (20) | met | schematic |
+| trim_x_high | >= 0 V | 1.429 (20) | 1.177 (20) | 1.653 (20) | met | schematic |
+| trim_g11_low | >= -0.2 V | 0.2317 (20) | 0.3196 (20) | 0.2211 (20) | met | schematic |
+| trim_g11_high | >= 0 V | 1.423 (20) | 1.23 (20) | 1.612 (20) | met | schematic |
 | logic_reset (no analog corner) | <= 0 | 0 (1) | — | — | met | configured |
 | model_cal | <= 0 | 0 (1) | 0 (1) | 0 (1) | met | schematic |
 | flow_drc (no analog corner) | <= 0 | 0 (1) | — | — | met | configured |
-| flow_setup_10mhz (no analog corner) | >= 0 ns | 58.43 (1) | — | — | met | configured |
-| flow_hold_10mhz (no analog corner) | >= 0 ns | 0.156 (1) | — | — | met | configured |
-| flow_setup_50mhz (no analog corner) | >= 0 ns | 10.43 (1) | — | — | met | configured |
-| flow_hold_50mhz (no analog corner) | >= 0 ns | 0.156 (1) | — | — | met | configured |
-| drift (trimmed at -40 C, read at 85 C, and the other way) | <= 0.4 mV | 0.3445 (20) | — | — | met (stretch) | schematic |
-| inl_low_supply (at 1.62 V) | <= 1 LSB | — | — | 0.5951 (20) | met (stretch) | schematic |
-| core_phase_margin (vin = 0.15 and 0.4 and 0.65) | >= 55 deg | 68.64 (3) | 67.62 (3) | 66.23 (3) | met | layout |
+| flow_setup_10mhz (no analog corner) | >= 0 ns | 58.46 (1) | — | — | met | configured |
+| flow_hold_10mhz (no analog corner) | >= 0 ns | 0.1566 (1) | — | — | met | configured |
+| flow_setup_50mhz (no analog corner) | >= 0 ns | 10.46 (1) | — | — | met | configured |
+| flow_hold_50mhz (no analog corner) | >= 0 ns | 0.1566 (1) | — | — | met | configured |
+| drift (trimmed at -40 C, read at 85 C, and the other way) | <= 0.4 mV | 0.1976 (20) | — | — | met (stretch) | schematic |
+| inl_low_supply (at 1.62 V) | <= 1 LSB | — | — | 0.5961 (20) | met (stretch) | schematic |
+| core_phase_margin (vin = 0.15 and 0.4 and 0.65) | >= 55 deg | 68.65 (3) | 67.63 (3) | 66.25 (3) | met | layout |
 | pair_centroid (no analog corner) | <= 0.05 um | 0 (1) | — | — | met | layout |
 | mirror_centroid (no analog corner) | <= 0.05 um | 0 (1) | — | — | met | layout |
 | m6_m11_centroid (no analog corner) | <= 0.05 um | 0 (1) | — | — | met | layout |
@@ -85,18 +86,25 @@ bias start-up, logic and its reset test, headroom, M6's current, trim timing, th
 G11 in trim, the model's calibration record, the flow's DRC and slacks, the drift after trim),
 then the drawn core's locked row. `signoff/pending` holds no row: it names the four blocks whose
 drawings (and locked limits) come with the drawing issue. The stretch row missed (noise_100k)
-gates nothing; its cause is in the datasheet's departures and in `doc/failures.md`. The offset
-row is met with 2 % margin at ff on the project's seeds (0.391 mV on seed 14) and missed on another
-draw of mismatch (`--seed 3`: 0.419 mV, 2 of 20 outside): the trim's decisions lean one way, which
-`doc/failures.md` records with three attempts; it is open for the trim's rework. `make crossings` runs each block's shortest bench at
-six crossed corners (`doc/crossings.md`: 180 of 180 figures met).
+gates nothing; its cause is in the datasheet's departures and in `doc/failures.md`. Each trim
+trial now starts at the comparator's trip (a reset in two phases, `doc/plan-changes.md` section
+19): the row `trial_decisions` (eight trials at +-1/4 and +-1/2 step after a kept and after a
+dropped bit, at both supply ends and both temperature ends of every corner) holds 8 of 8, and its
+planted fault `reset_inputs_crossed` is caught by it. The offset row holds with the 20 % margin of the
+plan's fourth revision (within +-0.32 mV) on the project's seeds, and on three further draws of 20 at
+every corner (`make offset-draws`, `doc/offset_draws.md`: 180 samples within +-0.4 mV, worst
++0.177 mV; each corner's mean +0.10 to +0.22 of a step, all positive, within the plan's quarter
+step). `make crossings` runs each block's shortest bench, the trial bench among
+them, at six crossed corners (`doc/crossings.md`: 186 of 186 figures met; its trial runs are of
+the bench before its last two fixes, which changed how the bench finds its operating points, not
+the circuit).
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from the same runs by
 `doc/datasheet.py` (`make datasheet`, after `make`): pins, rules of use, modes, every row at every
 corner with its margin, the drift, the area, the departures from the specification, and its plots
 in `doc/plots/`.
 
-Every bench that runs the core (trim, cm, loop, noise, step, cal, drift, model, model_cal)
+Every bench that runs the core (trim, cm, loop, noise, step, cal, trial, drift, model, model_cal)
 simulates its extracted netlist: `build/layout/llatune_core_pex.spice`, written by
 `layout/pex.py` (Magic's extraction of the flattened GDS: the devices and every capacitance to the
 substrate and between nets, no wire resistance; parallel fingers merged into one instance with M
@@ -204,13 +212,16 @@ make core                      # signoff run signoff/llatune_core.toml
 ```
 
 On the drawn core's merged extraction one cal run takes about 40 s of one core (37 s at tt,
-code 512, `signoff sim`), and the model bench's nominal run about 18 s. `.ci/run` on a clean
-clone of commit 611fbc2 took 19 min 10 s on this machine's 8 cores, with an empty HOME (ended
-2026-12-25 18:54 UTC): pytest 72 passed, logic and reset benches 0 failures, the extraction's
-capacitance 7651.5 fF against Magic's flat 7651.5 fF (73 nets within 1 %), `signoff run
-signoff/llatune.toml` SIGNOFF PASS (spec 35 of 35 items in 559 s, the four planted faults caught
-in 504 s), `signoff run signoff/llatune_core.toml` SIGNOFF PASS (DRC, LVS, extraction, 8 of 8
-rows, both planted layout faults caught).
+code 512, `signoff sim`), and the model bench's nominal run about 18 s; the trial bench's twelve
+points take 2 minutes on 8 cores (`signoff sim signoff/llatune.toml trial -j 8`). `.ci/run` on a
+clean clone of commit f261cea took 45 min 49 s on this machine's 8 cores, with an empty HOME
+(ended 2026-12-26 02:34 UTC): pytest 72 passed, logic and reset benches 0 failures, the
+extraction's capacitance 8174.6 fF against Magic's flat 8174.6 fF (89 nets within 1 %), `signoff
+run signoff/llatune.toml` SIGNOFF PASS (spec 36 of 36 items in 925 s, the five planted faults
+caught in 1712 s), `signoff run signoff/llatune_core.toml` SIGNOFF PASS (DRC, LVS, extraction, 8
+of 8 rows, both planted layout faults caught). Of the fault stage's 28.5 minutes, the fault
+`msb_leg_unit_short` took 28 (the dnl row's 150 model samples, about 11 s each, ran one after
+another once the other faults had ended): the run is over its target of about 30 minutes.
 
 The project needs `signoff`, the machine's sign-off command, on the PATH (with ngspice, Icarus
 Verilog and the sky130A kit under `PDK_ROOT`). Only a last line of `SIGNOFF PASS` from
