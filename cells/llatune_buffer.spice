@@ -10,14 +10,16 @@
 * CAL: FB->INN open, INP->INN closed. NULLEN low: Mz's gate to VSS, and X clamped to XR, a
 * push-pull copy of the replica's G11 level (MF sources, MD sinks) that carries Cc*dOUT/dt while
 * OUT slews in trim (design review R10); XR stays biased after trim.
-* ARST high (in trim, across each change of trial bit): TN held at G11, the level at which M6
-* carries the replica's current density; OUT then starts each trial from a level set by I7 and
-* the divider, not near VREFH (the comparator reads OUT only at the trial's end).
+* ARST high (in trim, across each change of trial bit): the second stage reset to the trip, in
+* two phases: TN to G11 with X clamped (phase A), then OUT servoed to VREFH through TN with X on
+* TN and Cc as the servo's Miller capacitor (phase B); each trial starts at the comparator's trip
+* (trial bench, design review R32, R36, R37).
 * The buffer holds the only diode for IBIAS; PB is its filtered gate voltage, given to the trim
 * DAC. All pfet sources here copy PB's unit: pfet_01v8_lvt w=32 l=2, 5 uA each (the diode is two
 * units at 10 uA), at a density low enough for the tail's headroom at ss; pfet_01v8 would need
 * about 1.2 V of VSG (gm/ID tables) and leave no headroom at 1.62 V.
-* X and G11 are ports so that the core names them (the cal bench probes them on the drawn core).
+* X and G11 are ports so that the core names them (the cal bench probes them on the drawn core);
+* VREFH is the servo's reference.
 
 .subckt llatune_buffer VDD VSS INP OUT SENSE FB IBIAS PB TP TN CAL NULLEN ARST X G11 VREFH
 
