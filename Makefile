@@ -27,8 +27,9 @@
 #                        no mismatch) at the six crossed corners of signoff/crossings.toml, JOBS
 #                        `signoff sim` runs at a time, one core each, into build/crossings/; then
 #                        doc/crossings.py writes doc/crossings.md (each figure that has a row, against
-#                        the row's limit, naming its run) and exits non-zero when any is not met or
-#                        missing. 90 runs, 7 minutes at JOBS=5. Not part of `make` or `make test`.
+#                        the row's limit, naming its run, and the supply current at the supply
+#                        row's codes there and at tt, ss and ff: 15 more cal runs) and exits
+#                        non-zero when any is not met or missing. Not part of `make` or `make test`.
 #   make offset-draws    the cal bench on three further draws of mismatch (seeds 101, 202, 303), 20
 #                        samples each, at every corner: doc/offset_draws.md (doc/offset_draws.py).
 #                        Not part of `make` or `make test`.
@@ -206,7 +207,8 @@ flow:
 
 # One line a run: corner, supply, temperature, bench, code ("-" for a bench that reads none). The codes are the rows'
 # (phase_margin, headroom and m6_current at 0, 512, 1023; settling at 0, 384, 767; the cal rows at
-# 512); --samples 0 leaves the mismatch rows out, so each run is the nominal one.
+# 512, the supply current at 0, 341, 512, 682, 1023); --samples 0 leaves the mismatch rows out, so
+# each run is the nominal one.
 CROSS_CONFIG  := signoff/crossings.toml
 # Each corner with its supply and temperature as signoff/crossings.toml sets them: every run is
 # given them with --at, so that a row that sign-off sweeps over both supply and temperature ends
@@ -214,7 +216,11 @@ CROSS_CONFIG  := signoff/crossings.toml
 CROSS_CORNERS := ff_hot_low:1.62:85 ss_hot_low:1.62:85 ff_cold_high:1.98:-40 ss_cold_high:1.98:-40 \
                  ss_rc_low:1.62:-40 ff_rc_high:1.98:85
 CROSS_BENCHES := op:0 op:512 op:1023 cm:- trim:- loop:0 loop:512 loop:1023 startup:- comparator:- \
-                 step:0 step:384 step:767 cal:512 trial:-
+                 step:0 step:384 step:767 cal:0 cal:341 cal:512 cal:682 cal:1023 trial:-
+# the supply current at every corner (design review R35): the cal bench at the supply row's codes,
+# also at the specification's own corners
+SUPPLY_CORNERS := tt:1.8:27 ss:1.62:-40 ff:1.98:85
+SUPPLY_BENCHES := cal:0 cal:341 cal:512 cal:682 cal:1023
 # corner vdd temp bench code -> build/crossings/CORNER/BENCH[_cCODE]/ (signoff's) and .txt (what
 # it printed)
 CROSS_RUN := c=$$1 v=$$2 t=$$3 b=$$4 k=$$5; \
@@ -231,8 +237,10 @@ crossings: venv cosim $(GDS)
 	{ echo "started $$(date -u '+%Y-%m-%d %H:%M UTC')"; echo "commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"; \
 	  ch=$$(git status --porcelain -- cells benches layout rtl signoff 2>/dev/null | cut -c4- | paste -sd, -); \
 	  echo "uncommitted in cells, benches, layout, rtl, signoff: $${ch:-none}"; } > build/crossings/run.txt
-	for c in $(CROSS_CORNERS); do for r in $(CROSS_BENCHES); do \
-	    echo "$$c $${r%%:*} $${r##*:}" | tr : ' '; done; done \
+	{ for c in $(CROSS_CORNERS); do for r in $(CROSS_BENCHES); do \
+	    echo "$$c $${r%%:*} $${r##*:}" | tr : ' '; done; done; \
+	  for c in $(SUPPLY_CORNERS); do for r in $(SUPPLY_BENCHES); do \
+	    echo "$$c $${r%%:*} $${r##*:}" | tr : ' '; done; done; } \
 	    > build/crossings/runs.txt
 	xargs -P $(JOBS) -L 1 bash -c '$(CROSS_RUN)' run < build/crossings/runs.txt || true
 	echo "ended $$(date -u '+%Y-%m-%d %H:%M UTC')" >> build/crossings/run.txt

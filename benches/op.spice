@@ -8,7 +8,8 @@ llatune op: operating points of the buffer's devices in the whole chain, on the 
 * Prints:
 *   i_m6_ua      M6's drain current; i_m7_ua I7's; i_div_ua = I7 - M6, the divider's (design review R3)
 *   headroom_mv  least |VDS| - |VDSAT| over the buffer's saturated devices, the replica source
-*                XMR included (R3, R6); hr_<device>_mv each of them
+*                XMR included (R3, R6), and the trim DAC's MC (XMCB, into VBA: the trim weight's
+*                headroom, design review R33); hr_<device>_mv each of them
 *   vout_v       OUT at this code
 .param vdd=1.8 vrefh=0.65 vrefl=0.15 rref=5 cload=10e-12 fclk=10e6 code=512
 .param vl={vrefl+(vrefh-vrefl)*code/1024}
@@ -39,7 +40,7 @@ Vnul nul vdd 0
 Vclk clk 0 0
 Xlad vdd 0 vrefh vrefl ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0 vlad llatune_ladder
 Xbuf vdd 0 vlad out out fb ibias pb tp tn cal nul t0 x g11 vrefh llatune_buffer
-Xtd  vdd 0 pb tp tn t5 t0 t0 t0 t0 t0 cal llatune_trimdac
+Xtd  vdd 0 pb tp tn t5 t0 t0 t0 t0 t0 cal vrefh llatune_trimdac
 Xcmp vdd 0 out vrefh clk q llatune_comparator
 Xbias vdd 0 ibias llatune_bias
 Cl out 0 {cload}
@@ -82,6 +83,9 @@ let hrmin = min(hrmin, hr_xm7_mv)
 let hr_xmr_mv = (abs(@m.xbuf.xmr.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbuf.xmr.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
 echo "hr_xmr_mv = $&hr_xmr_mv"
 let hrmin = min(hrmin, hr_xmr_mv)
+let hr_xmcb_mv = (abs(@m.xtd.xmcb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xtd.xmcb.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+echo "hr_xmcb_mv = $&hr_xmcb_mv"
+let hrmin = min(hrmin, hr_xmcb_mv)
 echo "headroom_mv = $&hrmin"
 .endc
 .end

@@ -1,6 +1,7 @@
 llatune trim: the core's open-loop gain with Mz off, and its trim range, step and linearity, at DC
-* The core alone, IBIAS from an ideal 10 uA sink (design review R5: the core's own bench makes
-* IBIAS), OUT loaded with cload and the varactor bank, SENSE joined to OUT at the load. The bank's
+* The core with the bias block making IBIAS, as in the product (design review R33: the step
+* follows the bias's spread, so an ideal sink read the rows wrong), OUT loaded with cload and the
+* varactor bank, SENSE joined to OUT at the load. The bank's
 * line is coupled to OUT through 1 F and held at 0.8 V through 1 GOhm: it carries no DC current
 * either way, and Newton's method then finds each operating point (Design failures).
 * Trim (R2, R5): loop closed, Mz on, CAL = 0; one DC sweep of the trim code 0..63 (B sources decode
@@ -27,7 +28,7 @@ llatune trim: the core's open-loop gain with Mz off, and its trim range, step an
 .include benches/varactor_bank.spice
 .nodeset v(out)=0.8 v(fb)=0.4 v(ibias)={vdd-0.78} v(xdut.tp)=0.5 v(xdut.tn)=0.5
 Vdd vdd 0 {vdd}
-Ib ibias 0 10u
+Xbias vdd 0 ibias llatune_bias
 Vinp inp 0 dc 0.4 ac 1
 Vtc tc 0 0
 Bt5 t5 0 V = {vdd}*(floor((v(tc)+0.5)/32) - 2*floor((v(tc)+0.5)/64))

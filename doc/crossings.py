@@ -17,7 +17,8 @@ and .txt, and build/crossings/run.txt (start, end, commit). This script then rea
                 (spec/BENCH/POINT/run.log, post.log, command.log), read as signoff reads them
 
 and writes one table line for each corner, row and code: the figure (the worst where it was
-printed more than once), the row's limit, and whether it holds. A figure that was not printed,
+printed more than once), the row's limit, and whether it holds; then the supply current (the cal
+bench's idd_ua at the supply row's codes) at the specification's corners and the crossed ones. A figure that was not printed,
 or printed with no number, is "missing"; a figure of a run that failed or was not run is neither
 met nor a zero: every such line counts as a miss, as does a figure beyond its limit. A value at
 its limit holds. Exits 1 when any line is not met, 2 when it can't write the table.
@@ -38,6 +39,11 @@ BENCHES = ("op", "cm", "trim", "loop", "startup", "comparator", "step", "cal", "
 ROW_FILES = ("signoff/llatune.limits.toml", "signoff/llatune.toml")
 CORNER_FILE = "signoff/crossings.toml"
 LOGS = ("run.log", "post.log", "command.log")
+LIMITS_FILE = "signoff/llatune.limits.toml"
+# the supply current (design review R35): the cal bench's idd_ua at these codes, at the
+# specification's corners and the crossed ones; the codes are the supply row's
+SUPPLY_CODES = (0, 341, 512, 682, 1023)
+SUPPLY_FIGURE = "idd_ua"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # a printed figure, as signoff reads one: "name = value", perhaps after an ngspice vector's plot
@@ -188,6 +194,36 @@ def judge(row, run):
     return f"{worst:.4g}", MET if margin(row, worst) >= 0 else MISSED
 
 
+# ---------------------------------------------------------------- the supply current
+
+def supply_corners(root=ROOT):
+    """The specification's corners, then the crossed ones."""
+    return load_toml(Path(root) / LIMITS_FILE).get("corner", []) + load_corners(root)
+
+
+def supply_table(runs, root=ROOT):
+    """(lines of the supply current's table, figures read, figures not read): one line a corner,
+    the cal bench's idd_ua at each code, then the least, the mean and the most of the five; a
+    corner with a figure not read has no least, mean or most."""
+    lines, read, unread = [], 0, 0
+    for corner in supply_corners(root):
+        cells, vals = [], []
+        for code in SUPPLY_CODES:
+            run = read_run(runs, corner["name"], "cal", code)
+            v = run.figures.get(SUPPLY_FIGURE, []) if run.status == "ok" else []
+            if v and all(math.isfinite(x) for x in v):
+                vals.append(max(v))
+                cells.append(f"{max(v):.1f}")
+            else:
+                cells.append(run.status if run.status != "ok" else MISSING)
+        read += len(vals)
+        unread += len(SUPPLY_CODES) - len(vals)
+        whole = len(vals) == len(SUPPLY_CODES)
+        summary = [f"{min(vals):.1f}", f"{sum(vals) / len(vals):.1f}", f"{max(vals):.1f}"] if whole else ["—"] * 3
+        lines.append(f"| {corner['name']} | {corner_text(corner)} | " + " | ".join(cells + summary) + " |")
+    return lines, read, unread
+
+
 # ---------------------------------------------------------------- the table
 
 def corner_text(corner):
@@ -259,6 +295,19 @@ def render(runs, root=ROOT):
         out.append(f"| {corner['name']} | {corner_text(corner)} | {met} | {bad} |")
     out += ["", "| corner | bench, code | row | figure | value | limit | holds | run |",
             "|---|---|---|---|---|---|---|---|", *lines]
+    supply, read, unread = supply_table(runs, root)
+    out += ["", "## Supply current", "",
+            "The cal bench's `idd_ua` (current from VDD and into the ladder from VREFH, after trim) "
+            "at each code of the supply row, at the specification's corners and the crossed ones: "
+            "`build/crossings/CORNER/cal_cN`, the same nominal runs (design review R35). The "
+            "specification bounds it at typical only (500 uA, row supply_current); the least, mean "
+            "and most of the five codes are given for the datasheet. A figure not read counts as "
+            "not met.", "",
+            "| corner | conditions | " + " | ".join(f"code {c} (uA)" for c in SUPPLY_CODES)
+            + " | least (uA) | mean (uA) | most (uA) |",
+            "|---|---|" + "---|" * (len(SUPPLY_CODES) + 3), *supply]
+    counts = dict(counts)
+    counts["supply current"] = [read, unread]
     if notes:
         out += ["", "Runs that gave no figures:", ""] + [f"- {n}" for n in notes]
     return "\n".join(out) + "\n", counts

@@ -24,6 +24,9 @@ Plots (matplotlib, Agg, 6 x 3.5 in at 100 dpi), each naming the run folders it r
               model.dat: one '#' header line, then columns code vout_v dnl_lsb inl_lsb for codes
               0..1023)
 
+The supply current at every corner comes from `make crossings` (build/crossings/, through
+doc/crossings.py's reader), which must have run in the same checkout.
+
 Anything missing (a run folder, a data file, a figure, a row without values, a heading) is named
 on stderr and the script exits 1 without writing, or, with --partial, writes the datasheet with a
 banner naming what is missing and still exits 1.
@@ -54,6 +57,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import middlebrook, read_wrdata  # noqa: E402
+import crossings  # noqa: E402  (the supply current's table, read from make crossings' runs)
 sys.path.insert(0, str(ROOT / "model"))
 from fit import read_params, values  # noqa: E402  (the model bench's own readers)
 
@@ -999,6 +1003,29 @@ def generate(a, runs_dir, out, tmp_plots):
     md.extend(table)
     w("")
 
+    w("## Supply current")
+    w("")
+    cross = ROOT / "build" / "crossings"
+    if cross.is_dir():
+        lines, _, unread = crossings.supply_table(cross)
+        stamp = (cross / "run.txt").read_text().split("\n") if (cross / "run.txt").is_file() else []
+        stamp = "; ".join(x.strip() for x in stamp if x.strip()) or "no run.txt"
+        w("Current from VDD plus the current into the ladder from VREFH, after trim (the cal bench's "
+          "`idd_ua`), at the codes of row `supply_current`, at the specification's corners and the "
+          "crossed ones (design review R35), from `make crossings` (`build/crossings/`: " + stamp
+          + "): nominal runs on the extracted core, no mismatch. The specification bounds it at "
+          "typical only (500 uA); the least, mean and most over the five codes of each corner:")
+        w("")
+        w("| corner | conditions | " + " | ".join(f"code {c} (uA)" for c in crossings.SUPPLY_CODES)
+          + " | least (uA) | mean (uA) | most (uA) |")
+        w("|---|---|" + "---|" * (len(crossings.SUPPLY_CODES) + 3))
+        md.extend(lines)
+        if unread:
+            MISSING.add(f"{unread} supply current figure(s) in {rel(cross)} (make crossings)")
+    else:
+        MISSING.add("build/crossings (make crossings: the supply current at every corner, design review R35)")
+    w("")
+
     w("## Loop")
     w("")
     if loop:
@@ -1106,9 +1133,10 @@ def generate(a, runs_dir, out, tmp_plots):
     w("")
     w(f"Row `drift` ({drift_spec['about']}; limit {limit_text(drift_spec)} "
       f"{drift_spec.get('unit', '')}{', stretch' if drift_spec.get('stretch') else ''}). The "
-      "drift bench trims one die at one end of -40 C to 85 C (the code whose offset is nearest "
-      "zero there) and reads the offset at the other end, both ways, on the extracted core with "
-      "the bias; one line per mismatch sample (llatune: spec/drift/<corner>_sample_<N>/command.log).")
+      "drift bench trims one die at one end of -40 C to 85 C (the code that the SAR decides "
+      "there, its trials read off a DC sweep of the trim code in the trim state: loop open, "
+      "half-step unit on, Mz off) and reads the offset at the other end, both ways, on the "
+      "extracted core with the bias; one line per mismatch sample (llatune: spec/drift/<corner>_sample_<N>/command.log).")
     w("")
     w("| corner | sample | code at -40 C | code at 85 C | -40 C code read at 85 C (mV) | "
       "85 C code read at -40 C (mV) | row's figure (mV) |")

@@ -8,10 +8,10 @@ or maintenance.
 This is the project's one review table. It holds every finding of *Design review of the plan of
 record* (R1 to R7 on the plan of record; R8 to R13, section *Review of the first landing*; R14 to
 R26, section *Review of the drawn core, the model and the datasheet*; R27 to R31, section *Review
-of the third revision of the plan*), the findings of the later sections that the trial issue
-took (R32, section *Review of the whole-range landing*; R36, R37 and R40, section *Review of the
-fourth revision of the plan*; R33 to R35, R38, R39 and R41 to R44 go with the issues that follow
-and are not in this table yet), the smaller points of those sections, and the two cases of
+of the third revision of the plan*), the findings of the later sections that the trial and trim
+weight issues took (R32 to R35, section *Review of the whole-range landing*; R36, R37 and R40,
+section *Review of the fourth revision of the plan*; R38, R39 and R41 to R44 go with the issues
+that follow and are not in this table yet), the smaller points of those sections, and the two cases of
 the second review of the plan, whose text follows the tables. For each: its severity, the fix
 made or why there is none yet, what covers it, and its latest figure with the run that made it.
 
@@ -32,10 +32,9 @@ Runs named in the tables:
   the project has closed it yet.
 
 Status: *closed* when the fix is made and what covers it is met in the run named; *open*
-otherwise. Open findings belong to an issue: *the trial issue* (the current one), *the
-fine-range and model issue* (now the issues of the trim's weight, of the supply rejection and
-noise, of the fine range, and of the model and datasheet, in that order), *the drawing issue*, or
-*the power-down work*.
+otherwise. Open findings belong to an issue: *the trim weight issue* (the current one), *the
+fine-range and model issue* (now the issues of the supply rejection and noise, of the fine range,
+and of the model and datasheet, in that order), *the drawing issue*, or *the power-down work*.
 
 Findings
 --------
@@ -355,6 +354,42 @@ Findings
        (CI run of f261cea); 180 samples on three further draws at each corner all within
        ±0.4 mV, worst +0.177 mV (ff, ``--seed 202``) (``make offset-draws`` of 2026-12-26)
      - closed
+   * - R33. The trim bench biases the core from an ideal 10 uA (bench is not the circuit, R15)
+     - major: the trim rows
+     - Made in the trim weight issue: the trim bench and ``make crossings`` biased by the bias
+       block; the unit's current set mostly by VREFH over RT (a res_high_po of RS's kind) and
+       19 % by a copy of PB, so that the step follows gm1 (*Changes to the plan of record*,
+       section 20); the units eight-deep, the bias's devices larger; project row
+       ``trim_range_tt`` (8 mV at tt).
+     - rows ``trim_range`` (6 mV, every corner), ``trim_range_tt``, ``trim_step``, ``trim_dnl``
+       (trim bench with the bias block, 20 seeds a corner); ``headroom`` now counts MC
+     - tt range 8.237 mV at the least, step at most 0.2790 mV (ss, 7.0 % under 0.3 mV), DNL at
+       most 0.043 step; mean step 0.2656, 0.2695, 0.2684 mV at tt, ss, ff, its spread across
+       dies 0.85 %, 1.2 %, 0.7 % (sd) (design runs of 2026-12-26 on the schematic,
+       ``--samples 40``: seeds 21 to 40 read 8.162 mV and 0.2823 mV; the extraction's draw
+       8.142 mV and 0.2814 mV)
+     - closed for the rows; the issue's 10 % margin on the step is not met (6 to 7 %, three
+       tries in *Design failures*)
+   * - R34. The drift bench trims by rounding, not by the SAR (stretch row, R12, R29)
+     - minor: a stretch row
+     - Made: ``benches/drift.py`` reads the SAR's code off a DC sweep of the trim code in the
+       trim state (loop open, half-step unit on, Mz off, INP at 0.4 V), bit by bit as
+       ``rtl/llatune_cal.sv`` decides, at one end of -40 C to 85 C, and reads the offset with it
+       at the other.
+     - stretch row ``drift`` (20 seeds at tt)
+     - at most 0.196 mV with the old gate drive, 20 seeds at tt (design run of 2026-12-26 on
+       the schematic); the signed-off figure is the CI run's
+     - closed
+   * - R35. Supply current at ff is 559 uA (datasheet)
+     - minor: documents
+     - Made: ``make crossings`` runs the cal bench at the supply row's five codes at tt, ss and
+       ff and at the six crossed corners, and ``doc/crossings.md`` and the datasheet give each
+       corner's least, mean and most.
+     - *llatune at crossed corners*, section *Supply current*; the datasheet's section of the
+       same name
+     - 400.4 uA at tt, code 512 (cal bench, schematic, 2026-12-26); the specification bounds
+       tt only
+     - closed
    * - R36. A diode reset starts OUT at M6's VGS, not at VREFH (the trial, R32)
      - major: the offset row's mean
      - Made: no diode reset; phase B servoes OUT to VREFH itself through TN (a transconductor
@@ -449,7 +484,7 @@ Smaller points
      - minor: documents
      - Made: the review table of the first landing merged here and its file removed.
      - this file
-     - one table, R1 to R32, R36, R37, R40 and both cases
+     - one table, R1 to R37, R40 and both cases
      - closed
    * - The datasheet's header names a build folder of another machine (drawn core)
      - minor: documents

@@ -198,14 +198,14 @@ def main():
     # output stage side by side, and the trim DAC over the output stage. lout leaves met4 free:
     # ltd's wires come down over it on met4, between lout's foot pads and its OUT pad: TN, TP
     # and VSS straight down from ltd's pad staircase, PB, VDD and CAL from verticals 9, 6 and
-    # 3 um left of it
+    # 3 um left of it; VREFH from one 12 um left of it, which turns over lout to lrs
     t.place("lin", 0.0, 0.0)
     yrow = 70.0
     t.place("lcp", 0.0, yrow)
     t.place("lout", 135.0, yrow)
     x_ltd = t.pad("lout", "VSS")[3][2] + 13.0
     t.place("ltd", x_ltd, t.box("lout")[3] + 5.0)
-    x_pb, x_vdd, x_cal = x_ltd - 9.0, x_ltd - 6.0, x_ltd - 3.0
+    x_vref, x_pb, x_vdd, x_cal = x_ltd - 12.0, x_ltd - 9.0, x_ltd - 6.0, x_ltd - 3.0
     # the trial reset right of lout's PMOS block, 2.35 um over its output row's p-tap ring (lout's
     # OUT pad sits 1 um over it)
     t.place("lrs", t.pad("lout", "PB")[3][2] + 2.0, t.pad("lout", "OUT")[3][1] + 1.35)
@@ -321,6 +321,13 @@ def main():
     _, xl, yl, _ = t.pad("lout", "PB")
     _, xq, yq, _ = t.pad("lrs", "PB")
     t.path("PB", [(xl, yl), (xl, yq), (xq, yq)])
+    # VREFH: ltd's pad (by its reference) left to a vertical 12 um left of ltd, down into the gap
+    # over lout, across on met3 and down over lout and lrs on met4 to lrs's pad
+    _, yv = t.drop("VREFH", "ltd", "VREFH", to=M3)
+    _, xv, yl, _ = t.pad("lrs", "VREFH")
+    y_gap = snap((t.box("lout")[3] + t.box("ltd")[1]) / 2)
+    t.path("VREFH", [(t.pad("ltd", "VREFH")[1], yv), (x_vref, yv), (x_vref, y_gap), (xv, y_gap),
+                     (xv, yl)])
     # ---- labels: every port of the core on metal, and the inner nets that benches probe
     for net, part in (("INP", "lin"), ("NULLEN", "lout"), ("G11", "lout"), ("XR", "lout"),
                       ("ARST", "lrs"), ("VREFH", "lrs")) + tuple(

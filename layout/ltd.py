@@ -3,21 +3,28 @@
 draw(lib) places the device cells of layout/ltd_devices.tcl (already in lib) and draws every wire.
 
 Floorplan (x to the right, y up):
-  - the unit array: one column of 84 rows, each row one unit = four nfet_01v8 w=1 l=20 in series
-    (A B C D, left to right, joined drain to source on met1), with one dummy device at each end
-    of every row and a dummy row at the bottom and the top (the dummy ring: gate, drain and
-    source on VSS), and a p-tap ring on VSS around it. A row spans the whole width, so every
-    unit sees the same x; along y the groups are placed in mirrored pairs about the centre
-    (common centroid): 32, 16, 8, 4, 2, 1 units and the 18 diode units interleaved, the single
-    units of group 0 and of the half step in the two central rows.
-  - the schematic's groups are m=N instances with one inner node each (U51, U52, U53 ...), so the
-    three inner nodes of a group's N stacks are joined by met2 tracks over B, C and D; the group's
-    drain (D5..D0, DH, VBA) by met2 tracks over A. The gates (VBT) are one met1 bar along a row.
+  - the unit array: one column of 72 rows, each row one unit = eight nfet_01v8 w=1 l=20 in series
+    (A..H, left to right, joined drain to source on met1), with one dummy device at each end of
+    every row and a dummy row at the bottom and the top (the dummy ring: gate, drain and source
+    on VSS), and a p-tap ring on VSS around it. A row spans the whole width, so every unit sees
+    the same x; along y the groups are placed in mirrored pairs about the centre (common
+    centroid): 32, 16, 8, 4, 2, 1 units and the 8 diode units interleaved, the single units of
+    group 0 and of the half step in the two central rows.
+  - the schematic's groups are m=N instances with one inner node each (U51, U52 ... U57), so the
+    seven inner nodes of a group's N stacks are joined by met2 tracks over B..H; the group's
+    drain (D5..D0, DH, VBA) by met2 tracks over A. The gates are one met1 bar along a row, on
+    the VBT track over A in the diode's rows and on the VBTU track beside it in the others.
   - left of the array, one slice per bit: XSN, XSP, the inverter (XIN, XIP), then the half unit's
-    switches, then the bias (XHLP, XPDN, XMBT), and above the port pads the MOS capacitor XCBA
-    on VBA (w=15 l=15, one finger, its own p-tap ring); device terminals go down (source/drain) or up
-    (gate) on met2 to met3 tracks; TN, TP, VSS and VDD are met2 buses at the left, the ports
-    are met3 pads.
+    switches; device terminals go down (source/drain) or up (gate) on met2 to met3 tracks; TN,
+    TP, VSS and VDD are met2 buses at the left, the ports are met3 pads.
+  - over the array, the reference band, drawn as the slices are, in two rows: the PB copy
+    (XBP1..XBP5, 4 fingers each, into XDO), the OTA (XOLA, XOLB, XOT, XOA, XOB, XOC), XMX, XMN,
+    XHLP, XPDN and XCBA; above them MP's four units and MC's one, side by side with MC in the
+    middle. Nets used in more than one place meet on met2 risers right of the rows; right of the
+    risers RT, twelve bars side by side between two dummies, in its own p-tap ring. The VBT and
+    VBA tracks of the array run up into the band; PB and VREFH have pads at the left.
+  - left of the array's top, XRF (VBT to VBTU) in a p-tap ring against the array's, its ends on
+    met3 across to the VBT and VBTU tracks.
 """
 import os
 import subprocess
@@ -74,28 +81,29 @@ class Drawer:
 
 
 class Dev:
-    """A device cell's terminal shapes, read from the GDS: met1 source/drain strips (L, R), met1
-    gate pads (top, bottom) and the guard ring's left side on li1."""
+    """A device cell's terminal shapes, read from the GDS: met1 source/drain strips (sds, left to
+    right; L and R the outer two), the gate pads (top, bottom; one a finger) and the guard ring's
+    left side on li1."""
 
     def __init__(self, cell):
         self.cell = cell
         self.name = cell.name
         (bx0, by0), (bx1, by1) = cell.bounding_box()
         self.bbox = (bx0, by0, bx1, by1)
-        sd, gates = [], []
+        sds, top, bot = [], [], []
         for p in cell.polygons:
             if (p.layer, p.datatype) != M1:
                 continue
             (x0, y0), (x1, y1) = p.bounding_box()
-            if abs((x0 + x1) / 2) < 0.01:
-                gates.append((x0, y0, x1, y1))
+            if y1 - y0 > x1 - x0:
+                sds.append((x0, y0, x1, y1))
             else:
-                sd.append((x0, y0, x1, y1))
-        sd.sort()
-        self.L, self.R = sd[0], sd[-1]
-        gates.sort(key=lambda r: r[1])
-        self.gtop = gates[-1]
-        self.gbot = gates[0] if len(gates) > 1 else None
+                (top if y0 > 0 else bot).append((x0, y0, x1, y1))
+        self.sds = sorted(sds)
+        self.L, self.R = self.sds[0], self.sds[-1]
+        top.sort()
+        self.gtop = (top[0][0], top[0][1], top[-1][2], top[-1][3])  # the fingers' pads as one
+        self.gbots = sorted(bot)
         rings = []
         for p in cell.polygons:
             if (p.layer, p.datatype) != LI:
@@ -112,9 +120,9 @@ class Placed:
         self.d, self.dev, self.x, self.y = drw, dev, snap(x), snap(y)
         drw.cell.add(gdstk.Reference(dev.cell, (self.x, self.y)))
 
-    def sd(self, side):
-        """Widen the met1 strip to take a via1; return the via's place."""
-        x0, y0, x1, y1 = self.dev.L if side == "L" else self.dev.R
+    def sd(self, k):
+        """Widen source/drain strip k to take a via1; return the via's place."""
+        x0, y0, x1, y1 = self.dev.sds[k]
         x0, x1, y0, y1 = x0 + self.x, x1 + self.x, y0 + self.y, y1 + self.y
         self.d.rect(M1, x0 - 0.03, y0, x1 + 0.03, y1)
         xc, yc = (x0 + x1) / 2, (y0 + y1) / 2
@@ -122,6 +130,7 @@ class Placed:
         return snap(xc), snap(yc)
 
     def gate(self):
+        """The top gate pads joined on met1, a via1 at their middle."""
         x0, y0, x1, y1 = self.dev.gtop
         xc = self.x + (x0 + x1) / 2
         yv = self.y + y0 + 0.16
@@ -130,9 +139,8 @@ class Placed:
         return snap(xc), snap(yv)
 
     def pad_bottom(self):
-        """The unused bottom gate pad, grown to met1's minimum area."""
-        if self.dev.gbot is not None:
-            x0, y0, x1, y1 = self.dev.gbot
+        """The unused bottom gate pads, grown to met1's minimum area."""
+        for x0, y0, x1, y1 in self.dev.gbots:
             self.d.rect(M1, self.x + x0, self.y + y1 - 0.32, self.x + x1, self.y + y1)
 
     def guard(self):
@@ -146,38 +154,40 @@ class Placed:
 # ----------------------------------------------------------------------------------------------
 # the unit array
 
-NCOL = 6  # left dummy, A, B, C, D, right dummy
+NCOL = 10  # left dummy, A..H, right dummy
+NSER = NCOL - 2  # devices in series in a unit
 XPITCH = 21.0
 ROW = 1.9
-NUNITS = 82
+NUNITS = 72
 NROWS = NUNITS + 2
 JOG = (-0.315, 0.005)  # met1 strip across a row, relative to the device origin
 GBAR_Y = 0.62  # via1 on the gate bar, relative to the device origin
 
-DRAIN_NETS = ["D5", "D4", "D3", "D2", "D1", "D0", "DH", "VBT", "VBA"]
+DRAIN_NETS = ["D5", "D4", "D3", "D2", "D1", "D0", "DH", "VBT", "VBA", "VBTU"]
 MULTI = ["G5", "G4", "G3", "G2", "G1", "DB"]  # groups whose inner nodes are joined by tracks
 DRAIN_OF = {"G5": "D5", "G4": "D4", "G3": "D3", "G2": "D2", "G1": "D1", "G0": "D0",
-            "GH": "DH", "DB": "VBA"}  # the diode's top drain is VBA (XMBT, XHLP's gate)
+            "GH": "DH", "DB": "VBA"}  # the diode's top drain is VBA (MC, XHLP's gate)
 
 
 def colx(c):
     return 10.5 + XPITCH * c
 
 
-ROW_TAP = 2.3  # pitch across a p-tap strip: taps between rows 0-1, 2-3, ... (every unit has one)
+ROW_TAP = 2.3  # pitch across a p-tap strip: taps between rows 1-2, 3-4, ... (every unit has one)
 TAP_Y = 1.15  # the strip's centre above the lower row's origin
 NSDM_Y = (-0.78, 0.47)  # the unit cell's nsdm, drawn as one band along each row
 
 
 def rowy(r):
-    return sum(ROW_TAP if k % 2 == 0 else ROW for k in range(r))
+    """Origin of row r: the two central rows (36, 37) are a plain row pitch apart."""
+    return sum(ROW_TAP if k % 2 == 1 else ROW for k in range(r))
 
 
 def assign_rows():
-    """Group of each unit row (rows 1..82): mirrored pairs about the centre, interleaved so that
+    """Group of each unit row (rows 1..72): mirrored pairs about the centre, interleaved so that
     each group is spread along the column; the two single units in the two central rows."""
-    targets = {"G5": 16, "DB": 9, "G4": 8, "G3": 4, "G2": 2, "G1": 1}
-    npos = sum(targets.values())  # 40 pairs
+    targets = {"G5": 16, "G4": 8, "DB": 4, "G3": 4, "G2": 2, "G1": 1}
+    npos = sum(targets.values())  # 35 pairs
     done = {g: 0 for g in targets}
     half = []
     for p in range(npos):
@@ -207,12 +217,13 @@ def draw_array(d, unit):
     gx1 = unit.gtop[2]
     gy0, gy1 = unit.gtop[1], unit.gtop[3]
     vias = {}  # track net -> list of y of via1
+    last = NCOL - 1
 
     def via_on(net, x, y):
         d.via1(x, y)
         vias.setdefault((net, snap(x)), []).append(y)
 
-    vss_x = [xl[0], xl[NCOL - 1]]
+    vss_x = [xl[0], xl[last]]
     for r in range(NROWS):
         y = rowy(r)
         for c in range(NCOL):
@@ -231,22 +242,23 @@ def draw_array(d, unit):
         g = rows[r]
         # end dummies: drain and source joined on met1, gate and both on VSS
         d.rect(M1, xl[0] + Lx0, jy0, xl[0] + Rx1, jy1)
-        d.rect(M1, xl[5] + Lx0, jy0, xl[5] + Rx1, jy1)
+        d.rect(M1, xl[last] + Lx0, jy0, xl[last] + Rx1, jy1)
         for x in vss_x:
             via_on("VSS", x, jyc)
             via_on("VSS", x, y + GBAR_Y)
-        # gate bar of A..D on VBT
-        d.rect(M1, xl[1] - gx1, y + gy0, xl[4] + gx1, y + gy1)
-        via_on("VBT", track_x(1, DRAIN_NETS.index("VBT")), y + GBAR_Y)
-        # D's source to the right dummy (VSS)
-        d.rect(M1, xl[4] + Rx0, jy0, xl[5] + Lx1, jy1)
+        # gate bar of A..H: VBT in the diode's rows, VBTU (behind XRF) in the others
+        d.rect(M1, xl[1] - gx1, y + gy0, xl[NSER] + gx1, y + gy1)
+        gnet = "VBT" if g == "DB" else "VBTU"
+        via_on(gnet, track_x(1, DRAIN_NETS.index(gnet)), y + GBAR_Y)
+        # H's source to the right dummy (VSS)
+        d.rect(M1, xl[NSER] + Rx0, jy0, xl[last] + Lx1, jy1)
         # drain of A to its group's drain track
         drain = DRAIN_OF[g]
         tx = track_x(1, DRAIN_NETS.index(drain))
         d.rect(M1, xl[1] + Lx0, jy0, tx + 0.16, jy1)
         via_on(drain, tx, jyc)
-        # inner nodes: A-B, B-C, C-D
-        for k in range(3):
+        # inner nodes: A-B, B-C, ... G-H
+        for k in range(NSER - 1):
             xa, xb = xl[1 + k], xl[2 + k]
             if g in MULTI:
                 tx = track_x(2 + k, MULTI.index(g))
@@ -255,6 +267,13 @@ def draw_array(d, unit):
             else:
                 d.rect(M1, xa + Rx0, jy0, xb + Lx1, jy1)
     return rows, vias
+
+
+def res_pads(cell):
+    """A res_high_po cell's met1 end pads, (top ones, bottom ones), each left to right."""
+    m1 = sorted((b[0][0], b[0][1], b[1][0], b[1][1]) for b in
+                (p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == M1))
+    return sorted(r for r in m1 if r[1] > 0), sorted(r for r in m1 if r[3] < 0)
 
 
 def draw_ring(d, x0, y0, x1, y1, w=0.6):
@@ -284,7 +303,7 @@ def draw_ring(d, x0, y0, x1, y1, w=0.6):
 
 
 # ----------------------------------------------------------------------------------------------
-# switch slices
+# switch slices and the reference band
 
 TRACK_W = 0.4
 TRACK_P = 0.9
@@ -294,31 +313,81 @@ SLICE_PITCH = 13.0
 
 
 def slices_spec():
-    """(name, devices, below nets, above nets, connectors): devices are (cell, x offset, L, R, G,
-    guard); a connector joins a net's above and below tracks at an x offset."""
+    """(name, devices, below nets, above nets, connectors): devices are (cell, x offset, strip
+    nets, gate, guard); a connector joins a net's above and below tracks at an x offset."""
     out = []
     for b in range(6):
         out.append((f"S{b}",
-                    [("ltd_nsw", 0.0, f"D{b}", "TN", f"TRIM{b}", "VSS"),       # XSN: from TN when 1
-                     ("ltd_nsw", 3.0, f"D{b}", "TP", f"TB{b}", "VSS"),         # XSP: from TP when 0
-                     ("ltd_nsw", 6.0, f"TB{b}", "VSS", f"TRIM{b}", "VSS"),     # XIN
-                     ("ltd_pinv", 10.0, f"TB{b}", "VDD", f"TRIM{b}", "VDD")],  # XIP
+                    [("ltd_nsw", 0.0, (f"D{b}", "TN"), f"TRIM{b}", "VSS"),       # XSN: from TN when 1
+                     ("ltd_nsw", 3.0, (f"D{b}", "TP"), f"TB{b}", "VSS"),         # XSP: from TP when 0
+                     ("ltd_nsw", 6.0, (f"TB{b}", "VSS"), f"TRIM{b}", "VSS"),     # XIN
+                     ("ltd_pinv", 10.0, (f"TB{b}", "VDD"), f"TRIM{b}", "VDD")],  # XIP
                     [f"D{b}", f"TB{b}", "TN", "TP", "VSS", "VDD"],
                     [f"TRIM{b}", f"TB{b}"],
                     [(4.5, f"TB{b}")]))
     out.append(("SH",
-                [("ltd_nsw", 3.0, "DH", "TP", "CAL", "VSS"),        # XSPH: from TP while CAL
-                 ("ltd_psw", 10.0, "DH", "VDD", "CAL", "VDD")],     # XSDH: from VDD while CAL low
+                [("ltd_nsw", 3.0, ("DH", "TP"), "CAL", "VSS"),        # XSPH: from TP while CAL
+                 ("ltd_psw", 10.0, ("DH", "VDD"), "CAL", "VDD")],     # XSDH: from VDD while CAL low
                 ["DH", "TP", "VSS", "VDD"], ["CAL"], []))
-    # bias: XMBT feeds VBA (the diode's top); XHLP, gate on VBA, drives VBT (the units' gates);
-    # XPDN, a diode on VBT, gives the helper its standing current. VBA and VBT have a track
-    # below and above the slice, each taken to the net's met2 track in the array.
-    out.append(("SB",
-                [("ltd_hlp", 1.0, "VDD", "VBT", "VBA", "VSS"),      # XHLP
-                 ("ltd_pdn", 4.6, "VBT", "VSS", "VBT", "VSS"),      # XPDN
-                 ("ltd_pbt", 9.0, "VBA", "VDD", "PB", "VDD")],      # XMBT
-                ["VBA", "VBT", "VDD", "VSS"], ["PB", "VBA", "VBT"], []))
     return out
+
+
+# The reference band over the array: two rows (lower first) of devices, each (cell, strip nets
+# from the left, alternating over the fingers, gate, guard ring), left to right.
+MP_UNIT = [("ltd_mp", ("VDD", "MPS"), "GP", "VDD"), ("ltd_mp", ("MPS", "GP"), "GP", "VDD")]
+MC_UNIT = [("ltd_mp", ("VDD", "MCS"), "GP", "VDD"), ("ltd_mp", ("MCS", "VBA"), "GP", "VDD")]
+BAND = [
+    ([("ltd_bp", ("VDD", "BP1"), "PB", "VDD"),          # XBP1..XBP5
+      ("ltd_bp", ("BP1", "BP2"), "PB", "VDD"),
+      ("ltd_bp", ("BP2", "BP3"), "PB", "VDD"),
+      ("ltd_bp", ("BP3", "BP4"), "PB", "VDD"),
+      ("ltd_bp", ("BP4", "ND"), "PB", "VDD"),
+      ("ltd_ol", ("VDD", "OA"), "OA", "VDD"),           # XOLA
+      ("ltd_ol", ("VDD", "OO"), "OA", "VDD"),           # XOLB
+      ("ltd_n44", ("VSS", "ND"), "ND", "VSS"),          # XDO
+      ("ltd_n44", ("VSS", "OS"), "ND", "VSS"),          # XOT
+      ("ltd_mx", ("VSS", "Q"), "ND", "VSS"),            # XMX
+      ("ltd_oab", ("OS", "OA"), "VREFH", "VSS"),        # XOA
+      ("ltd_oab", ("OS", "OO"), "Q", "VSS"),            # XOB
+      ("ltd_oc", ("VSS", "VSS"), "OO", "VSS"),          # XOC
+      ("ltd_mn", ("Q", "GP"), "OO", "VSS"),             # XMN
+      ("ltd_hlp", ("VBT", "VDD"), "VBA", "VSS"),        # XHLP
+      ("ltd_pdn", ("VBT", "VSS"), "VBT", "VSS"),        # XPDN
+      ("ltd_cba", ("VSS", "VSS"), "VBA", "VSS")],       # XCBA
+     ["VDD", "VSS", "BP1", "BP2", "BP3", "BP4", "ND", "OA", "OO", "OS", "Q", "GP", "VBT", "VBA"],
+     ["PB", "ND", "OA", "VREFH", "Q", "OO", "VBA", "VBT"]),
+    (MP_UNIT * 2 + MC_UNIT + MP_UNIT * 2,               # MP's four units, MC's in the middle
+     ["VDD", "MPS", "MCS", "GP", "VBA"], ["GP"]),
+]
+RISERS = ["ND", "OA", "OO", "Q", "GP", "VBA", "VBT"]  # nets with tracks in more than one place
+BAND_PADS = ["PB", "VREFH"]
+BAND_X0 = -14.0  # the band's left edge, right of the buses
+BAND_GAP = 1.4  # between guard rings (n-well spacing 1.27)
+
+
+def row(d, devs, y, devices, below, above):
+    """Devices (cell, x, strip nets, gate, guard) centred on y: every source/drain strip and guard
+    ring down, every gate up, on a met2 stub to its net's met3 track under or over the row.
+    Returns the tracks' heights and the stubs' x of each net."""
+    h = max(devs[c].bbox[3] for c, *_ in devices)
+    yb = {n: snap(y - h - 0.8 - TRACK_P * k) for k, n in enumerate(below)}
+    ya = {n: snap(y + h + 0.8 + TRACK_P * k) for k, n in enumerate(above)}
+    xs = {}
+
+    def stub(net, x, yv, up=False):
+        tgt = ya[net] if up else yb[net]
+        d.rect(M2, x - STUB_W / 2, min(yv, tgt) - 0.19, x + STUB_W / 2, max(yv, tgt) + 0.19)
+        d.via2(x, tgt)
+        xs.setdefault(net, []).append(x)
+
+    for cname, x, nets, ng, ngd in devices:
+        p = Placed(d, devs[cname], x, y)
+        for k in range(len(p.dev.sds)):
+            stub(nets[k % 2], *p.sd(k))
+        stub(ng, *p.gate(), up=True)
+        stub(ngd, *p.guard())
+        p.pad_bottom()
+    return yb, ya, xs
 
 
 BUSES = {"TP": (-2.0, 0.5), "TN": (-3.0, 0.5), "VSS": (-4.2, 0.8), "VDD": (-5.6, 0.8)}
@@ -329,8 +398,9 @@ def draw(lib):
     cells = {c.name: c for c in lib.cells}
     top = gdstk.Cell(CELL)
     d = Drawer(top)
-    devs = {n: Dev(cells[n]) for n in ("ltd_unit", "ltd_nsw", "ltd_pinv", "ltd_psw", "ltd_pbt",
-                                       "ltd_hlp", "ltd_pdn", "ltd_cba")}
+    devs = {n: Dev(cells[n]) for n in ("ltd_unit", "ltd_nsw", "ltd_pinv", "ltd_psw", "ltd_bp",
+                                       "ltd_mp", "ltd_ol", "ltd_n44", "ltd_mx", "ltd_oab",
+                                       "ltd_oc", "ltd_mn", "ltd_hlp", "ltd_pdn", "ltd_cba")}
     unit = devs["ltd_unit"]
     ports = {}
 
@@ -350,7 +420,7 @@ def draw(lib):
     ring_y = (ay0 - m - 0.3, ay1 + m + 0.3)
     ring_xl = ax0 - m - 0.3
     # p-tap strips between row pairs (latch-up distance), on li1 into the ring's sides
-    for r in range(0, NROWS - 1, 2):
+    for r in range(1, NROWS - 2, 2):
         yt = rowy(r) + TAP_Y
         sx0, sx1 = ax0 - m - 0.3, ax1 + m + 0.3
         d.rect(TAP, sx0, yt - 0.205, sx1, yt + 0.205)
@@ -373,24 +443,8 @@ def draw(lib):
     drain_conn = {}  # drain net -> y of its met3 tracks
     bus_y = {n: [] for n in BUSES}
     for name, devices, below, above, conns in slices_spec():
-        h = max(devs[c].bbox[3] for c, *_ in devices)
-        yb = {n: y - h - 0.8 - TRACK_P * k for k, n in enumerate(below)}
-        ya = {n: y + h + 0.8 + TRACK_P * k for k, n in enumerate(above)}
-        xs = {}  # net -> x of via2 on its tracks
-
-        def stub(net, x, yv, up=False):
-            tgt = ya[net] if up else yb[net]
-            d.rect(M2, x - STUB_W / 2, min(yv, tgt) - 0.19, x + STUB_W / 2, max(yv, tgt) + 0.19)
-            d.via2(x, tgt)
-            xs.setdefault(net, []).append(x)
-
-        for cname, dx, nl, nr, ng, ngd in devices:
-            p = Placed(d, devs[cname], x0 + dx, y)
-            stub(nl, *p.sd("L"))
-            stub(nr, *p.sd("R"))
-            stub(ng, *p.gate(), up=True)
-            stub(ngd, *p.guard())
-            p.pad_bottom()
+        placed = [(c, x0 + dx, nets, g, gd) for c, dx, nets, g, gd in devices]
+        yb, ya, xs = row(d, devs, y, placed, below, above)
         for dx, net in conns:
             x = x0 + dx
             d.vline(M2, x, yb[net] - 0.19, ya[net] + 0.19, STUB_W)
@@ -415,27 +469,106 @@ def draw(lib):
                 xlo = min(xlo, xp)
             d.hline(M3, yt, xlo - 0.2, xhi + 0.2, TRACK_W)
         y = snap(y + SLICE_PITCH)
+    ytop = y - SLICE_PITCH + 6.0  # the bus pads over the last slice
 
-    # ---- XCBA, the MOS capacitor on VBA (gate VBA; drain, source and ring on VSS), in the free
-    # corner left of the array above the port pads, next to XMBT and XHLP. Its gate goes up to a
-    # met3 track that joins VBA's met2 track in the array; drain, source and ring join on one met2
-    # line that ends on the array's p-tap ring (VSS).
-    cba = devs["ltd_cba"]
-    ypads = y - SLICE_PITCH + 6.0 + 1.0 + 2.2 * 3 + PAD / 2  # top of the highest port pad
-    cx = snap(ring_xl - 0.3 - 1.0 - cba.bbox[2])
-    cy = snap(ypads + 2.0 - cba.bbox[1])
-    pc = Placed(d, cba, cx, cy)
-    sl, sr, gd = pc.sd("L"), pc.sd("R"), pc.guard()
-    d.hline(M2, cy, gd[0] - 0.14, ring_xl + 0.14, 0.32)
-    d.via1(ring_xl, cy)
-    gx, gy = pc.gate()
-    yt = snap(cy + cba.bbox[3] + 0.8)
-    d.vline(M2, gx, gy - 0.16, yt + 0.185, STUB_W)
-    d.via2(gx, yt)
-    tx = track_x(1, DRAIN_NETS.index("VBA"))
-    d.hline(M3, yt, gx - 0.2, tx + 0.2, TRACK_W)
-    d.via2(tx, yt)
-    drain_conn.setdefault("VBA", []).append(yt)
+    # ---- the reference band over the array: its rows' tracks run right to one met2 riser a
+    # net (RISERS), left to the VDD and VSS buses and to the pads of PB and VREFH; the lower
+    # row's VBT and VBA tracks, its lowest, take the array's VBT and VBA tracks
+    tracks = []  # (net, y, stubs' x, on the array's tracks)
+    yt0 = snap(ring_y[1] + 0.3 + 1.2)  # the lowest track, 1.2 um over the array's ring
+    xend = BAND_X0
+    for i, (spec, below, above) in enumerate(BAND):
+        h = max(devs[c].bbox[3] for c, *_ in spec)
+        yr = snap(yt0 + TRACK_P * (len(below) - 1) + 0.8 + h)
+        placed, x = [], BAND_X0
+        for c, nets, g, gd in spec:
+            b = devs[c].bbox
+            placed.append((c, x - b[0], nets, g, gd))
+            x = snap(x - b[0] + b[2] + BAND_GAP)
+        xend = max(xend, x)
+        yb, ya, xs = row(d, devs, yr, placed, below, above)
+        tracks += [(n, yt, xs.get(n, []), i == 0) for n, yt in yb.items()]
+        tracks += [(n, yt, xs.get(n, []), False) for n, yt in ya.items()]
+        yt0 = snap(max(ya.values()) + TRACK_P)
+    y_mp = yr  # MP's row
+    xr = {n: snap(xend + 0.6 + TRACK_P * k) for k, n in enumerate(RISERS)}
+    riser_ys = {n: [] for n in RISERS}
+    bus_top = {}
+    for net, yt, xs_, low in tracks:
+        pts = list(xs_)
+        if net in ("VDD", "VSS"):
+            xb = x0 + BUSES[net][0]
+            d.via2(xb, yt)
+            bus_top[net] = max(bus_top.get(net, yt), yt)
+            pts.append(xb)
+        if net in BAND_PADS:
+            pad(net, x0 + PORT_PAD_DX, yt)
+            pts.append(x0 + PORT_PAD_DX)
+        if net in RISERS:
+            d.via2(xr[net], yt)
+            riser_ys[net].append(yt)
+            pts.append(xr[net])
+        if low and net in DRAIN_NETS:
+            tx = track_x(1, DRAIN_NETS.index(net))
+            d.via2(tx, yt)
+            drain_conn.setdefault(net, []).append(yt)
+            pts.append(tx)
+        d.hline(M3, yt, min(pts) - 0.2, max(pts) + 0.2, TRACK_W)
+
+    # ---- RT right of the risers: bar 0 and bar 13 dummies (both ends on VSS), bars 1..12 in
+    # series on met1 links, bottom and top by turns, from Q (bar 1's top) to VSS (bar 12's top);
+    # a p-tap ring round it 1.2 um off the bars' implant, strapped on met1 to the array's ring
+    rtc = cells["ltd_rt"]
+    tops, bots = res_pads(rtc)
+    (rx0, ry0), (rx1, ry1) = rtc.bounding_box()
+    yq = snap(y_mp)  # Q's met3, level with MP's row (no track there)
+    ox = snap(xr[RISERS[-1]] + 1.0 + 0.6 + 1.2 - rx0)
+    oy = snap(yq - (tops[1][1] + tops[1][3]) / 2)
+    top.add(gdstk.Reference(rtc, (ox, oy)))
+    T = [(a + ox, b + oy, c + ox, e + oy) for a, b, c, e in tops]
+    B = [(a + ox, b + oy, c + ox, e + oy) for a, b, c, e in bots]
+    ri = (ox + rx0 - 1.2, oy + ry0 - 1.2, ox + rx1 + 1.2, oy + ry1 + 1.2)  # the ring's inner edge
+    draw_ring(d, *ri)
+    assert ri[2] + 0.6 < ax1 + m + 0.6 and ri[1] - 0.6 > ring_y[1] + 0.3, "RT off the array"
+    for k in range(1, 12):  # links
+        a, b = (B[k], B[k + 1]) if k % 2 else (T[k], T[k + 1])
+        d.rect(M1, a[0], a[1], b[2], a[3])
+    d.rect(M1, T[12][0], T[12][1], T[13][2], T[12][3])
+    for pd_ in (T[0], B[0]):
+        d.rect(M1, ri[0], pd_[1], pd_[2], pd_[3])
+    for pd_ in (T[13], B[13]):
+        d.rect(M1, pd_[0], pd_[1], ri[2], pd_[3])
+    xs_ = snap(ri[0] - 0.3)
+    d.rect(M1, xs_ - 0.3, ring_y[1], xs_ + 0.3, ri[1])
+    xq = snap((T[1][0] + T[1][2]) / 2)
+    d.via1(xq, yq)
+    d.via2(xq, yq)
+    d.via2(xr["Q"], yq)
+    riser_ys["Q"].append(yq)
+    d.hline(M3, yq, xr["Q"] - 0.2, xq + 0.2, TRACK_W)
+    for n, ys in riser_ys.items():
+        d.vline(M2, xr[n], min(ys) - 0.19, max(ys) + 0.19, 0.3)
+
+    # ---- XRF left of the array's top: its ring's right side against the array ring's left
+    # side, their top sides in line; the top end (VBT) and the bottom end (VBTU) on met3 right
+    # to their tracks over A
+    rfc = cells["ltd_rf"]
+    (ftop,), (fbot,) = res_pads(rfc)
+    (fx0, fy0), (fx1, fy1) = rfc.bounding_box()
+    ox = snap(ax0 - m - 0.6 - 0.6 - 1.2 - fx1)
+    oy = snap(ay1 + m - 1.2 - fy1)
+    top.add(gdstk.Reference(rfc, (ox, oy)))
+    fi = (ox + fx0 - 1.2, oy + fy0 - 1.2, ox + fx1 + 1.2, oy + fy1 + 1.2)
+    draw_ring(d, *fi)
+    assert fi[1] - 0.6 > ytop + 1.0, "XRF on the slices"
+    for net, (a, b, c, e) in (("VBT", ftop), ("VBTU", fbot)):
+        xc, yc = snap(ox + (a + c) / 2), snap(oy + (b + e) / 2)
+        tx = track_x(1, DRAIN_NETS.index(net))
+        d.via1(xc, yc)
+        d.via2(xc, yc)
+        d.via2(tx, yc)
+        d.hline(M3, yc, xc - 0.2, tx + 0.2, TRACK_W)
+        drain_conn.setdefault(net, []).append(yc)
 
     # ---- array tracks (met2) for drains and inner nodes
     for (net, x), ys in vias.items():
@@ -446,14 +579,13 @@ def draw(lib):
             lo, hi = min([lo] + drain_conn[net]), max([hi] + drain_conn[net])
         d.vline(M2, x, lo - 0.19, hi + 0.19, 0.3)
 
-    # ---- buses and their pads; VSS bus to the ring
+    # ---- buses and their pads (VDD and VSS on up to the band); VSS bus to the ring
     ylo = min(min(v) for v in bus_y.values()) - 0.4
-    ytop = y - SLICE_PITCH + 6.0
     for i, net in enumerate(["TP", "TN", "VSS", "VDD"]):
         bx, bw = BUSES[net]
         xb = x0 + bx
         yp = ytop + 1.0 + 2.2 * i
-        d.vline(M2, xb, ylo, yp + 0.7, bw)
+        d.vline(M2, xb, ylo, max(yp + 0.7, bus_top.get(net, yp) + 0.2), bw)
         for k in (-1, 0, 1):
             d.via2(xb, yp + 0.45 * k)
         pad(net, xb, yp)

@@ -132,3 +132,32 @@ def test_table_counts_every_line_that_is_not_met():
     # m6_current at code 0, bias_start_100us and startup_branch hold; every other line does not
     assert counts["ss_hot_low"][0] == 3
     assert counts["ff_hot_low"][0] == 0      # no run of that corner in the cases: all not run
+
+
+# ---------------------------------------------------------------- the supply current
+
+def write_cal(runs, corner, code, idd):
+    """A good cal run at CORNER and CODE that printed idd_ua, as `make crossings` leaves it."""
+    name = f"cal_c{code}"
+    point = runs / corner / name / "spec" / "cal" / f"{corner}_code_{code}.0"
+    point.mkdir(parents=True)
+    (point / "post.log").write_text(f"offset_mv = 0.01\nidd_ua = {idd}\n")
+    (runs / corner / f"{name}.txt").write_text(
+        f"cal {corner} code={code}.0: offset_mv=0.01, idd_ua={idd}\nexit status 0\n")
+
+
+def test_supply_table_gives_each_code_and_the_least_mean_most(tmp_path):
+    corners = [c["name"] for c in crossings.supply_corners()]
+    assert corners[:3] == ["tt", "ss", "ff"] and len(corners) > 3
+    for k, code in enumerate(crossings.SUPPLY_CODES):
+        write_cal(tmp_path, "tt", code, 400.0 + 10 * k)
+    for code in crossings.SUPPLY_CODES[:-1]:
+        write_cal(tmp_path, "ss", code, 300.0)
+    lines, read, unread = crossings.supply_table(tmp_path)
+    tt = next(ln for ln in lines if ln.startswith("| tt |"))
+    assert tt.endswith("| 400.0 | 410.0 | 420.0 | 430.0 | 440.0 | 400.0 | 420.0 | 440.0 |")
+    ss = next(ln for ln in lines if ln.startswith("| ss |"))
+    # the run at code 1023 was not started: no least, mean or most
+    assert ss.endswith("| 300.0 | not run | — | — | — |")
+    assert read == 9
+    assert unread == 5 * len(corners) - 9

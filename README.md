@@ -86,7 +86,17 @@ bias start-up, logic and its reset test, headroom, M6's current, trim timing, th
 G11 in trim, the model's calibration record, the flow's DRC and slacks, the drift after trim),
 then the drawn core's locked row. `signoff/pending` holds no row: it names the four blocks whose
 drawings (and locked limits) come with the drawing issue. The stretch row missed (noise_100k)
-gates nothing; its cause is in the datasheet's departures and in `doc/failures.md`. Each trim
+gates nothing; its cause is in the datasheet's departures and in `doc/failures.md`. The trim
+bench runs the core with the bias block making IBIAS (design review R33); the trim unit's current
+follows the pair's gm1 (VREFH over RT, a resistor of RS's kind, with 19 % from a copy of PB:
+`doc/plan-changes.md` section 20), so the mean step reads 0.2656, 0.2695 and 0.2684 mV at tt, ss
+and ff, and the project row `trim_range_tt` holds the specification's +-8 mV at tt (8.237 mV at
+the least on the schematic, 8.142 mV on the extraction's draw of mismatch; trim bench, 20 seeds a
+corner, design runs of 2026-12-26; the table above gives the CI run's figures). The step holds its
+0.3 mV with 6 to 7 % to spare, not the 10 % that the trim weight issue asked for: the two rows
+sit one unit current apart (`doc/failures.md`, three tries). The drift bench trims with the
+SAR's own decisions (R34). `make crossings` also gives the supply current at the supply row's
+five codes at every corner and crossing (R35). Each trim
 trial now starts at the comparator's trip (a reset in two phases, `doc/plan-changes.md` section
 19): the row `trial_decisions` (eight trials at +-1/4 and +-1/2 step after a kept and after a
 dropped bit, at both supply ends and both temperature ends of every corner) holds 8 of 8, and its
@@ -157,14 +167,16 @@ violations (the router's and KLayout's) and the four slacks; `make flow` runs it
 and drawing its own wires: the input stage (`layout/lin.py`: the pair common-centroid, ABBA over
 BAAB, with dummies and an n-tap ring; the mirror interdigitated ABBA, 12 fingers a side), the
 output stage (`layout/lout.py`: M6's 48 fingers in one row with its replica M11 in the middle and
-a dummy at each end, MD beside it, M7, Mz), the trim DAC (`layout/ltd.py`: one array of stacked
-units, each binary group about the array's centre, a ring of dummies), the passives
+a dummy at each end, MD beside it, M7, Mz), the trim DAC (`layout/ltd.py`: one array of units
+of eight in series, each binary group about the array's centre, a ring of dummies; over it the
+unit's reference, MC's unit among MP's four, RT's twelve bars between dummies, the native
+follower that drives the units' gates and its resistor XRF), the passives
 (`layout/lcp.py`: Cc, CFF and CPB as MIM columns with their top plates on X, FB and PB, the
 divider interdigitated A B B A A B B A between dummies, the substrate under them tapped to VSS)
 and the trial's reset (`layout/lrs.py`: the transconductor, its 16-finger tail, XRG6 and XSX, X's
 clamp, the phase timing's RC and gates, one table line a device). The top script places them
 and wires them (met3 across the channels, met4 up and down), and labels every port and the
-probed nets TP, TN, PB, X, G11 and XR. Area: 334.5 x 369.6 um, 123,619 um2
+probed nets TP, TN, PB, X, G11 and XR. Area: 418.5 x 402.3 um, 168,371 um2
 (`llatune_core.area_um2`). Its extraction for simulation (`layout/pex.py`) is
 Magic's flat extraction of the GDS with every capacitance to the substrate and between nets, no
 wire resistance, and parallel fingers merged; `tests/pex_caps.py` holds each net's total

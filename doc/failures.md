@@ -423,6 +423,78 @@ pin rows of one net overlapped on their bus column and each drew its via2, which
 over-long cut (DRC via2.1a_b): an overlapping row now lands on the first row's via. RDL's folds at
 l 16.655 extracted at l 130.69: folds of 16.66 on the generator's grid extract at 130.03.
 
+## The trim's weight on the real bias (design review R12, R26, R33)
+
+**With the bias block making IBIAS the trim rows failed.** The trim bench, biased from the bias
+block instead of an ideal 10 uA (R33), read the range at 5.98 mV at ss and the step at 0.303 mV at
+ff (20 seeds): the unit copied PB, so the step, 2·I_unit/gm1, followed the bias current while
+gm1 follows it sub-linearly, and the small copy XMBT spread it across dies. Fix: the unit's
+current set mostly by VREFH over RT and a seventh by PB (*Changes to the plan of record*, section
+20), the bias's devices made larger.
+
+**VREFH over RT alone left ss high.** A unit current set by VREFH over RT (no PB share) cancelled
+RS's spread, but the step at ss read about 5 % above tt (design runs on the schematic, trim bench):
+the pair's gm/ID moves with temperature and VREFH/RT does not. Fix: a seventh of the unit current
+from a copy of PB (XBP, XDO, XMX), which moves the other way; ss and ff then read within 0.2 % of
+each other and 0.7 % above tt (trim bench, 20 seeds), helped by MC's want of room at ss; with
+that mended (below) the share is 19 %.
+
+**MP and MC as pfet_01v8 ran out of room at 1.62 V, -40 C.** MP's gate GP and MC's drain VBA
+stand one VGS and one follower VGS above the units' VBT; with regular-threshold pfets the two in
+series left MC in triode at ss, and the unit current fell. Fix: pfet_01v8_lvt for MP and MC, and
+XHLP as a wide nfet_01v8_lvt (w 20 l 1) so that its VGS is small; since the start-up's fix
+(below) XHLP is a native device and MC has about 0.43 V over its VDSAT at ss (op bench).
+
+**XPDN at l 20 stopped the operating point.** The helper's standing sink as a long device (l 20)
+left ngspice without an operating point in the trim bench; at w 0.5 l 8 (0.52 uA at tt) it
+converged at every corner, and since the start-up's fix (below) it is l 1, 3 to 4 uA.
+
+**Twelve devices in series instead of eight gained nothing in the carry and cost ss 5 %.** With
+twelve w 1 l 20 in series a unit's current spread falls from 0.28 % to 0.20 % (30 seeds, one
+stack at a fixed gate), but the major carry's error read 1.96 % of a step (sd, 20 seeds, tt)
+against 1.93 % with eight, and the mean step at ss fell 5 % (0.2459 mV against 0.2605): VBT
+rises by 54 mV and VBA with it, to 1.497 V against 1.424 V (operating point at ss, -40 C, no
+mismatch, read with VDD at 1.8 V), which leaves MC about 0.12 V at ss's 1.62 V. Kept at eight.
+
+**The units' gate drive overshot at start-up and the SAR trimmed on it.** With the units' 72
+gates (about 90 pF) on the follower XHLP (nfet_01v8_lvt, 0.5 uA of standing current from XPDN
+at l 8), the cal bench's offset row read -1.59 to +1.20 mV at tt, 9 of 20 seeds outside 0.4 mV
+(schematic, 2026-12-26), while the trim bench (DC) and the trial bench were right. Cause: the
+diode of eight-deep stacks answers its gate microseconds late (its long channel fills from MC's
+0.39 uA), so at start-up VBA ran up, XHLP drove VBT 0.24 V past its level, and VBT came back only
+at XPDN's current, in a relaxation that lasted beyond 100 us (a start-up deck of the trim DAC
+with the bias and buffer, tt: 90 mV high when the trim began). Fix: a native follower
+(nfet_03v3_nvt w 10 l 0.9, VBA only 0.1 V over VBT), XPDN at l 1 (3 to 4 uA) and a resistor XRF
+of about 20 kOhm between VBT and the units' gates, so that the follower's loop sees the diode's
+gates alone: VBTU within 1 mV 23 to 25 us after VDD's ramp at tt, ss and ff, and the offset row
+-0.099 to +0.135 mV at tt (cal bench, 20 seeds, schematic, RT at l 41.8). The native device
+also gave MC its room at ss, which moved the PB share from a seventh to 19 %
+(*Changes to the plan of record*, section 20).
+
+**The range at tt and the step sit in one narrow window.** The `trim_range_tt` row (8 mV) needs
+the mean step at tt at or above 0.254 mV on the lowest die, and the step's 10 % margin needs the
+major carry at or under 0.27 mV on the highest die at any corner: a ratio of 1.063, against about
+1.07 between the highest carry and the lowest tt step over 40 dies (the carry's error has a sd of
+1.5 to 2.7 % of a step, the die's mean step 0.7 to 1.8 %, and ss and ff sit 1.1 to 1.5 % above
+tt). Three tries (trim bench, 20 seeds a corner, and `--samples 40` for seeds 21 to 40,
+2026-12-26):
+1. RT at l 41.6 per segment, a seventh from PB, the lvt follower: tt range 7.690 mV at the
+   least (missed), step at most 0.2586 mV.
+2. RT at l 39.6: on the project's seeds the tt range reads 8.010 mV at the least and the step
+   0.2690 mV at the most (ss), 10.3 % under 0.3 mV; on seeds 21 to 40 the tt range reads 7.960
+   mV (missed) and the step 0.2699 mV; the drawn core's extraction, whose devices draw other
+   mismatch, read 7.954 mV (2 of 20 under 8).
+3. Twelve devices in series (above): no narrower spread in the carry; ss's step 5 % low.
+Kept (after the follower's fix): RT at l 40.8 and 19 % from PB, so that the tt range holds with
+about 2 % to spare on every draw tried: 8.237 mV at the least on the project's seeds, 8.162 mV
+on seeds 21 to 40, 8.142 mV on the extraction's draw (l 41.4 had read 7.980 mV there, 1 of 20
+under 8). The step reads at most 0.2790 mV (7.0 % under 0.3 mV), 0.2823 mV and 0.2814 mV on the
+same draws. The row `trim_step` (0.3 mV) holds; the issue's 10 % margin does not. At the
+crossings with the lowest supply (ff, 85 C, 1.62 V and ss, -40 C, 1.62 V, res low) the carry
+reads up to 0.2983 mV over 20 seeds on the extraction: within 0.3 mV by 0.6 %, because the step
+falls 7 to 12 % from 1.62 V to 1.98 V with the bias current (*Changes to the plan of record*,
+section 20).
+
 ## Stretch rows missed
 
 **The trimmed offset moves with temperature (stretch row drift, 0.4 mV).** A die trimmed at one

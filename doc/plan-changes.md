@@ -208,3 +208,66 @@ first stage's imbalance gm1*Vos arrives (INN is tied to INP in trim, so no input
 can be applied through the core's pins). Project row `trial_decisions` (8 of 8) at every corner's
 supply and temperature ends; the planted fault `reset_inputs_crossed` (the transconductor's inputs
 swapped in the schematic and the drawing) is aimed at it.
+
+## 20. The trim unit's weight made to follow gm1 (design review R12, R26, R33)
+
+The step is 2·I_unit/gm1. The beta-multiplier makes the pair's gm1 about proportional to 1/RS
+(its current is n·UT·ln 4/RS, and the pair sits near gm/ID 13), while the old unit, a copy of PB,
+followed the bias current itself: the step grew from ss to ff. Measured on the trim bench with the
+bias block making IBIAS (R33; 20 seeds a corner), with the old unit the range read 5.98 mV at ss
+and the step 0.303 mV at ff. The analysis, from runs on the schematic while designing:
+
+- a unit set by PB alone (XMBT's copy, any area) moves the step by +24 to +45 % from ss to ff and
+  over temperature at tt;
+- a unit set by VREFH over a resistor RT of RS's kind (res_high_po, a VI loop) cancels RS's
+  spread and most of the bias's temperature slope, but leaves ss about 5 % high against tt
+  (the pair's gm/ID moves with temperature where VREFH/RT does not);
+- each of the two alone gives step(ss) + step(ff) ≥ 2·step(tt), so any mix I_unit =
+  a·VREFH/RT + b·I(PB) does too (the step is a sum of the two terms, each over the same gm1):
+  the best mix sets ss equal to ff and leaves tt lowest. Built so: MP carries 1.27 uA through
+  RT and 0.29 uA (19 %) from PB's copy (XBP stack, XDO, XMX); MC copies a quarter into the
+  diode of eight units. Mean step 0.2656, 0.2695 and 0.2684 mV at tt, ss and ff (trim bench,
+  20 seeds, 2026-12-26): ss and ff 1.1 to 1.5 % above tt. A seventh from PB had read ss and ff
+  within 0.2 % of each other and 0.7 % above tt, but only because MC was short of room at ss
+  (*Design failures*); with MC given its room the mix moved to 19 %.
+
+The unit became eight nfet_01v8 w 1 l 20 in series (was four), the bias block's MN1, MN2 and
+MN5 w 160 l 4 (was w 40 l 1) and MP3, MP4 w 16 l 8 (was w 4 l 2), so that the bias's mismatch
+(which moves gm1 and not RT's current) is a small part of the step's spread: the mean step's
+spread across dies reads 0.85 % (sd) at tt, 1.2 % at ss, 0.7 % at ff, and RS moved to l 21.4 to
+keep the bias current's window (6.65 uA at ss, 13.48 uA at ff, startup bench).
+
+RT sets the range. At l 40.8 per segment the tt range reads 8.237 mV at the least and the
+major carry 0.2790 mV at the most (ss), 7.0 % under 0.3 mV, on the project's seeds (trim bench,
+schematic); on a further draw (seeds 21 to 40) 8.162 mV and 0.2823 mV (5.9 %); on the drawn
+core's extraction, whose devices draw other mismatch, 8.142 mV and 0.2814 mV (6.2 %). The issue
+asked for 8 mV at tt and 10 % of margin on the step at once; the two sit one unit current apart.
+The window between them, step_max/lsb_min at most 0.27/0.254 = 1.063, is narrower than the
+spread over 20 dies and the three corners: the carry's error alone has a sd of 1.5 to 2.7 % of
+a step, the mean step's spread across dies is 0.7 to 1.8 %, and ss and ff sit 1.1 to 1.5 % above
+tt. Of that spread the bias block, the buffer, MP against MC and the PB copy each give 0.4 to
+0.6 % (sd, 20 seeds at tt with mismatch on one group of devices at a time, schematic), the
+units 0.07 %, RT and the OTA 0.15 % each. RT is set so that the tt range holds with about 2 % to
+spare on every draw tried (at lower currents it missed on a further draw and on the
+extraction); the step keeps 6 to 7 % of margin, not 10 % (*Design failures*, three tries).
+
+The step still follows the supply through the bias current and the buffer's tail: at tt,
+nominal, it falls 7 to 12 % from 1.62 V to 1.98 V and rises 3 to 8 % from -40 C to 85 C
+(0.2342 mV at -40 C, 1.98 V to 0.2732 mV at 85 C, 1.62 V). At the crossings with the lowest
+supply the major carry comes nearest 0.3 mV: 0.2983 mV at ff, 85 C, 1.62 V and 0.2978 mV at ss,
+-40 C, 1.62 V with res low (`signoff sim signoff/crossings.toml trim --corner ff_hot_low` and
+`ss_rc_low`, 20 seeds, extracted core, 2026-12-26): met, with 0.6 % to spare, so another draw can
+miss there. The supply rejection issue, which mends PB's path from VDD (the tail's and the
+bias's), is where the step's supply dependence can shrink. With VREFH at 0.55 V the step is
+13 % smaller and at 0.35 V 39 % smaller (the VREFH/RT share scales with VREFH): the fine
+range's issue has to restore its range.
+
+The units' gate drive changed too: a native follower (XHLP, nfet_03v3_nvt) from VBA, a standing
+sink of 3 to 4 uA (XPDN) and a resistor XRF (about 20 kOhm) between the follower's VBT and the
+units' gates (VBTU), so that the follower's loop sees only the diode's gates. The eight-deep
+diode's channel takes microseconds to answer its gate, so the old follower (lvt, 0.5 uA of
+standing current, all 72 units' gates on its output) overshot at start-up and came back in a
+slow relaxation: the SAR trimmed on a VBT 90 mV high and the offset row read -1.59 to +1.20 mV
+at tt (*Design failures*). Now VBTU is within 1 mV of its level 23 to 25 us after VDD's ramp
+(the trim's first decision comes at about 25 us), and the offset row reads -0.099 to
++0.135 mV at tt (cal bench, 20 seeds, schematic, RT at l 41.8).
