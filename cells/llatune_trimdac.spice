@@ -43,19 +43,19 @@ XOLA  OA OA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4             $ OTA load
 XOLB  OO OA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
 XOC   VSS OO VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10              $ ~1 pF: OO dominant, Q (1/gm of XMN) far above
 XMN   GP OO Q VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1                $ follower: holds Q at VREFH (triode at ss is fine)
-XRT0  Q RT1 VSS sky130_fd_pr__res_high_po w=0.35 l=40.8   $ RT: 12 x 40.8 um of w=0.35, 499 kOhm, 1.30 uA at 0.65 V (tt); sets the tt range
-XRT1  RT1 RT2 VSS sky130_fd_pr__res_high_po w=0.35 l=40.8
-XRT2  RT2 RT3 VSS sky130_fd_pr__res_high_po w=0.35 l=40.8
-XRT3  RT3 RT4 VSS sky130_fd_pr__res_high_po w=0.35 l=40.8
-XRT4  RT4 RT5 VSS sky130_fd_pr__res_high_po w=0.35 l=40.8
-XRT5  RT5 RT6 VSS sky130_fd_pr__res_high_po w=0.35 l=40.8
-XRT6  RT6 RT7 VSS sky130_fd_pr__res_high_po w=0.35 l=40.8
-XRT7  RT7 RT8 VSS sky130_fd_pr__res_high_po w=0.35 l=40.8
-XRT8  RT8 RT9 VSS sky130_fd_pr__res_high_po w=0.35 l=40.8
-XRT9  RT9 RT10 VSS sky130_fd_pr__res_high_po w=0.35 l=40.8
-XRT10 RT10 RT11 VSS sky130_fd_pr__res_high_po w=0.35 l=40.8
-XRT11 RT11 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=40.8
-XMX   Q ND VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4                   $ the PB share: 0.29 uA, 19 % of MP's current (ss against ff, trim bench)
+XRT0  Q RT1 VSS sky130_fd_pr__res_high_po w=0.35 l=41.15   $ RT: 12 x 41.15 um of w=0.35, 503 kOhm, 1.29 uA at 0.65 V (tt); sets the tt range
+XRT1  RT1 RT2 VSS sky130_fd_pr__res_high_po w=0.35 l=41.15
+XRT2  RT2 RT3 VSS sky130_fd_pr__res_high_po w=0.35 l=41.15
+XRT3  RT3 RT4 VSS sky130_fd_pr__res_high_po w=0.35 l=41.15
+XRT4  RT4 RT5 VSS sky130_fd_pr__res_high_po w=0.35 l=41.15
+XRT5  RT5 RT6 VSS sky130_fd_pr__res_high_po w=0.35 l=41.15
+XRT6  RT6 RT7 VSS sky130_fd_pr__res_high_po w=0.35 l=41.15
+XRT7  RT7 RT8 VSS sky130_fd_pr__res_high_po w=0.35 l=41.15
+XRT8  RT8 RT9 VSS sky130_fd_pr__res_high_po w=0.35 l=41.15
+XRT9  RT9 RT10 VSS sky130_fd_pr__res_high_po w=0.35 l=41.15
+XRT10 RT10 RT11 VSS sky130_fd_pr__res_high_po w=0.35 l=41.15
+XRT11 RT11 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=41.15
+XMX   GP ND VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4                  $ the PB share: 0.29 uA into MP, 19 % of its current (ss against ff, trim bench); at GP, outside the VI loop
 XMPA  MPS GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=12 m=4 mult=4   $ MP, four units of two in series: 1.56 uA at tt
 XMPB  GP GP MPS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=12 m=4 mult=4
 XMCA  MCS GP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=12               $ MC, one unit: 192 um2, 0.39 uA into VBA

@@ -346,7 +346,7 @@ BAND = [
       ("ltd_ol", ("VDD", "OO"), "OA", "VDD"),           # XOLB
       ("ltd_n44", ("VSS", "ND"), "ND", "VSS"),          # XDO
       ("ltd_n44", ("VSS", "OS"), "ND", "VSS"),          # XOT
-      ("ltd_mx", ("VSS", "Q"), "ND", "VSS"),            # XMX
+      ("ltd_mx", ("VSS", "GP"), "ND", "VSS"),           # XMX
       ("ltd_oab", ("OS", "OA"), "VREFH", "VSS"),        # XOA
       ("ltd_oab", ("OS", "OO"), "Q", "VSS"),            # XOB
       ("ltd_oc", ("VSS", "VSS"), "OO", "VSS"),          # XOC

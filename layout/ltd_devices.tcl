@@ -50,9 +50,9 @@ ltd_gen 260 sky130_fd_pr__nfet_03v3_nvt ltd_hlp w 5 l 0.9 nf 2 guard 1
 ltd_gen 280 sky130_fd_pr__nfet_01v8 ltd_pdn w 0.5 l 1 nf 1 guard 1
 # XCBA: MOS capacitor on VBA (gate VBA; drain, source and body on VSS), w=15 l=15, one finger.
 ltd_gen 300 sky130_fd_pr__nfet_01v8 ltd_cba w 15 l 15 nf 1 guard 1
-# RT: twelve bars of res_high_po w=0.35 l=40.8 and a dummy at each end, side by side at the
+# RT: twelve bars of res_high_po w=0.35 l=41.15 and a dummy at each end, side by side at the
 # generator's pitch (nx 14, not snaked: each bar its own device, joined on met1 by ltd.py).
-ltd_gen 320 sky130_fd_pr__res_high_po_0p35 ltd_rt l 40.8 nx 14 guard 0
+ltd_gen 320 sky130_fd_pr__res_high_po_0p35 ltd_rt l 41.15 nx 14 guard 0
 # XRF: VBT to the units' gates VBTU, one bar of res_high_po w=0.35 l=20.
 ltd_gen 360 sky130_fd_pr__res_high_po_0p35 ltd_rf l 20 nx 1 guard 0
 

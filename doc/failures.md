@@ -471,6 +471,16 @@ gates alone: VBTU within 1 mV 23 to 25 us after VDD's ramp at tt, ss and ff, and
 also gave MC its room at ss, which moved the PB share from a seventh to 19 %
 (*Changes to the plan of record*, section 20).
 
+**Every DC sweep of the core fell back to gmin stepping, and a planted fault timed out.** With XMX (the
+PB share) sinking from Q, the VI loop's node that RT and the follower XMN share, each point of
+the trim bench's code sweep failed Newton's method from the last point and needed ngspice's gmin
+stepping: 33,000 iterations and 17.8 s for one trim run against 1,800 and 1.9 s before this
+issue, and the model bench's 150 runs under the planted fault msb_leg_unit_short did not end
+within signoff's 60 minutes (the CI run of 592e510: SIGNOFF FAIL on that fault alone, every row
+met, 102 minutes in all). Fix: XMX drains from GP, MP's diode, outside the VI loop; MP
+carries the same two currents. A trim run now takes 3.1 s on the extraction (31.9 s before) and
+no point needs gmin stepping; the step moved +0.7 %, taken back by RT (l 41.15).
+
 **The range at tt and the step sit in one narrow window.** The `trim_range_tt` row (8 mV) needs
 the mean step at tt at or above 0.254 mV on the lowest die, and the step's 10 % margin needs the
 major carry at or under 0.27 mV on the highest die at any corner: a ratio of 1.063, against about
