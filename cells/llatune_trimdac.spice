@@ -12,8 +12,8 @@
 * The unit's weight follows gm1 (design review R12, R26, plan changes section 20): the beta-
 * multiplier bias makes the pair's gm1 about 1/RS, so the unit current is set mostly by VREFH over
 * RT, a res_high_po of RS's kind (VI loop: XOA..XOLB, XMN, RT), and 19 % by a copy of PB (XBP
-* stack, XDO, XMX); the mix sets ss's and ff's mean step about equal, 1.1 to 1.5 % above tt's
-* (0.2656, 0.2695, 0.2684 mV at tt, ss, ff; trim bench, 20 seeds). At tt it rises 3 to 8 % from -40 C to
+* stack, XDO, XMX); the mix sets ss's and ff's mean step about equal, 0.8 to 1.6 % above tt's
+* (0.2653, 0.2674, 0.2696 mV at tt, ss, ff; trim bench, 20 seeds, extracted core). At tt it rises 3 to 8 % from -40 C to
 * 85 C and falls 7 to 12 % from 1.62 V to 1.98 V with the bias current (trim bench, nominal).
 * With VREFH at 0.55 V the step is 13 % smaller, at 0.35 V 39 % (the fine range's issue).
 * MP and MC copy the loop's current at 4:1 into VBA, the diode of 8 units; a native follower

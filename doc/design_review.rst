@@ -363,11 +363,10 @@ Findings
        ``trim_range_tt`` (8 mV at tt).
      - rows ``trim_range`` (6 mV, every corner), ``trim_range_tt``, ``trim_step``, ``trim_dnl``
        (trim bench with the bias block, 20 seeds a corner); ``headroom`` now counts MC
-     - tt range 8.237 mV at the least, step at most 0.2790 mV (ss, 7.0 % under 0.3 mV), DNL at
-       most 0.043 step; mean step 0.2656, 0.2695, 0.2684 mV at tt, ss, ff, its spread across
-       dies 0.85 %, 1.2 %, 0.7 % (sd) (design runs of 2026-12-26 on the schematic,
-       ``--samples 40``: seeds 21 to 40 read 8.162 mV and 0.2823 mV; the extraction's draw
-       8.142 mV and 0.2814 mV)
+     - tt range 8.135 mV at the least, step at most 0.2802 mV (ss, 6.6 % under 0.3 mV), DNL at
+       most 0.072 step; mean step 0.2653, 0.2674, 0.2696 mV at tt, ss, ff (trim bench on the
+       extraction, 20 seeds a corner, 2026-12-26); a further draw (seeds 21 to 40, schematic,
+       RT l 40.8 with XMX on Q) read 8.162 mV and 0.2823 mV
      - closed for the rows; the issue's 10 % margin on the step is not met (6 to 7 %, three
        tries in *Design failures*)
    * - R34. The drift bench trims by rounding, not by the SAR (stretch row, R12, R29)

@@ -89,14 +89,17 @@ drawings (and locked limits) come with the drawing issue. The stretch row missed
 gates nothing; its cause is in the datasheet's departures and in `doc/failures.md`. The trim
 bench runs the core with the bias block making IBIAS (design review R33); the trim unit's current
 follows the pair's gm1 (VREFH over RT, a resistor of RS's kind, with 19 % from a copy of PB:
-`doc/plan-changes.md` section 20), so the mean step reads 0.2656, 0.2695 and 0.2684 mV at tt, ss
-and ff, and the project row `trim_range_tt` holds the specification's +-8 mV at tt (8.237 mV at
-the least on the schematic, 8.142 mV on the extraction's draw of mismatch; trim bench, 20 seeds a
-corner, design runs of 2026-12-26; the table above gives the CI run's figures). The step holds its
+`doc/plan-changes.md` section 20), so the mean step reads 0.2653, 0.2674 and 0.2696 mV at tt, ss
+and ff, and the project row `trim_range_tt` holds the specification's +-8 mV at tt (8.135 mV at
+the least; trim bench on the extraction, 20 seeds a corner, design runs of 2026-12-26; the table
+above is still the CI run of f261cea, before this issue: no CI run of this issue's last commit
+had ended when it was written). The step holds its
 0.3 mV with 6 to 7 % to spare, not the 10 % that the trim weight issue asked for: the two rows
 sit one unit current apart (`doc/failures.md`, three tries). The drift bench trims with the
 SAR's own decisions (R34). `make crossings` also gives the supply current at the supply row's
-five codes at every corner and crossing (R35). Each trim
+five codes at every corner and crossing (R35); `doc/crossings.md` is of the trim DAC before its
+last change (XMX's drain moved from Q to GP, RT from l 40.8 to 41.15: the step within 0.7 %),
+run at 2026-12-26 06:52 UTC. Each trim
 trial now starts at the comparator's trip (a reset in two phases, `doc/plan-changes.md` section
 19): the row `trial_decisions` (eight trials at +-1/4 and +-1/2 step after a kept and after a
 dropped bit, at both supply ends and both temperature ends of every corner) holds 8 of 8, and its

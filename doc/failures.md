@@ -499,7 +499,8 @@ Kept (after the follower's fix): RT at l 40.8 and 19 % from PB, so that the tt r
 about 2 % to spare on every draw tried: 8.237 mV at the least on the project's seeds, 8.162 mV
 on seeds 21 to 40, 8.142 mV on the extraction's draw (l 41.4 had read 7.980 mV there, 1 of 20
 under 8). The step reads at most 0.2790 mV (7.0 % under 0.3 mV), 0.2823 mV and 0.2814 mV on the
-same draws. The row `trim_step` (0.3 mV) holds; the issue's 10 % margin does not. At the
+same draws. With XMX moved to GP (below) RT is at l 41.15: on the extraction 8.135 mV and
+0.2802 mV (6.6 %). The row `trim_step` (0.3 mV) holds; the issue's 10 % margin does not. At the
 crossings with the lowest supply (ff, 85 C, 1.62 V and ss, -40 C, 1.62 V, res low) the carry
 reads up to 0.2983 mV over 20 seeds on the extraction: within 0.3 mV by 0.6 %, because the step
 falls 7 to 12 % from 1.62 V to 1.98 V with the bias current (*Changes to the plan of record*,

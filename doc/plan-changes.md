@@ -225,9 +225,10 @@ and the step 0.303 mV at ff. The analysis, from runs on the schematic while desi
 - each of the two alone gives step(ss) + step(ff) ≥ 2·step(tt), so any mix I_unit =
   a·VREFH/RT + b·I(PB) does too (the step is a sum of the two terms, each over the same gm1):
   the best mix sets ss equal to ff and leaves tt lowest. Built so: MP carries 1.27 uA through
-  RT and 0.29 uA (19 %) from PB's copy (XBP stack, XDO, XMX); MC copies a quarter into the
-  diode of eight units. Mean step 0.2656, 0.2695 and 0.2684 mV at tt, ss and ff (trim bench,
-  20 seeds, 2026-12-26): ss and ff 1.1 to 1.5 % above tt. A seventh from PB had read ss and ff
+  RT and 0.29 uA (19 %) from PB's copy (XBP stack, XDO, XMX, which drains from MP's diode GP,
+  outside the VI loop: *Design failures*); MC copies a quarter into the diode of eight units.
+  Mean step 0.2653, 0.2674 and 0.2696 mV at tt, ss and ff (trim bench, 20 seeds, extracted
+  core, 2026-12-26): ss and ff 0.8 to 1.6 % above tt. A seventh from PB had read ss and ff
   within 0.2 % of each other and 0.7 % above tt, but only because MC was short of room at ss
   (*Design failures*); with MC given its room the mix moved to 19 %.
 
@@ -237,10 +238,11 @@ MN5 w 160 l 4 (was w 40 l 1) and MP3, MP4 w 16 l 8 (was w 4 l 2), so that the bi
 spread across dies reads 0.85 % (sd) at tt, 1.2 % at ss, 0.7 % at ff, and RS moved to l 21.4 to
 keep the bias current's window (6.65 uA at ss, 13.48 uA at ff, startup bench).
 
-RT sets the range. At l 40.8 per segment the tt range reads 8.237 mV at the least and the
-major carry 0.2790 mV at the most (ss), 7.0 % under 0.3 mV, on the project's seeds (trim bench,
-schematic); on a further draw (seeds 21 to 40) 8.162 mV and 0.2823 mV (5.9 %); on the drawn
-core's extraction, whose devices draw other mismatch, 8.142 mV and 0.2814 mV (6.2 %). The issue
+RT sets the range. At l 41.15 per segment the tt range reads 8.135 mV at the least and the
+major carry 0.2802 mV at the most (ss), 6.6 % under 0.3 mV, on the project's seeds on the drawn
+core's extraction (trim bench, 2026-12-26). With XMX still on Q and RT at l 40.8, currents
+within 0.7 % of these, the schematic read 8.237 mV and 0.2790 mV on the project's seeds and
+8.162 mV and 0.2823 mV (5.9 %) on a further draw (seeds 21 to 40). The issue
 asked for 8 mV at tt and 10 % of margin on the step at once; the two sit one unit current apart.
 The window between them, step_max/lsb_min at most 0.27/0.254 = 1.063, is narrower than the
 spread over 20 dies and the three corners: the carry's error alone has a sd of 1.5 to 2.7 % of
