@@ -97,7 +97,7 @@ def read_print(path):
 
 def main():
     env = os.environ
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VREFH"):
         if not env.get(key):
             sys.exit(f"drift: {key} is not set")
     root = Path(__file__).resolve().parent.parent
@@ -115,8 +115,6 @@ def main():
                     run.stdout + run.stderr, re.M)
     if run.returncode != 0 or bad:
         sys.exit(f"drift: ngspice failed: {bad.group(0) if bad else run.returncode}")
-    if not env.get("SIGNOFF_VREFH"):
-        sys.exit("drift: SIGNOFF_VREFH is not set")
     vrefh = float(env["SIGNOFF_VREFH"])
     vos, out = {}, {}
     for t in TEMPS:

@@ -3,7 +3,7 @@
 * 63 unit current sinks in binary groups, each group steered by its bit to TN (bit = 1: pulls
 * M6's gate down, raises OUT in open loop) or to TP (the mirror's diode side, which lowers OUT).
 * The input-referred step is 2 * unit / gm1.
-* A unit is eight nfet_01v8 w=1 l=20 in series under one gate VBT: nfet_01v8 has the kit's
+* A unit is eight nfet_01v8 w=1 l=20 in series under one gate VBTU: nfet_01v8 has the kit's
 * smallest threshold mismatch (3.36 mV.um); the 160 um2 stack at 48 nA (tt) sits in strong
 * inversion, where only length lowers the current's mismatch: the major carry's error reads
 * 1.9 % of a step (sd, 20 seeds, tt; four in series read 4.7 %; design review R11, R33). Twelve
@@ -13,9 +13,10 @@
 * multiplier bias makes the pair's gm1 about 1/RS, so the unit current is set mostly by VREFH over
 * RT, a res_high_po of RS's kind (VI loop: XOA..XOLB, XMN, RT), and 19 % by a copy of PB (XBP
 * stack, XDO, XMX); the mix sets ss's and ff's mean step about equal, 0.8 to 1.6 % above tt's
-* (0.2653, 0.2674, 0.2696 mV at tt, ss, ff; trim bench, 20 seeds, extracted core). At tt it rises 3 to 8 % from -40 C to
-* 85 C and falls 7 to 12 % from 1.62 V to 1.98 V with the bias current (trim bench, nominal).
-* With VREFH at 0.55 V the step is 13 % smaller, at 0.35 V 39 % (the fine range's issue).
+* (0.2653, 0.2674, 0.2696 mV at tt, ss, ff; trim bench, 20 seeds, extracted core). At tt it
+* rises 3 to 8 % from -40 C to 85 C and falls 7 to 12 % from 1.62 V to 1.98 V with the bias
+* current; with VREFH at 0.55 V it is 13 % smaller, at 0.35 V 39 % (the fine range's issue)
+* (trim bench, nominal, run with XMX still on Q: the step then within 0.7 % of today's).
 * MP and MC copy the loop's current at 4:1 into VBA, the diode of 8 units; a native follower
 * (XHLP) drives VBT, and through XRF the 72 units' gates (about 90 pF) on VBTU, so that VBTU is
 * within 1 mV by 23 to 25 us after VDD's ramp (the trim's first decision is at about 25 us): XRF

@@ -18,8 +18,8 @@ and .txt, and build/crossings/run.txt (start, end, commit). This script then rea
 
 and writes one table line for each corner, row and code: the figure (the worst where it was
 printed more than once), the row's limit, and whether it holds; then the supply current (the cal
-bench's idd_ua at the supply row's codes) at the specification's corners and the crossed ones. A figure that was not printed,
-or printed with no number, is "missing"; a figure of a run that failed or was not run is neither
+bench's idd_ua at the supply row's codes) at the specification's corners and the crossed ones.
+A figure that was not printed, or printed with no number, is "missing"; a figure of a run that failed or was not run is neither
 met nor a zero: every such line counts as a miss, as does a figure beyond its limit. A value at
 its limit holds. Exits 1 when any line is not met, 2 when it can't write the table.
 
@@ -36,10 +36,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ("op", "cm", "trim", "loop", "startup", "comparator", "step", "cal", "trial")
-ROW_FILES = ("signoff/llatune.limits.toml", "signoff/llatune.toml")
+LIMITS_FILE = "signoff/llatune.limits.toml"
+ROW_FILES = (LIMITS_FILE, "signoff/llatune.toml")
 CORNER_FILE = "signoff/crossings.toml"
 LOGS = ("run.log", "post.log", "command.log")
-LIMITS_FILE = "signoff/llatune.limits.toml"
 # the supply current (design review R35): the cal bench's idd_ua at these codes, at the
 # specification's corners and the crossed ones; the codes are the supply row's
 SUPPLY_CODES = (0, 341, 512, 682, 1023)
@@ -201,6 +201,13 @@ def supply_corners(root=ROOT):
     return load_toml(Path(root) / LIMITS_FILE).get("corner", []) + load_corners(root)
 
 
+def supply_header():
+    """The supply current table's heading and rule lines."""
+    return ["| corner | conditions | " + " | ".join(f"code {c} (uA)" for c in SUPPLY_CODES)
+            + " | least (uA) | mean (uA) | most (uA) |",
+            "|---|---|" + "---|" * (len(SUPPLY_CODES) + 3)]
+
+
 def supply_table(runs, root=ROOT):
     """(lines of the supply current's table, figures read, figures not read): one line a corner,
     the cal bench's idd_ua at each code, then the least, the mean and the most of the five; a
@@ -302,10 +309,7 @@ def render(runs, root=ROOT):
             "`build/crossings/CORNER/cal_cN`, the same nominal runs (design review R35). The "
             "specification bounds it at typical only (500 uA, row supply_current); the least, mean "
             "and most of the five codes are given for the datasheet. A figure not read counts as "
-            "not met.", "",
-            "| corner | conditions | " + " | ".join(f"code {c} (uA)" for c in SUPPLY_CODES)
-            + " | least (uA) | mean (uA) | most (uA) |",
-            "|---|---|" + "---|" * (len(SUPPLY_CODES) + 3), *supply]
+            "not met.", "", *supply_header(), *supply]
     counts = dict(counts)
     counts["supply current"] = [read, unread]
     if notes:

@@ -1016,10 +1016,7 @@ def generate(a, runs_dir, out, tmp_plots):
           + "): nominal runs on the extracted core, no mismatch. The specification bounds it at "
           "typical only (500 uA); the least, mean and most over the five codes of each corner:")
         w("")
-        w("| corner | conditions | " + " | ".join(f"code {c} (uA)" for c in crossings.SUPPLY_CODES)
-          + " | least (uA) | mean (uA) | most (uA) |")
-        w("|---|---|" + "---|" * (len(crossings.SUPPLY_CODES) + 3))
-        md.extend(lines)
+        md.extend(crossings.supply_header() + lines)
         if unread:
             MISSING.add(f"{unread} supply current figure(s) in {rel(cross)} (make crossings)")
     else:
