@@ -40,7 +40,9 @@ DECK = """llatune drift: trimmed offset at one end of the temperature range, rea
 .include {netlist}
 .include {root}/benches/varactor_bank.spice
 .param vin=0.4
-.nodeset v(out)=0.8 v(fb)=0.4
+* the bias and TP, TN near their levels, as in the trim bench: from OUT and FB alone, every DC
+* point fell back to gmin stepping
+.nodeset v(out)=0.8 v(fb)=0.4 v(ibias)={{vdd-0.78}} v(xdut.tp)=0.5 v(xdut.tn)=0.5
 Vdd vdd 0 {{vdd}}
 Vinp inp 0 {{vin}}
 Vrh vrh 0 {{vrefh}}

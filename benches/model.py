@@ -5,11 +5,12 @@ over all 1024 codes, and held against the transistors.
 signoff runs it once for each corner and mismatch sample, with the models, the corner and the
 seed in $SIGNOFF_HEADER and the blocks (ladder, core, bias, comparator; the core extracted) in
 $SIGNOFF_NETLIST. In its run folder it:
-  1. runs the ladder's block run (model/fit.py) on the transistor ladder of this sample;
-  2. runs the core's block runs (model/fit.py) and fits the buffer's parameters, this
-     sample's: its offset and trim weights, and the bend of its transfer near the ends of the
-     input range, which shows in INL;
-  3. writes `params` and compiles model/llatune.va with OpenVAF into llatune.osdi;
+  1. runs, side by side, the ladder's block run (model/fit.py) on the transistor ladder of this
+     sample, the core's block runs (model/fit.py), and OpenVAF's build of model/llatune.va into
+     llatune.osdi (the parameters are the instance's, so the build is the same for every run);
+  2. fits the buffer's parameters, this sample's: its offset and trim weights, and the bend of
+     its transfer near the ends of the input range, which shows in INL;
+  3. writes `params`;
   4. runs the model in ngspice over codes 0..1023 (DC sweep, references through rref, trim at
      T*), writes model.dat (code, vout, dnl, inl) and prints
         dnl_lsb   largest |DNL|, measured LSB (V(1023) - V(0)) / 1023
@@ -23,6 +24,7 @@ Exits non-zero when a simulation fails or a figure can't be read.
 """
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -76,7 +78,9 @@ CHAIN_DECK = """llatune model: the whole transistor chain, DC at 16 codes
 .include {netlist}
 .include {root}/cells/llatune.spice
 .include {root}/benches/varactor_bank.spice
-.nodeset v(out)=0.8
+* the bias and TP, TN near their levels, as in the trim bench: from OUT alone, every DC
+* point fell back to gmin stepping
+.nodeset v(out)=0.8 v(xdut.ibias)={vdd_nodeset} v(xdut.xcore.tp)=0.5 v(xdut.xcore.tn)=0.5
 {drive}
 Xdut vdd 0 vrefh vrefl out out ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0
 + t5 t4 t3 t2 t1 t0 cal nul arst cmpclk cmpout llatune
@@ -132,8 +136,14 @@ def main():
     p = fit.env_params()
     sample = mismatch_drawn(header)
 
-    params = fit.ladder_block(work, header, netlist, p)
-    text = fit.core_block(work, header, netlist, p)
+    # the three are apart: ladder, core and the model's build run side by side
+    osdi = work / "llatune.osdi"
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        ladder = pool.submit(fit.ladder_block, work, header, netlist, p)
+        core_run = pool.submit(fit.core_block, work, header, netlist, p)
+        build = pool.submit(fit.build_osdi, osdi)
+        params, text = ladder.result(), core_run.result()
+        build.result()
     core, info = fit.core_fit(text, p)
     params.update(core)
     tstar = info["tstar"]
@@ -146,8 +156,6 @@ def main():
                      f"llatune model parameters, corner {env.get('SIGNOFF_CORNER', '?')}, "
                      f"{'mismatch sample' if sample else 'nominal'}; written by benches/model.py "
                      f"from the block runs in this folder (model/fit.py); trim code T* = {tstar}")
-    osdi = work / "llatune.osdi"
-    fit.build_osdi(osdi)
 
     drive = DRIVE.format(ld=fit.bit_sources("ld", "c", 10, p["vdd"]),
                          trim=fit.level_sources("t", 6, p["vdd"], tstar), **p)
@@ -168,6 +176,7 @@ def main():
     if not sample:
         deck = work / "chain.sp"
         deck.write_text(CHAIN_DECK.format(header=header, netlist=netlist, root=ROOT, drive=drive,
+                                          vdd_nodeset=f"{p['vdd'] - 0.78:.3f}",
                                           codes=" ".join(str(c) for c in CODES16)))
         got = fit.values(fit.ngspice(deck, work / "chain.log"))
         vt = {}

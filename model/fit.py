@@ -210,7 +210,9 @@ def core_deck(header, netlist, p):
 .include {netlist}
 .include {ROOT}/benches/varactor_bank.spice
 .param vdd={p['vdd']}
-.nodeset v(out)=0.8 v(fb)=0.4
+* the bias and TP, TN near their levels, as in the trim bench: from OUT and FB alone, every DC
+* point fell back to gmin stepping
+.nodeset v(out)=0.8 v(fb)=0.4 v(ibias)={p['vdd'] - 0.78} v(xdut.tp)=0.5 v(xdut.tn)=0.5
 Vdd vdd 0 {p['vdd']}
 Vinp inp 0 dc 0.4 ac 1
 Vrh vrh 0 {p['vrefh']}
