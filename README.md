@@ -26,41 +26,42 @@ noise is the main figure.
 ## Results
 
 <!-- results: begin -->
-Figures of the signoff runs of .ci/run on a clean clone of commit f261cea, ended 2026-12-26 02:34 UTC (`signoff run signoff/llatune.toml` and `signoff run signoff/llatune_core.toml`); at each corner the worst value and, in brackets, how many were judged; the netlist column as signoff wrote it. Each corner's column names its supply and temperature (and res_high_po and MIM where they are not typical) as the locked limits file sets them; a row run at another condition names it beside the row.
+Figures of the signoff runs of .ci/run on a clean clone of commit 4fe5de7, ended 2026-12-26 13:58 UTC (`signoff run signoff/llatune.toml` and `signoff run signoff/llatune_core.toml`); at each corner the worst value and, in brackets, how many were judged; the netlist column as signoff wrote it. Each corner's column names its supply and temperature (and res_high_po and MIM where they are not typical) as the locked limits file sets them; a row run at another condition names it beside the row.
 
 | row | limit | tt: 1.8 V, 27 C | ss: 1.62 V, -40 C, res and cap high | ff: 1.98 V, 85 C, res and cap low | status | netlist |
 |---|---|---|---|---|---|---|
-| phase_margin | >= 55 deg | 63.33 (3) | 66.41 (3) | 58.65 (3) | met | schematic |
-| offset | -0.4 to 0.4 mV | 0.1587 (20) | 0.1454 (20) | 0.1596 (20) | met | schematic |
-| noise (at 85 C) | <= 80 uVrms | 53.71 (1) | 55.05 (1) | 51.74 (1) | met | schematic |
-| settling | <= 1500 ns | 978.5 (3) | 1243 (3) | 738.5 (3) | met | schematic |
-| dnl | <= 1 LSB | 0.3175 (50) | 0.3259 (50) | 0.3314 (50) | met | schematic |
-| supply_current | <= 500 uA | 447.4 (5) | — | — | met | schematic |
-| model_dc | <= 0.5 LSB | 0.0057 (1) | 0.0054 (1) | 0.0063 (1) | met | schematic |
-| inl | <= 1 LSB | 0.4997 (50) | 0.4467 (50) | 0.5791 (50) | met (stretch) | schematic |
-| noise_100k (at 85 C) | <= 50 nV/rtHz | 57.08 (1) | 60.53 (1) | 53.32 (1) | missed (stretch) | schematic |
-| open_loop_gain (at -40 and 85 C; at 1.62 and 1.98 V) | >= 74 dB | 75.7 (4) | 76.32 (4) | 74.78 (4) | met | configured |
-| cm_error (at -40 and 85 C; at 1.62 and 1.98 V) | <= 0.25 mV | 0.06896 (4) | 0.07688 (4) | 0.07056 (4) | met | schematic |
-| trim_range | >= 6 mV | 7.348 (20) | 6.241 (20) | 7.907 (20) | met | configured |
-| trim_step | <= 0.3 mV | 0.2748 (20) | 0.2342 (20) | 0.2909 (20) | met | configured |
-| trim_dnl | <= 0.25 step | 0.07858 (20) | 0.09187 (20) | 0.07188 (20) | met | configured |
+| phase_margin | >= 55 deg | 63.28 (3) | 66.32 (3) | 58.55 (3) | met | schematic |
+| offset | -0.4 to 0.4 mV | 0.1481 (20) | 0.1643 (20) | 0.1457 (20) | met | schematic |
+| noise (at 85 C) | <= 80 uVrms | 53.25 (1) | 54.31 (1) | 51.51 (1) | met | schematic |
+| settling | <= 1500 ns | 974.5 (3) | 1244 (3) | 736.7 (3) | met | schematic |
+| dnl | <= 1 LSB | 0.3175 (50) | 0.3257 (50) | 0.3314 (50) | met | schematic |
+| supply_current | <= 500 uA | 453 (5) | — | — | met | schematic |
+| model_dc | <= 0.5 LSB | 0.0072 (1) | 0.054 (1) | 0.0062 (1) | met | schematic |
+| inl | <= 1 LSB | 0.4996 (50) | 0.4332 (50) | 0.581 (50) | met (stretch) | schematic |
+| noise_100k (at 85 C) | <= 50 nV/rtHz | 57.01 (1) | 60.33 (1) | 53.35 (1) | missed (stretch) | schematic |
+| open_loop_gain (at -40 and 85 C; at 1.62 and 1.98 V) | >= 74 dB | 75.31 (4) | 75.14 (4) | 75.27 (4) | met | schematic |
+| cm_error (at -40 and 85 C; at 1.62 and 1.98 V) | <= 0.25 mV | 0.08399 (4) | 0.06738 (4) | 0.06794 (4) | met | schematic |
+| trim_range | >= 6 mV | 8.135 (20) | 8.101 (20) | 8.323 (20) | met | schematic |
+| trim_range_tt | >= 8 mV | 8.135 (20) | — | — | met | schematic |
+| trim_step | <= 0.3 mV | 0.2764 (20) | 0.2802 (20) | 0.2796 (20) | met | schematic |
+| trim_dnl | <= 0.25 step | 0.05811 (20) | 0.0723 (20) | 0.04978 (20) | met | schematic |
 | ladder_dnl | <= 0.7 LSB | 0.1698 (1) | 0.1536 (1) | 0.1926 (1) | met | schematic |
 | comparator_decisions | >= 1 | 1 (1) | 1 (1) | 1 (1) | met | schematic |
-| bias_current (at -40 and 85 C; at 1.62 and 1.98 V) | 6 to 15 uA | 7.664 (4) | 6.628 (4) | 13.58 (4) | met | schematic |
-| bias_start_1us | <= 10 us | 3.743 (1) | 5.448 (1) | 2.866 (1) | met | schematic |
+| bias_current (at -40 and 85 C; at 1.62 and 1.98 V) | 6 to 15 uA | 7.641 (4) | 6.646 (4) | 13.48 (4) | met | schematic |
+| bias_start_1us | <= 10 us | 4.415 (1) | 6.389 (1) | 3.434 (1) | met | schematic |
 | bias_start_100us | <= 10 us | 0 (1) | 0 (1) | 0 (1) | met | schematic |
 | startup_branch | <= 100 nA | 44.53 (1) | 25.8 (1) | 68.56 (1) | met | schematic |
 | logic (no analog corner) | <= 0 | 0 (1) | — | — | met | configured |
-| headroom (at -40 and 85 C; at 1.62 and 1.98 V) | >= 50 mV | 142.8 (12) | 96.32 (12) | 146.4 (12) | met | schematic |
-| m6_current (at -40 and 85 C; at 1.62 and 1.98 V) | >= 110 uA | 164.3 (12) | 139.6 (12) | 198.9 (12) | met | schematic |
+| headroom (at -40 and 85 C; at 1.62 and 1.98 V) | >= 50 mV | 143 (12) | 96.08 (12) | 145.8 (12) | met | schematic |
+| m6_current (at -40 and 85 C; at 1.62 and 1.98 V) | >= 110 uA | 163.8 (12) | 140 (12) | 197 (12) | met | schematic |
 | trial_decisions (at -40 and 85 C; at 1.62 and 1.98 V) | >= 8 | 8 (4) | 8 (4) | 8 (4) | met | schematic |
 | trim_done | <= 256 | 256 (20) | 256 (20) | 256 (20) | met | schematic |
 | release_wait | <= 20 us | 20 (20) | 20 (20) | 20 (20) | met | schematic |
-| trim_x_excursion | <= 300 mV | 233.3 (20) | 193.5 (20) | 208.2 (20) | met | schematic |
-| trim_x_low | >= -0.2 V | 0.3256 (20) | 0.4148 (20) | 0.2413 (20) | met | schematic |
-| trim_x_high | >= 0 V | 1.429 (20) | 1.177 (20) | 1.653 (20) | met | schematic |
-| trim_g11_low | >= -0.2 V | 0.2317 (20) | 0.3196 (20) | 0.2211 (20) | met | schematic |
-| trim_g11_high | >= 0 V | 1.423 (20) | 1.23 (20) | 1.612 (20) | met | schematic |
+| trim_x_excursion | <= 300 mV | 217.2 (20) | 254.1 (20) | 184.8 (20) | met | schematic |
+| trim_x_low | >= -0.2 V | 0.3341 (20) | 0.4158 (20) | 0.2555 (20) | met | schematic |
+| trim_x_high | >= 0 V | 1.43 (20) | 1.181 (20) | 1.653 (20) | met | schematic |
+| trim_g11_low | >= -0.2 V | 0.2463 (20) | 0.2565 (20) | 0.253 (20) | met | schematic |
+| trim_g11_high | >= 0 V | 1.42 (20) | 1.227 (20) | 1.618 (20) | met | schematic |
 | logic_reset (no analog corner) | <= 0 | 0 (1) | — | — | met | configured |
 | model_cal | <= 0 | 0 (1) | 0 (1) | 0 (1) | met | schematic |
 | flow_drc (no analog corner) | <= 0 | 0 (1) | — | — | met | configured |
@@ -68,9 +69,9 @@ Figures of the signoff runs of .ci/run on a clean clone of commit f261cea, ended
 | flow_hold_10mhz (no analog corner) | >= 0 ns | 0.1566 (1) | — | — | met | configured |
 | flow_setup_50mhz (no analog corner) | >= 0 ns | 10.46 (1) | — | — | met | configured |
 | flow_hold_50mhz (no analog corner) | >= 0 ns | 0.1566 (1) | — | — | met | configured |
-| drift (trimmed at -40 C, read at 85 C, and the other way) | <= 0.4 mV | 0.1976 (20) | — | — | met (stretch) | schematic |
-| inl_low_supply (at 1.62 V) | <= 1 LSB | — | — | 0.5961 (20) | met (stretch) | schematic |
-| core_phase_margin (vin = 0.15 and 0.4 and 0.65) | >= 55 deg | 68.65 (3) | 67.63 (3) | 66.25 (3) | met | layout |
+| drift (trimmed at -40 C, read at 85 C, and the other way) | <= 0.4 mV | 0.2061 (20) | — | — | met (stretch) | schematic |
+| inl_low_supply (at 1.62 V) | <= 1 LSB | — | — | 0.5979 (20) | met (stretch) | schematic |
+| core_phase_margin (vin = 0.15 and 0.4 and 0.65) | >= 55 deg | 68.64 (3) | 67.65 (3) | 66.05 (3) | met | layout |
 | pair_centroid (no analog corner) | <= 0.05 um | 0 (1) | — | — | met | layout |
 | mirror_centroid (no analog corner) | <= 0.05 um | 0 (1) | — | — | met | layout |
 | m6_m11_centroid (no analog corner) | <= 0.05 um | 0 (1) | — | — | met | layout |
@@ -91,15 +92,15 @@ bench runs the core with the bias block making IBIAS (design review R33); the tr
 follows the pair's gm1 (VREFH over RT, a resistor of RS's kind, with 19 % from a copy of PB:
 `doc/plan-changes.md` section 20), so the mean step reads 0.2653, 0.2674 and 0.2696 mV at tt, ss
 and ff, and the project row `trim_range_tt` holds the specification's +-8 mV at tt (8.135 mV at
-the least; trim bench on the extraction, 20 seeds a corner, design runs of 2026-12-26; the table
-above is still the CI run of f261cea, before this issue: no CI run of this issue's last commit
-had ended when it was written). The step holds its
-0.3 mV with 6 to 7 % to spare, not the 10 % that the trim weight issue asked for: the two rows
-sit one unit current apart (`doc/failures.md`, three tries). The drift bench trims with the
+the least, in the table above). The step holds its 0.3 mV with 6.6 % to spare on the project's
+seeds (0.2802 mV at ss), not the 10 % that the trim weight issue asked for: the two rows sit one
+unit current apart (`doc/failures.md`, three tries). On seeds 1 to 40 (`signoff sim
+signoff/llatune.toml trim --corner C --samples 40`, 2026-12-26) the trim rows hold at every
+corner: tt range 8.135 mV at the least, the step 0.2829 mV at the most (ss, seed 22: 5.7 % to
+spare). The drift bench trims with the
 SAR's own decisions (R34). `make crossings` also gives the supply current at the supply row's
-five codes at every corner and crossing (R35); `doc/crossings.md` is of the trim DAC before its
-last change (XMX's drain moved from Q to GP, RT from l 40.8 to 41.15: the step within 0.7 %),
-run at 2026-12-26 06:52 UTC. Each trim
+five codes at every corner and crossing (R35: 391.7 to 453.0 uA at tt, 258.6 to 316.2 at ss,
+553.3 to 621.2 at ff). Each trim
 trial now starts at the comparator's trip (a reset in two phases, `doc/plan-changes.md` section
 19): the row `trial_decisions` (eight trials at +-1/4 and +-1/2 step after a kept and after a
 dropped bit, at both supply ends and both temperature ends of every corner) holds 8 of 8, and its
@@ -108,9 +109,9 @@ plan's fourth revision (within +-0.32 mV) on the project's seeds, and on three f
 every corner (`make offset-draws`, `doc/offset_draws.md`: 180 samples within +-0.4 mV, worst
 +0.177 mV; each corner's mean +0.10 to +0.22 of a step, all positive, within the plan's quarter
 step). `make crossings` runs each block's shortest bench, the trial bench among
-them, at six crossed corners (`doc/crossings.md`: 186 of 186 figures met; its trial runs are of
-the bench before its last two fixes, which changed how the bench finds its operating points, not
-the circuit).
+them, at six crossed corners (`doc/crossings.md`, commit 4fe5de7: 231 of 231 figures met). With
+mismatch the trim step nearly reaches its limit at the lowest supply: 0.2997 mV at ff, 85 C,
+1.62 V over seeds 1 to 40 (`doc/failures.md`).
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from the same runs by
 `doc/datasheet.py` (`make datasheet`, after `make`): pins, rules of use, modes, every row at every
@@ -226,17 +227,22 @@ make layout-png                # its picture, doc/llatune_core_layout.png
 make core                      # signoff run signoff/llatune_core.toml
 ```
 
-On the drawn core's merged extraction one cal run takes about 40 s of one core (37 s at tt,
-code 512, `signoff sim`), and the model bench's nominal run about 18 s; the trial bench's twelve
-points take 2 minutes on 8 cores (`signoff sim signoff/llatune.toml trial -j 8`). `.ci/run` on a
-clean clone of commit f261cea took 45 min 49 s on this machine's 8 cores, with an empty HOME
-(ended 2026-12-26 02:34 UTC): pytest 72 passed, logic and reset benches 0 failures, the
-extraction's capacitance 8174.6 fF against Magic's flat 8174.6 fF (89 nets within 1 %), `signoff
-run signoff/llatune.toml` SIGNOFF PASS (spec 36 of 36 items in 925 s, the five planted faults
-caught in 1712 s), `signoff run signoff/llatune_core.toml` SIGNOFF PASS (DRC, LVS, extraction, 8
-of 8 rows, both planted layout faults caught). Of the fault stage's 28.5 minutes, the fault
-`msb_leg_unit_short` took 28 (the dnl row's 150 model samples, about 11 s each, ran one after
-another once the other faults had ended): the run is over its target of about 30 minutes.
+On the drawn core's merged extraction one cal run takes 90 to 160 s of one core while the other
+cores are busy (106 s on average in the CI run below: the 10 MHz clock's edges set most of its
+17,566 time points), one model run about 10 s, and each of the trial bench's twelve points about
+80 s. `.ci/run` on a clean clone of commit 4fe5de7 took 55 min 43 s on this machine's 8 cores,
+with an empty HOME (ended 2026-12-26 13:58 UTC): pytest 73 passed, logic and reset benches 0
+failures, the extraction's capacitance 10732.5 fF against Magic's flat 10732.5 fF (every net
+within 1 %), `signoff run signoff/llatune.toml` SIGNOFF PASS (spec 37 of 37 items in 1551 s, the
+five planted faults caught in 1636 s), `signoff run signoff/llatune_core.toml` SIGNOFF PASS (DRC,
+LVS, extraction, 8 of 8 rows, both planted layout faults caught). The run is over its target of
+about 30 minutes. The spec stage's runs add up to 203 CPU-minutes, 115 of them the 65 cal runs.
+The fault stage runs each fault's samples one after another: `msb_leg_unit_short` (the dnl row's
+150 model runs) took 27.2 minutes and `reset_inputs_crossed` (the trial bench's twelve points)
+11.5. Every DC point of a bench that holds the trim DAC takes 30 to 80 Newton iterations: the
+copy of PB (five pfets in series, XBP1 to XBP5, with XMX) converges slowly. The trim DAC alone
+takes 39 iterations a point, and 18 with one device in place of the five (ngspice by hand,
+2026-12-26); that is the next lever on the run time.
 
 The project needs `signoff`, the machine's sign-off command, on the PATH (with ngspice, Icarus
 Verilog and the sky130A kit under `PDK_ROOT`). Only a last line of `SIGNOFF PASS` from

@@ -481,6 +481,27 @@ met, 102 minutes in all). Fix: XMX drains from GP, MP's diode, outside the VI lo
 carries the same two currents. A trim run now takes 3.1 s on the extraction (31.9 s before) and
 no point needs gmin stepping; the step moved +0.7 %, taken back by RT (l 41.15).
 
+**The model's block run and the drift bench still fell back to gmin stepping, and the same fault
+timed out again.** The fix above reached the trim bench, whose nodesets name the bias and the
+trim DAC's TP and TN; the core deck of `model/fit.py`, the model bench's whole chain and the
+drift bench set OUT and FB alone, and every point of their sweeps still needed gmin stepping (116
+fallbacks in the core deck at tt, sample 1, which has 115 DC points). Under CI's load one
+model run took about 25 s and one core deck 60 s, and the fault stage runs a fault's samples one
+after another: the planted fault msb_leg_unit_short had reached its tenth sample of 150 after
+250 s (a CI run of 6ea4b57, stopped there). Fix: the three decks carry the trim bench's
+nodesets; no point needs gmin stepping, the core deck takes 8.3 s under the same load, and one
+model run 2.8 to 3.2 s on an idle machine (ff, sample 1, `benches/model.py` by hand), with the
+ladder's runs and OpenVAF's build beside the core deck. The figures move by the DC solution's
+tolerance: inl 0.5345 against 0.5375 LSB on that run.
+
+**A clock without breakpoints broke the cosimulation.** The cal bench's 10 MHz pulse drives only
+the SAR, but its four breakpoints a period set the time step: 17,566 time points and 88 s for one
+run at tt (sample 1). A digital clock (d_osc) took 7,969 points and 47 s with the same offset,
+current and code; but d_cosim cannot take back a time step that Icarus has run past, and the
+nominal run at tt stopped on "time reversal in Icarus Shim VPI" at 25.15 us, as did a sine
+clock into the bridge (the model_cal bench's) at 29.15 us. Kept: the pulse, whose small steps at
+each edge keep a rejected step from reaching back past the cosimulator's time.
+
 **The range at tt and the step sit in one narrow window.** The `trim_range_tt` row (8 mV) needs
 the mean step at tt at or above 0.254 mV on the lowest die, and the step's 10 % margin needs the
 major carry at or under 0.27 mV on the highest die at any corner: a ratio of 1.063, against about
@@ -501,9 +522,11 @@ on seeds 21 to 40, 8.142 mV on the extraction's draw (l 41.4 had read 7.980 mV t
 under 8). The step reads at most 0.2790 mV (7.0 % under 0.3 mV), 0.2823 mV and 0.2814 mV on the
 same draws. With XMX moved to GP (below) RT is at l 41.15: on the extraction 8.135 mV and
 0.2802 mV (6.6 %). The row `trim_step` (0.3 mV) holds; the issue's 10 % margin does not. At the
-crossings with the lowest supply (ff, 85 C, 1.62 V and ss, -40 C, 1.62 V, res low) the carry
-reads up to 0.2983 mV over 20 seeds on the extraction: within 0.3 mV by 0.6 %, because the step
-falls 7 to 12 % from 1.62 V to 1.98 V with the bias current (*Changes to the plan of record*,
+crossings with the lowest supply the carry reads up to 0.2993 mV (ff, 85 C, 1.62 V, res low)
+and 0.2969 mV (ss, -40 C, 1.62 V, res low) over the project's 20 seeds, and 0.2997 mV at the
+first over seeds 1 to 40 (`signoff sim signoff/crossings.toml trim --corner ff_hot_low --samples
+40 --at vdd=1.62 --at temp=85`, commit 4fe5de7, 2026-12-26): within 0.3 mV by 0.1 %, because
+the step falls 7 to 12 % from 1.62 V to 1.98 V with the bias current (*Changes to the plan of record*,
 section 20).
 
 ## Stretch rows missed
