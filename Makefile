@@ -251,8 +251,8 @@ crossings: venv cosim $(GDS)
 # The cal bench at code 512 on three draws of mismatch that the project's rows never use, 20 samples
 # each, at each corner (DRAW_JOBS signoff sim runs at a time, one core each), and the trim bench's
 # run at each corner's own supply and temperature for its mean step; then doc/offset_draws.py writes doc/offset_draws.md
-# and exits non-zero when a line misses. 180 cal runs: 32 minutes on 8 cores beside other runs
-# (the draws of 2026-12-26).
+# and exits non-zero when a line misses. 180 cal runs: 50 minutes on 8 cores (the draws of
+# 2026-12-26 on 4fe5de7; nine draws of 20 runs one after another, so the last ran alone).
 DRAW_SEEDS := 101 202 303
 # each corner with its own supply and temperature, for the trim bench's one nominal point
 DRAW_CORNERS := tt:1.8:27 ss:1.62:-40 ff:1.98:85

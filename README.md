@@ -106,9 +106,9 @@ trial now starts at the comparator's trip (a reset in two phases, `doc/plan-chan
 dropped bit, at both supply ends and both temperature ends of every corner) holds 8 of 8, and its
 planted fault `reset_inputs_crossed` is caught by it. The offset row holds with the 20 % margin of the
 plan's fourth revision (within +-0.32 mV) on the project's seeds, and on three further draws of 20 at
-every corner (`make offset-draws`, `doc/offset_draws.md`: 180 samples within +-0.4 mV, worst
-+0.177 mV; each corner's mean +0.10 to +0.22 of a step, all positive, within the plan's quarter
-step). `make crossings` runs each block's shortest bench, the trial bench among
+every corner (`make offset-draws` on 4fe5de7, `doc/offset_draws.md`: 180 samples within +-0.4
+mV, worst +0.186 mV; each corner's mean +0.11 to +0.12 of a step, all positive, within the
+plan's quarter step). `make crossings` runs each block's shortest bench, the trial bench among
 them, at six crossed corners (`doc/crossings.md`, commit 4fe5de7: 231 of 231 figures met). With
 mismatch the trim step nearly reaches its limit at the lowest supply: 0.2997 mV at ff, 85 C,
 1.62 V over seeds 1 to 40 (`doc/failures.md`).
