@@ -489,10 +489,18 @@ fallbacks in the core deck at tt, sample 1, which has 115 DC points). Under CI's
 model run took about 25 s and one core deck 60 s, and the fault stage runs a fault's samples one
 after another: the planted fault msb_leg_unit_short had reached its tenth sample of 150 after
 250 s (a CI run of 6ea4b57, stopped there). Fix: the three decks carry the trim bench's
-nodesets; no point needs gmin stepping, the core deck takes 8.3 s under the same load, and one
-model run 2.8 to 3.2 s on an idle machine (ff, sample 1, `benches/model.py` by hand), with the
-ladder's runs and OpenVAF's build beside the core deck. The figures move by the DC solution's
-tolerance: inl 0.5345 against 0.5375 LSB on that run.
+nodesets, and the model bench runs the ladder's runs and OpenVAF's build beside the core deck.
+That tt core deck then needed no gmin stepping and took 8.3 s under the same load. The fix is
+partial. In the CI run of 31be867 the fault stage took 30 minutes (msb_leg_unit_short about 11 s
+a sample), and some runs still fall back:
+- at ss, all 51 core decks, about 39 points of each (1,972 fallbacks in all);
+- at tt, 3 core decks (6 fallbacks in all), and 3 of the 20 drift runs (384);
+- at ff, 2 core decks (240);
+- the whole chain's operating points: 8 at ss and 1 at tt.
+The nodesets' levels (IBIAS at VDD - 0.78 V, TP and TN at 0.5 V) are tt's. Why ss still falls
+back has not been traced; nodesets at each corner's own levels are the next thing to try. The
+figures move by the DC solution's tolerance: inl 0.5345 against 0.5375 LSB on one run by hand
+(ff, sample 1).
 
 **A clock without breakpoints broke the cosimulation.** The cal bench's 10 MHz pulse drives only
 the SAR, but its four breakpoints a period set the time step: 17,566 time points and 88 s for one
