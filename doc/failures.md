@@ -498,9 +498,9 @@ a sample), and some runs still fall back:
 - at ff, 2 core decks (240);
 - the whole chain's operating points: 8 at ss and 1 at tt.
 The nodesets' levels (IBIAS at VDD - 0.78 V, TP and TN at 0.5 V) are tt's. In one ss core deck
-run by hand (sample 1), the falls back are not in the trim sweep: its operating point converges
+run by hand (sample 1), the fallbacks are not in the trim sweep: its operating point converges
 at IBIAS 0.887 V, TP 0.528 V and TN 0.522 V, and its 64 codes take 100 iterations each, with no
-fallback. All 39 fall in the input sweep from 0.15 V to 0.65 V, at 26,400 iterations. Their cause
+fallback. All 39 fall in the input sweep from 0.15 V to 0.65 V, which takes about 26,300 iterations. Their cause
 there is not traced. The
 figures move by the DC solution's tolerance: inl 0.5345 against 0.5375 LSB on one run by hand
 (ff, sample 1).
