@@ -497,13 +497,12 @@ a sample), and some runs still fall back:
 - at tt, 3 core decks (6 fallbacks in all), and 3 of the 20 drift runs (384);
 - at ff, 2 core decks (240);
 - the whole chain's operating points: 8 at ss and 1 at tt.
-The nodesets' levels (IBIAS at VDD - 0.78 V, TP and TN at 0.5 V) are tt's. In one ss core deck
-run by hand (sample 1), the fallbacks are not in the trim sweep: its operating point converges
-at IBIAS 0.887 V, TP 0.528 V and TN 0.522 V, and its 64 codes take 100 iterations each, with no
-fallback. All 39 fall in the input sweep from 0.15 V to 0.65 V, which takes about 26,300 iterations. Their cause
-there is not traced. The
-figures move by the DC solution's tolerance: inl 0.5345 against 0.5375 LSB on one run by hand
-(ff, sample 1).
+The nodesets' levels (IBIAS at VDD - 0.78 V, TP and TN at 0.5 V) are tt's. In one ss core deck run
+by hand (sample 1), the fallbacks are not in the trim sweep: its operating point converges at IBIAS
+0.887 V, TP 0.528 V and TN 0.522 V, and its 64 codes take 100 iterations each, with no fallback. All
+39 fall in the input sweep from 0.15 V to 0.65 V, which takes about 26,300 iterations. Their cause
+there is not traced. The figures move by the DC solution's tolerance: inl 0.5345 against 0.5375 LSB
+on one run by hand (ff, sample 1).
 
 **A clock without breakpoints broke the cosimulation.** The cal bench's 10 MHz pulse drives only
 the SAR, but its four breakpoints a period set the time step: 17,566 time points and 88 s for one
