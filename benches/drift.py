@@ -31,7 +31,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-from fit import TRIM_SOURCES  # noqa: E402  (the trim code's bits from the swept source Vtc)
+# the trim code's bits from the swept source Vtc; the nodesets of a deck that holds the core
+from fit import TRIM_SOURCES, core_nodesets  # noqa: E402
 
 TEMPS = (-40, 85)
 
@@ -40,9 +41,7 @@ DECK = """llatune drift: trimmed offset at one end of the temperature range, rea
 .include {netlist}
 .include {root}/benches/varactor_bank.spice
 .param vin=0.4
-* the bias and TP, TN near their levels, as in the trim bench: from OUT and FB alone, every DC
-* point fell back to gmin stepping
-.nodeset v(out)=0.8 v(fb)=0.4 v(ibias)={{vdd-0.78}} v(xdut.tp)=0.5 v(xdut.tn)=0.5
+.nodeset v(out)=0.8 v(fb)=0.4 {nodesets}
 Vdd vdd 0 {{vdd}}
 Vinp inp 0 {{vin}}
 Vrh vrh 0 {{vrefh}}
@@ -110,7 +109,8 @@ def main():
     sweeps = "".join(SWEEP.format(temp=t, out=outs[t].name, trip=trips[t].name) for t in TEMPS)
     deck = work / "drift.sp"
     deck.write_text(DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
-                                root=root, sweeps=sweeps, trim=TRIM_SOURCES))
+                                root=root, sweeps=sweeps, trim=TRIM_SOURCES,
+                                nodesets=core_nodesets("xdut")))
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
     (work / "drift.log").write_text(run.stdout + run.stderr)
     bad = re.search(r"^\s*(Error|Fatal)\b.*$|simulation\(s\) aborted|Timestep too small",

@@ -78,9 +78,7 @@ CHAIN_DECK = """llatune model: the whole transistor chain, DC at 16 codes
 .include {netlist}
 .include {root}/cells/llatune.spice
 .include {root}/benches/varactor_bank.spice
-* the bias and TP, TN near their levels, as in the trim bench: from OUT alone, every DC
-* point fell back to gmin stepping
-.nodeset v(out)=0.8 v(xdut.ibias)={vdd_nodeset} v(xdut.xcore.tp)=0.5 v(xdut.xcore.tn)=0.5
+.nodeset v(out)=0.8 {nodesets}
 {drive}
 Xdut vdd 0 vrefh vrefl out out ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0
 + t5 t4 t3 t2 t1 t0 cal nul arst cmpclk cmpout llatune
@@ -136,7 +134,7 @@ def main():
     p = fit.env_params()
     sample = mismatch_drawn(header)
 
-    # the three are apart: ladder, core and the model's build run side by side
+    # ladder, core and the model's build, side by side
     osdi = work / "llatune.osdi"
     with ThreadPoolExecutor(max_workers=3) as pool:
         ladder = pool.submit(fit.ladder_block, work, header, netlist, p)
@@ -176,7 +174,7 @@ def main():
     if not sample:
         deck = work / "chain.sp"
         deck.write_text(CHAIN_DECK.format(header=header, netlist=netlist, root=ROOT, drive=drive,
-                                          vdd_nodeset=f"{p['vdd'] - 0.78:.3f}",
+                                          nodesets=fit.core_nodesets("xdut.xcore", "xdut.ibias"),
                                           codes=" ".join(str(c) for c in CODES16)))
         got = fit.values(fit.ngspice(deck, work / "chain.log"))
         vt = {}

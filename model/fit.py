@@ -199,6 +199,13 @@ def ladder_block(work, header, netlist, p):
 # ------------------------------------------------------------------ core
 TRIM_SOURCES = bit_sources("t", "tc", 6, "{vdd}")   # the trim code from source Vtc
 
+
+def core_nodesets(core, ibias="ibias"):
+    """Nodesets for the bias and the trim DAC's TP and TN of the core instance `core`, near their
+    levels, as the trim bench sets them: from OUT and FB alone, every DC point of a deck that
+    holds the core fell back to gmin stepping."""
+    return f"v({ibias})={{vdd-0.78}} v({core}.tp)=0.5 v({core}.tn)=0.5"
+
 DIV_COPY = "\n".join(
     f"XRr{j} {'rep' if j == 0 else f'r{j}'} {0 if j == 7 else f'r{j + 1}'} 0 "
     "sky130_fd_pr__res_high_po w=2.85 l=55" for j in range(8))
@@ -210,9 +217,7 @@ def core_deck(header, netlist, p):
 .include {netlist}
 .include {ROOT}/benches/varactor_bank.spice
 .param vdd={p['vdd']}
-* the bias and TP, TN near their levels, as in the trim bench: from OUT and FB alone, every DC
-* point fell back to gmin stepping
-.nodeset v(out)=0.8 v(fb)=0.4 v(ibias)={p['vdd'] - 0.78} v(xdut.tp)=0.5 v(xdut.tn)=0.5
+.nodeset v(out)=0.8 v(fb)=0.4 {core_nodesets('xdut')}
 Vdd vdd 0 {p['vdd']}
 Vinp inp 0 dc 0.4 ac 1
 Vrh vrh 0 {p['vrefh']}
