@@ -94,9 +94,11 @@ Xbank out varactor_bank
 set num_threads=1
 save v(out) v(xdut.vlad) v(xdut.fb) v(xdut.xcore.x) v(xdut.xcore.g11) i(vdd) i(vrh)
 + v(done) v(nullen) v(cal) v(cmpclk) v(tr5) v(tr4) v(tr3) v(tr2) v(tr1) v(tr0) v(rstn) v(vdd)
++ v(xdut.xcore.vw)
 tran 2n $&tstop 0 10n
 set wr_vecnames
 wrdata cal.dat v(out) v(xdut.vlad) v(xdut.fb) v(xdut.xcore.x) v(xdut.xcore.g11) i(vdd) i(vrh)
 + v(done) v(nullen) v(cal) v(cmpclk) v(tr5) v(tr4) v(tr3) v(tr2) v(tr1) v(tr0) v(rstn) v(vdd)
++ v(xdut.xcore.vw)
 .endc
 .end

@@ -39,7 +39,7 @@ Vcal cal 0 0
 Vnul nul vdd 0
 Vclk clk 0 0
 Xlad vdd 0 vrefh vrefl ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0 vlad llatune_ladder
-Xbuf vdd 0 vlad out out fb ibias pb tp tn cal nul t0 x g11 vrefh llatune_buffer
+Xbuf vdd 0 vlad out out fb ibias pb tp tn cal nul t0 x g11 vrefh vw llatune_buffer
 Xtd  vdd 0 pb tp tn t5 t0 t0 t0 t0 t0 cal vrefh llatune_trimdac
 Xcmp vdd 0 out vrefh clk q llatune_comparator
 Xbias vdd 0 ibias llatune_bias

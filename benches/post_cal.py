@@ -2,7 +2,7 @@
 
 Reads cal.dat (ngspice wrdata with vector names: a time column before each of V(OUT), V(INP)
 (the ladder output), V(FB), V(X), V(G11), I(VDD), I(VREFH source), V(DONE), V(NULLEN), V(CAL),
-V(CMPCLK), V(TRIM5..0), V(RSTN), V(VDD)) from $SIGNOFF_DIR; the clock frequency from
+V(CMPCLK), V(TRIM5..0), V(RSTN), V(VDD), V(VW)) from $SIGNOFF_DIR; the clock frequency from
 $SIGNOFF_FCLK. Clock edges are at 0.5/fclk + k/fclk (benches/cal.spice). Prints
   offset_mv     mean of V(INP) - V(FB) from 2 us to 4 us after done (measure.window_mean)
   idd_ua        mean of -I(VDD) - I(VREFH) over the same window
@@ -15,6 +15,8 @@ $SIGNOFF_FCLK. Clock edges are at 0.5/fclk + k/fclk (benches/cal.spice). Prints
   out_jump_mv   the largest |V(OUT) - V(OUT) just before NULLEN rose| in the 8 cycles after
   cmpclk_after  1 if CMPCLK rose at any time after done, else 0
   wait_us       from VDD reaching 1.62 V (or 99.9 % of its final value, if lower) to rst_n's rise
+  well_mv       the largest |V(VDD) - V(VW)|, the pair's well under VDD's level, from done to the
+                end of the offset's window
 Exits non-zero when the file is missing, a column is short or done never rose.
 """
 import os
@@ -26,7 +28,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from measure import read_wrdata, window_mean  # noqa: E402
 
 NAMES = ["out", "inp", "fb", "x", "g11", "ivdd", "ivrh", "done", "nullen", "cal", "cmpclk",
-         "tr5", "tr4", "tr3", "tr2", "tr1", "tr0", "rstn", "vdd"]
+         "tr5", "tr4", "tr3", "tr2", "tr1", "tr0", "rstn", "vdd", "vw"]
 
 
 def first_rise(t, v, level, after=0.0):
@@ -98,6 +100,8 @@ def main():
     print(f"release_us = {t_rel * 1e6:.4f}")
     print(f"wait_us = {(t_rel - t_vdd) * 1e6:.2f}")
     print(f"done_us = {t_done * 1e6:.4f}")
+    sel = (t >= t_done) & (t <= b)
+    print(f"well_mv = {float(np.max(np.abs(w['vdd'][sel] - w['vw'][sel]))) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

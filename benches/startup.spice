@@ -15,8 +15,8 @@ Xb1 vdd1 0 ib1 llatune_bias
 Xb2 vdd2 0 ib2 llatune_bias
 Vin in 0 0.4
 Vrh vrh 0 {vrefh}
-Xbuf1 vdd1 0 in out1 out1 fb1 pb1 pbf1 tp1 tn1 0 vdd1 0 x1 g111 vrh llatune_buffer
-Xbuf2 vdd2 0 in out2 out2 fb2 pb2 pbf2 tp2 tn2 0 vdd2 0 x2 g112 vrh llatune_buffer
+Xbuf1 vdd1 0 in out1 out1 fb1 pb1 pbf1 tp1 tn1 0 vdd1 0 x1 g111 vrh vw1 llatune_buffer
+Xbuf2 vdd2 0 in out2 out2 fb2 pb2 pbf2 tp2 tn2 0 vdd2 0 x2 g112 vrh vw2 llatune_buffer
 Cl1 out1 0 {cload}
 Cl2 out2 0 {cload}
 Vs1 pb1 ib1 0

@@ -21,17 +21,25 @@
 * X and G11 are ports so that the core names them (the cal bench probes them on the drawn core);
 * VREFH is the servo's reference.
 
-.subckt llatune_buffer VDD VSS INP OUT SENSE FB IBIAS PB TP TN CAL NULLEN ARST X G11 VREFH
+.subckt llatune_buffer VDD VSS INP OUT SENSE FB IBIAS PB TP TN CAL NULLEN ARST X G11 VREFH VW
 
 * ---- bias: the only diode for IBIAS, and its filtered gate PB
 XMPB  IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=2 mult=2 $ diode, 10 uA from the bias block (two PB units); L=2 for mirror accuracy
-XRPB  IBIAS PB VSS sky130_fd_pr__res_high_po w=0.69 l=20          $ ~9 kOhm: with CPB and the gates on PB, a pole at 2.8 MHz (AC from IBIAS to PB, tt)
+XRPB  IBIAS PB VSS sky130_fd_pr__res_high_po w=0.35 l=220         $ ~200 kOhm: with the gates on PB (about 25 pF, mostly to VDD) and CPB, a corner near 30 kHz referred to VDD; the bias block's current moves about 20 %/V with VDD, and this filter is what rejects it at 1 MHz (psrr bench, design review R43)
 XCPB  PB VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30                 $ ~1.8 pF from PB to VDD
+XSPN  IBIAS CAL PB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15         $ RPB bridged while CAL is high (power-up to the end of the trim), so that PB has settled at the trim
+XSPP  IBIAS CALB PB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 
 * ---- stage 1: tail, pair, mirror
 XMT   S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=12 mult=12     $ 60 uA tail (12 units at 10 uA); 96 mV above saturation at ss, -40 C, 1.62 V, OUT = 1.3 V (op bench)
-XM1   TN INP S VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=6 m=24 mult=24    $ INP side into TN: W.L = 2304 um2 (sigma VT 0.23 mV); l=6 for gm/gds; well on VDD
-XM2   TP INN S VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=6 m=24 mult=24    $ INN side into TP; matched to XM1
+XM1   TN INP S VW sky130_fd_pr__pfet_01v8_lvt w=16 l=6 m=24 mult=24     $ INP side into TN: W.L = 2304 um2 (sigma VT 0.23 mV); l=6 for gm/gds; in its own well VW
+XM2   TP INN S VW sky130_fd_pr__pfet_01v8_lvt w=16 l=6 m=24 mult=24     $ INN side into TP; matched to XM1
+
+* ---- the pair's well VW: VDD's level at DC (the body effect gives the pair its room at
+* INP = 0.15 V), its AC held to VSS (design review R41, R44)
+XRW   VDD VW VSS sky130_fd_pr__res_high_po w=0.35 l=220               $ ~200 kOhm: with CW a corner near 13 kHz
+XCW   VSS VW VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=64 mult=64     $ ~50 pF (7.9 fF/um2 in inversion): the well an AC ground across the loop's band
+XSW   VW CALB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15              $ VW on VDD while CAL is high (from power-up to the end of the trim): the well at VDD's level at done
 XM3   TP TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=4 m=12 mult=12     $ mirror diode, 30 uA at gm/ID 17 (tables, tt): its VGS (TP) sits at M6's VGS (TN) within 10 mV, so both halves of the pair keep the same room, 140 mV or more at INP = 0.15 V, ff, 85 C, 1.62 V, and the input-referred error moves 0.07 mV at most over INP (cm bench, design review R14)
 XM4   TN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=4 m=12 mult=12     $ mirror output; matched to XM3
 

@@ -8,6 +8,7 @@ from .wrdata import read_wrdata
 from .timing import settle_time, window_mean
 from .loop import middlebrook, loop_margins
 from .noise import integrate_noise, spot
+from .psrr import gain_db, worst_db
 from .linearity import cm_error, dnl_inl
 from .centroid import Device, centroid, offset, read_ext_devices, separation
 
@@ -19,6 +20,8 @@ __all__ = [
     "loop_margins",
     "integrate_noise",
     "spot",
+    "gain_db",
+    "worst_db",
     "dnl_inl",
     "cm_error",
     "Device",

@@ -8,9 +8,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import (centroid, cm_error, dnl_inl, integrate_noise, loop_margins,  # noqa: E402
-                     middlebrook, offset, read_ext_devices, read_wrdata, separation,
-                     settle_time, spot, window_mean)
+from measure import (centroid, cm_error, dnl_inl, gain_db, integrate_noise,  # noqa: E402
+                     loop_margins, middlebrook, offset, read_ext_devices, read_wrdata,
+                     separation, settle_time, spot, window_mean, worst_db)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -244,6 +244,46 @@ def test_noise_raises():
         spot(f, psd, 1e9)
     with pytest.raises(ValueError):
         spot(f, -psd, 1e5)
+
+
+# ---------------------------------------------------------------- supply gain
+
+def resonance(f, f0=4e6, q=3.0, a=1e-3):
+    """A zero at the origin over a second-order pole pair: a·s/(1 + s/(w0 q) + s²/w0²)."""
+    s = 2j * math.pi * f
+    w0 = 2 * math.pi * f0
+    return a * s / w0 / (1 + s / (w0 * q) + (s / w0) ** 2)
+
+
+def test_gain_db_power_law_exact():
+    f = np.logspace(3, 7, 81)
+    h = 1e-3 * f / 1e4 * (1 + 0j)                     # +20 dB a decade: linear in dB over log f
+    assert gain_db(f, h, 1.37e5) == pytest.approx(-60 + 20 * math.log10(13.7), abs=1e-9)
+    assert gain_db(f, h, 1e3) == pytest.approx(-80, abs=1e-9)
+
+
+def test_worst_db_finds_band_edge_and_peak():
+    f = np.logspace(3, 7, 81)
+    h = resonance(f)
+    g, at = worst_db(f, h, 1e4, 1e6)                  # rising all through the band: its top edge
+    assert at == 1e6
+    assert g == pytest.approx(20 * math.log10(abs(resonance(1e6))), abs=0.05)
+    g, at = worst_db(f, h, 1e3, 1e7)                  # the peak near f0, q = 3: about a·q
+    assert at == pytest.approx(4e6, rel=0.06)
+    assert g == pytest.approx(20 * math.log10(1e-3 * 3), abs=0.3)
+
+
+def test_supply_gain_raises():
+    f = np.logspace(3, 7, 41)
+    h = resonance(f)
+    with pytest.raises(ValueError):
+        gain_db(f, h, 2e7)
+    with pytest.raises(ValueError):
+        gain_db(f, 0 * h, 1e5)
+    with pytest.raises(ValueError):
+        worst_db(f, h, 1e6, 1e4)
+    with pytest.raises(ValueError):
+        gain_db(f[::-1], h, 1e5)
 
 
 # ---------------------------------------------------------------- DNL and INL
