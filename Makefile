@@ -23,7 +23,7 @@
 #   make model CORNER=tt the model's block runs at one corner (signoff sim, bench `model`, nominal):
 #                        build/model/<corner>/params, and the OpenVAF build build/model/llatune.osdi
 #   make flow            the SAR through the stock OpenROAD flow (flow/run.sh): DRC and slacks
-#   make crossings [JOBS=3]   the benches op, cm, trim, loop, startup, comparator, step, cal and trial (nominal,
+#   make crossings [JOBS=3]   the benches op, cm, trim, loop, startup, comparator, step, cal, trial and psrr (nominal,
 #                        no mismatch) at the six crossed corners of signoff/crossings.toml, JOBS
 #                        `signoff sim` runs at a time, one core each, into build/crossings/; then
 #                        doc/crossings.py writes doc/crossings.md (each figure that has a row, against
@@ -206,7 +206,7 @@ flow:
 # ---------------------------------------------------------------- the crossed corners
 
 # One line a run: corner, supply, temperature, bench, code ("-" for a bench that reads none). The codes are the rows'
-# (phase_margin, headroom and m6_current at 0, 512, 1023; settling at 0, 384, 767; the cal rows at
+# (phase_margin, psrr, psrr_peak, headroom and m6_current at 0, 512, 1023; settling at 0, 384, 767; the cal rows at
 # 512, the supply current at 0, 341, 512, 682, 1023); --samples 0 leaves the mismatch rows out, so
 # each run is the nominal one.
 CROSS_CONFIG  := signoff/crossings.toml
@@ -216,7 +216,8 @@ CROSS_CONFIG  := signoff/crossings.toml
 CROSS_CORNERS := ff_hot_low:1.62:85 ss_hot_low:1.62:85 ff_cold_high:1.98:-40 ss_cold_high:1.98:-40 \
                  ss_rc_low:1.62:-40 ff_rc_high:1.98:85
 CROSS_BENCHES := op:0 op:512 op:1023 cm:- trim:- loop:0 loop:512 loop:1023 startup:- comparator:- \
-                 step:0 step:384 step:767 cal:0 cal:341 cal:512 cal:682 cal:1023 trial:-
+                 step:0 step:384 step:767 cal:0 cal:341 cal:512 cal:682 cal:1023 trial:- \
+                 psrr:0 psrr:512 psrr:1023
 # the supply current at every corner (design review R35): the cal bench at the supply row's codes,
 # also at the specification's own corners
 SUPPLY_CORNERS := tt:1.8:27 ss:1.62:-40 ff:1.98:85

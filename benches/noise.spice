@@ -2,10 +2,11 @@ llatune noise: output noise density of the whole chain at OUT, 10 kHz to 1 MHz
 * The analog top (ladder, core, comparator, bias) at the row's code, trim code 32, loop closed
 * (SENSE joined to OUT at the load), NULLEN = 1, CAL = 0, comparator clock stopped low; OUT loaded
 * with cload and the varactor bank. VREFH and VREFL come from ideal sources through rref.
-* .noise at OUT, 20 points a decade; writes noise.dat (frequency, density in V/rtHz) for
-* benches/post_noise.py, which prints vn_uvrms (10 kHz to 1 MHz) and vn100k_nv (100 kHz).
-* This deck prints ngspice's own integral over the same band as vn_ngspice_uvrms, and the
-* integrated output noise of the largest contributors (noise_<device>_uvrms).
+* .noise at OUT, 20 points a decade; writes noise.dat (frequency, density in V/rtHz),
+* noise_spectra.dat (each device's density) and noise_contributions.txt (each device's noise over
+* the band) for benches/post_noise.py, which prints vn_uvrms (10 kHz to 1 MHz), vn100k_nv
+* (100 kHz) and each block's share. This deck prints ngspice's own integral over the same band
+* as vn_ngspice_uvrms.
 * The varactor bank's line is coupled to OUT through 1 F and held at OUT's nominal DC level
 * (2 * V(INP), from an ideal source through 1 GOhm): it loads OUT as if joined from 10 Hz up,
 * and the operating point is found by Newton's method, which the bank's model defeats when
@@ -52,6 +53,11 @@ set num_threads=1
 noise v(out) Vrh dec 20 10k 1meg 1
 setplot noise1
 wrdata noise.dat onoise_spectrum
+set wr_vecnames
+set wr_singlescale
+wrdata noise_spectra.dat all
+unset wr_singlescale
+unset wr_vecnames
 setplot noise2
 let vn_ngspice_uvrms = onoise_total*1e6
 echo "vn_ngspice_uvrms = $&vn_ngspice_uvrms"

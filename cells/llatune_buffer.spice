@@ -25,8 +25,9 @@
 
 * ---- bias: the only diode for IBIAS, and its filtered gate PB
 XMPB  IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=2 mult=2 $ diode, 10 uA from the bias block (two PB units); L=2 for mirror accuracy
-XRPB  IBIAS PB VSS sky130_fd_pr__res_high_po w=0.35 l=220         $ ~200 kOhm: with the gates on PB (about 25 pF, mostly to VDD) and CPB, a corner near 30 kHz referred to VDD; the bias block's current moves about 20 %/V with VDD, and this filter is what rejects it at 1 MHz (psrr bench, design review R43)
+XRPB  IBIAS PB VSS sky130_fd_pr__res_high_po w=0.35 l=55          $ ~50 kOhm: with the gates on PB (about 27 pF, mostly to VDD), CPB and CPC, a corner near 60 kHz referred to VDD, against the bias block's current, which moves about 20 %/V with VDD (psrr bench, design review R43); a longer time constant (200 kOhm, or more capacitance on 100 kOhm) lets OUT's step kick PB through I7's gate-drain capacitance and fails the settling row at ss (step bench)
 XCPB  PB VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30                 $ ~1.8 pF from PB to VDD
+XCPC  VDD PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 m=34 mult=34  $ ~27 pF from PB to VDD (an inverted pfet, VSG = PB's 0.8 V): PB's wiring to other nets (OUT, VSS) divides its ripple against VDD, and this capacitor outweighs it
 XSPN  IBIAS CAL PB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15         $ RPB bridged while CAL is high (power-up to the end of the trim), so that PB has settled at the trim
 XSPP  IBIAS CALB PB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes doc/crossings.md: the benches' figures at the crossed corners against the rows' limits.
 
-`make crossings` runs the benches op, cm, trim, loop, startup, comparator, step, cal and trial through
+`make crossings` runs the benches op, cm, trim, loop, startup, comparator, step, cal, trial and psrr through
 `signoff sim signoff/crossings.toml BENCH --corner NAME --samples 0 [--at code=N]` at each corner
 that signoff/crossings.toml adds to the specification's three, one run a folder:
 build/crossings/CORNER/BENCH (or BENCH_cN), with what signoff printed beside it in the same name
@@ -35,7 +35,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ("op", "cm", "trim", "loop", "startup", "comparator", "step", "cal", "trial")
+BENCHES = ("op", "cm", "trim", "loop", "startup", "comparator", "step", "cal", "trial", "psrr")
 LIMITS_FILE = "signoff/llatune.limits.toml"
 ROW_FILES = (LIMITS_FILE, "signoff/llatune.toml")
 CORNER_FILE = "signoff/crossings.toml"

@@ -17,6 +17,8 @@ Plots (matplotlib, Agg, 6 x 3.5 in at 100 dpi), each naming the run folders it r
               double-injection formula)
   noise.png   output noise density at the three corners, 85 C, and each block's share of the
               integrated noise power (noise bench, noise.dat and post.log)
+  psrr.png    VDD to OUT against frequency at the three corners, codes 0, 512 and 1023 (psrr
+              bench, psrr.dat and post.log)
   step.png    the 256-code step from code 384 at the three corners (step bench, step.dat)
   trim.png    the start-up trim: OUT, trim code and comparator clock (cal bench, cal.dat, tt,
               code 512, no mismatch)
@@ -458,13 +460,49 @@ def plot_loop(run_dir, out):
     return src, notes
 
 
-def block_shares(post_log):
+def block_shares(post_log, tag="share"):
+    """{block: percent} from the noise bench's share_<block>_pct (over the band) or
+    share100k_<block>_pct (at 100 kHz) figures."""
     shares = {}
     for line in Path(post_log).read_text().splitlines():
-        m = re.match(r"^note: block (.+): ([0-9.]+) % of the power$", line)
+        m = re.match(rf"^{tag}_([a-z0-9_]+)_pct = ([0-9.]+)$", line)
         if m:
-            shares[m.group(1)] = float(m.group(2))
+            shares[m.group(1).replace("_", " ")] = float(m.group(2))
     return shares
+
+
+def plot_psrr(run_dir, out):
+    codes = (0, 512, 1023)
+    folders = {(c, k): run_dir / "spec/psrr" / f"{c}_code_{k}" for c in CORNERS for k in codes}
+    if not all([need_file(f / "psrr.dat", "psrr bench") for f in folders.values()]):
+        return None
+    fig, ax = plt.subplots(1, 1, figsize=FIGSIZE)
+    figs = {}
+    for (c, k), f in folders.items():
+        fr, y = read_wrdata(f / "psrr.dat", ncols=3)
+        if y.shape[0] != 3:
+            sys.exit(f"datasheet.py: {rel(f / 'psrr.dat')}: {y.shape[0]} vectors, expected 3")
+        ax.semilogx(fr, 20 * np.log10(np.abs(y[0])), color=COLORS[c],
+                    ls={0: ":", 512: "-", 1023: "--"}[k], lw=0.9, label=f"{c}, code {k}")
+        if need_file(f / "post.log", "psrr bench's figures"):
+            figs[(c, k)] = post_figures(f / "post.log")
+            if "worst_db" not in figs[(c, k)] or "peak_db" not in figs[(c, k)]:
+                MISSING.add(f"worst_db or peak_db in {rel(f / 'post.log')}")
+    ax.axhline(-40, color="0.6", lw=0.6, ls="--")
+    ax.axhline(-30, color="0.6", lw=0.6, ls=":")
+    ax.axvspan(1e4, 1e6, color="0.93", zorder=0)
+    ax.set_xlabel("frequency (Hz)", fontsize=8)
+    ax.set_ylabel("VDD to OUT (dB)", fontsize=8)
+    ax.legend(fontsize=6, ncol=3, loc="upper left")
+    ax.grid(True, which="both", lw=0.3)
+    ax.tick_params(labelsize=7)
+    ax.set_title("Supply to output gain, whole chain (rows: -40 dB over 10 kHz to 1 MHz, "
+                 "-30 dB peak)", fontsize=7.5)
+    src = "llatune, bench psrr, spec/psrr/{tt,ss,ff}_code_{0,512,1023}/psrr.dat"
+    footer(fig, src)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    save(fig, out / "psrr.png")
+    return src, figs
 
 
 def plot_noise(run_dir, out):
@@ -479,9 +517,10 @@ def plot_noise(run_dir, out):
         fr, y = read_wrdata(f / "noise.dat", ncols=2)
         ax1.semilogx(fr, y[0] * 1e9, color=COLORS[c], label=c)
         shares[c] = block_shares(f / "post.log")
+        shares[c + " 100k"] = block_shares(f / "post.log", "share100k")
         figs[c] = post_figures(f / "post.log")
-        if not shares[c]:
-            MISSING.add(f"block shares ('note: block ...') in {rel(f / 'post.log')}")
+        if not shares[c] or not shares[c + " 100k"]:
+            MISSING.add(f"block shares (share_<block>_pct, share100k_<block>_pct) in {rel(f / 'post.log')}")
         if "vn_uvrms" not in figs[c] or "vn100k_nv" not in figs[c]:
             MISSING.add(f"vn_uvrms or vn100k_nv in {rel(f / 'post.log')}")
     ax1.axvline(1e5, color="0.6", lw=0.6)
@@ -492,8 +531,9 @@ def plot_noise(run_dir, out):
     ax1.grid(True, which="both", lw=0.3)
     ax1.tick_params(labelsize=7)
     ax1.set_title("Output noise density, code 512, 85 C", fontsize=7.5)
-    blocks = sorted({b for s in shares.values() for b in s},
-                    key=lambda b: -max(s.get(b, 0.0) for s in shares.values()))
+    band = {c: shares[c] for c in CORNERS}
+    blocks = sorted({b for s in band.values() for b in s if max(v.get(b, 0.0) for v in band.values()) >= 0.5},
+                    key=lambda b: -max(s.get(b, 0.0) for s in band.values()))
     yy = np.arange(len(blocks))
     h = 0.8 / len(CORNERS)
     for k, c in enumerate(CORNERS):
@@ -799,6 +839,7 @@ def generate(a, runs_dir, out, tmp_plots):
     table, unmet = row_table(runs)
     loop = plot_loop(main_dir, tmp_plots)
     noise = plot_noise(main_dir, tmp_plots)
+    psrr = plot_psrr(main_dir, tmp_plots)
     step = plot_step(main_dir, tmp_plots)
     trim = plot_trim(main_dir, tmp_plots)
     model = plot_model(main_dir, tmp_plots, rows_main)
@@ -1039,9 +1080,40 @@ def generate(a, runs_dir, out, tmp_plots):
         w(f"Output noise at code 512 and 85 C ({src}). Integrated 10 kHz to 1 MHz and spot at "
           "100 kHz: " + "; ".join(f"{c} {figs[c].get('vn_uvrms', float('nan')):.1f} uVrms, "
                                   f"{figs[c].get('vn100k_nv', float('nan')):.1f} nV/rtHz"
-                                  for c in CORNERS) + ". Block shares of the integrated noise "
-          "power as the noise bench groups the devices by instance name; on the extracted core the "
-          "core's devices are renumbered and count as 'core, unplaced'.")
+                                  for c in CORNERS) + ". Each block's share of the output noise "
+          "power, over the band and at 100 kHz, as the noise bench places the devices (the "
+          "extracted core's devices by the groups they form, `benches/post_noise.py`); blocks "
+          "under 0.5 % at every corner are left out of the plot:")
+        w("")
+        names = sorted({b for s in shares.values() for b in s},
+                       key=lambda b: -max(s.get(b, 0.0) for s in shares.values()))
+        w("| block | " + " | ".join(f"{c}, band | {c}, 100 kHz" for c in CORNERS) + " |")
+        w("|---|" + "---|---|" * len(CORNERS))
+        for b in names:
+            w(f"| {b} | " + " | ".join(f"{shares[c].get(b, 0.0):.1f} % | "
+                                        f"{shares[c + ' 100k'].get(b, 0.0):.1f} %" for c in CORNERS) + " |")
+        w("")
+    w("## Supply rejection")
+    w("")
+    if psrr:
+        src, figs = psrr
+        w("![psrr](plots/psrr.png)")
+        w("")
+        w(f"VDD to OUT with 1 V of AC on the supply that every block shares, loop closed, 10 pF "
+          f"and the varactor bank ({src}). The pair's well is held to VSS at AC by its own filter "
+          "and PB is filtered towards VDD (`doc/plan-changes.md`); what is left at 1 MHz and above is "
+          "I7's output conductance and its gate-drain capacitance into OUT, largest at code 1023 "
+          "where I7 has least room. Figures in dB; 'well held' and 'well and PB held' are the "
+          "bench's variants with those nodes held at AC, which show each path's share:")
+        w("")
+        w("| corner | code | 10 kHz | 100 kHz | 1 MHz | worst, 10 kHz to 1 MHz | peak (MHz) | "
+          "1 MHz, well held | 1 MHz, well and PB held |")
+        w("|---|---|---|---|---|---|---|---|---|")
+        for (c, k), p in figs.items():
+            w(f"| {c} | {k} | {p.get('g10k_db', float('nan')):.1f} | {p.get('g100k_db', float('nan')):.1f} | "
+              f"{p.get('g1m_db', float('nan')):.1f} | {p.get('worst_db', float('nan')):.1f} | "
+              f"{p.get('peak_db', float('nan')):.1f} ({p.get('peak_mhz', float('nan')):.2f}) | "
+              f"{p.get('well_g1m_db', float('nan')):.1f} | {p.get('well_pb_g1m_db', float('nan')):.1f} |")
         w("")
     w("## Step")
     w("")

@@ -14,7 +14,7 @@ names lcp_*), placed and wired with gdstk. draw(lib) returns the cell and its po
   l = 55) in series, interdigitated A B B A A B B A between a dummy at each end (dummies' ends on
   VSS), so that both halves see the same gradients; series links on met2 tracks above and below
   the bars.
-- RPB (IBIAS to PB), one bar beside them.
+- RPB (IBIAS to PB), a 5-fold snake beside them (the generator's), its ends at its top and foot.
 - The substrate under all of them is tapped to VSS (R22): a p-tap ring round the passives, a
   p-tap strip between every two bars and above the bars, and p-tap strips across under the MIM
   columns (the kit's DRC decks, KLayout's and Magic's, allow tap under capm; the strips keep
@@ -203,13 +203,16 @@ def draw(lib):
 
     # ---- RPB, right of the divider
     rpb = find_cell(lib, "lcp_rpb")
-    rend = pads(rpb, M1)
+    rend = pads(rpb, LI)                   # w = 0.35: li ends only, mcon and met1 drawn here
     (qx0, qy0), (qx1, qy1) = rpb.bounding_box()
     x = 4.0 + len(ORDER) * PITCH + 4.0
     y = oy + ry1 - qy1
     top.add(gdstk.Reference(rpb, (x, y)))
     lo = (rend[0][0] + x, rend[0][1] + y, rend[0][2] + x, rend[0][3] + y)
     hi = (rend[-1][0] + x, rend[-1][1] + y, rend[-1][2] + x, rend[-1][3] + y)
+    for e in (lo, hi):
+        rect(top, M1, e[0], e[1], e[2], e[3])
+        vias(top, MCON, 0.17, 0.19, e[0], e[1] + 0.1, e[2], e[3] - 0.1)
     port_pad(hi, "IBIAS", y_up)
     port_pad(lo, "PB", below[-1] - 6.0)
 

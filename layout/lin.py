@@ -6,14 +6,16 @@ generators (already read into lib) and draws every wire, ring and pad itself.
 Floorplan, left to right:
   input pair: two 24-finger rows (w16 l6), units of two fingers ABBA.../BAAB... (common
   centroid both ways; row 2 is mirrored and shifted one finger so that no two channel stubs
-  meet), one dummy finger at each row end (tied to VDD), in one n-tap ring on VDD with an
-  n-tap bar (li) along the channel; S, TP, TN run in the channel between the rows, the gate
-  lines INP/INN outside the rows;
+  meet), one dummy finger at each row end (tied to VW), in one n-tap ring on VW, the pair's
+  own well, with an n-tap bar (li) along the channel; S, TP, TN run in the channel between the
+  rows, the gate lines INP/INN outside the rows; the VW pad inside the ring at its left end;
   a 5.5 um gap with the INP/INN joins (met3, the INP pad on it) and the TP/TN jogs (met2);
   top right: tail + bias diode in one 28-finger row (w16 l2, the diode's 4 fingers in the
-  middle) and the inverter's PMOS, in one n-tap ring; its S bus is the pair's S1 line;
+  middle) and the inverter's PMOS, in one n-tap ring on VDD; its S bus is the pair's S1 line;
+  right of the tail, the well's switch XSW and RPB's bridge XSPP (gates on CALB);
   bottom right: a p-tap ring (VSS) round the NMOS mirror (24 fingers, drain strips ABBA ABBA
-  ABBA, a dummy at each end) and the CAL switches with the inverter's NMOS.
+  ABBA, a dummy at each end) and the CAL switches with the inverter's NMOS; over the CAL pad,
+  the bridge's XSPN (gate on CAL), joined to XSPP by met3 lines (PB, IBIAS) with their pads.
 VDD is a met2 rail along the top, VSS a met2 rail along the bottom; signal pads are met3.
 Nothing on met4 or above.
 """
@@ -176,14 +178,15 @@ def draw(lib):
     RW = 0.41          # ring width
     ports = {}
 
-    def pad3(name, x, y, xv=None, yv=None):
-        """A 1.6 x 1.6 met3 pad centred at (x, y), fed by a via2 at (xv, yv)."""
+    def pad3(name, x, y, xv=None, yv=None, key=None):
+        """A 1.6 x 1.6 met3 pad centred at (x, y), fed by a via2 at (xv, yv); a second pad of
+        a net is the port `key`."""
         if xv is not None:
             d.via2(xv, yv)
         b = (snap(x - 0.8), snap(y - 0.8), snap(x + 0.8), snap(y + 0.8))
         d.rect(M3, *b)
         d.label(M3, name, x, y)
-        ports[name] = (M3[0], M3[1], b)
+        ports[key or name] = (M3[0], M3[1], b)
 
     # ------------------------------------------------------------ input pair
     pair, pdum = cells["lin_pair"], cells["lin_pdum"]
@@ -254,7 +257,12 @@ def draw(lib):
     # an n-tap bar (tap and li only: the channel's met1 stubs cross it) between the rows, so
     # that every p-diffusion has an n-tap within 15 um (LU.3); it joins the ring's sides
     d.tapbar(pairL + 0.05, -2.255, pairR - 0.05, -1.845, "n", end=0.5, metal=False)
-    # dummies: gate, source, drain to the ring (VDD)
+    # VW: the ring's left side on met1 to a pad left of row 2's dummy
+    x_vw, y_vw = snap(pairL + 6.3), -12.0
+    d.rect(M1, pairL + 0.2, y_vw - 0.16, x_vw + 0.16, y_vw + 0.16)
+    d.via1(x_vw, y_vw)
+    pad3("VW", x_vw, y_vw, x_vw, y_vw)
+    # dummies: gate, source, drain to the ring (VW)
     for dm, refl in zip(dums, (False, False, True, True)):
         s0, s1, gp = dm.strips[0], dm.strips[1], dm.gates[0]
         if not refl:
@@ -465,14 +473,59 @@ def draw(lib):
     d.rect(M2, x_cal_v - 0.15, y_cal - 0.25, x_cal_v + 0.15, Yi - 1.2)
     d.rect(M2, x_calb_v - 0.15, y_calb - 0.25, x_calb_v + 0.15, Yi - 1.2)
     pad3("CAL", x_ip - 2.4, y_cal, x_ip - 2.4, y_cal)
+
+    # ------------------------------------------------------------ RPB's bridge, the well's switch
+    # XSPN over the CAL pad (its gate down to the pad on met3), XSPP above it in the tail's ring;
+    # their PB (left) and IBIAS (right) strips on met3 lines, each with its pad at the top
+    x_b = snap(x_ip - 2.4)
+    x_pb3, x_ib3 = snap(x_b - 1.3), snap(x_b + 1.3)
+    spn = Dev(top, cells["lin_spn"], x_b, -9.5)
+    y_spp, y_cb = 3.0, 1.6                  # XSPP's centre, the CALB line under the gates
+    spp = Dev(top, cells["lin_spp"], x_b, y_spp)
+    gp = spn.gates[0]
+    y_g = snap(gp[1] - 0.3)
+    d.rect(M1, x_b - 0.16, y_g, x_b + 0.16, gp[3])
+    d.via1(x_b, y_g)
+    d.via2(x_b, y_g)
+    d.vline(M3, x_b, y_cal, y_g)
+    ys = {}
+    for dv in (spn, spp):
+        s0_, s1_ = dv.strips
+        ya, yb_ = snap(s0_[3] - 0.25), snap(s1_[1] + 0.25)
+        d.via1(xc(s0_), ya)
+        d.hline(M2, x_pb3, xc(s0_), ya, 0.32)
+        d.via2(x_pb3, ya)
+        d.via1(xc(s1_), yb_)
+        d.hline(M2, xc(s1_), x_ib3, yb_, 0.32)
+        d.via2(x_ib3, yb_)
+        ys[dv] = (ya, yb_)
+    y_p = snap(y_spp + 1.6)
+    d.vline(M3, x_pb3, ys[spn][0] - 0.25, y_p)
+    d.vline(M3, x_ib3, ys[spn][1] - 0.25, y_p)
+    pad3("PB", x_pb3, y_p, key="PB@sp")
+    pad3("IBIAS", x_ib3, y_p, key="IBIAS@sp")
+    # XSW, left of them: source strip up to the ring's top (VDD), drain to the VW@sw pad
+    x_sw, x_vs = snap(x_b - 5.245), snap(x_b - 3.445)
+    sww = Dev(top, cells["lin_sww"], x_sw, 3.5)
+    s0_, s1_ = sww.strips
+    d.rect(M1, s0_[0], s0_[3] - 0.05, s0_[2], Ytop - RW + 0.2)
+    d.via1(xc(s1_), 3.5)
+    d.hline(M2, xc(s1_), x_vs, 3.5, 0.32)
+    pad3("VW", x_vs, 3.5, x_vs, 3.5, key="VW@sw")
+    # CALB: up from the inverter's drain and left under XSPP's and XSW's gates
+    for dv in (spp, sww):
+        gp = dv.gates[0]
+        d.rect(M1, xc(gp) - 0.16, y_cb, xc(gp) + 0.16, gp[3])
+        d.via1(xc(gp), y_cb)
+    d.rect(M2, x_calb_v - 0.15, Yi - 1.2, x_calb_v + 0.15, y_cb + 0.16)
+    d.hline(M2, x_sw - 0.16, x_calb_v + 0.15, y_cb, 0.32)
     d.ring(xR, Ybot, tR, rT, "p")
 
     # ------------------------------------------------------------ rails
     X0, X1 = pairL, tR
     d.rect(M2, X0, Ytop - RW, X1, Ytop - RW + 2.0)
     d.rect(M2, X0, Ybot + RW - 2.0, X1, Ybot + RW)
-    for a, b in ((tL, tR), (pairL, pairR)):
-        d.v1row(a + 0.3, b - 0.3, Ytop - RW / 2)
+    d.v1row(tL + 0.3, tR - 0.3, Ytop - RW / 2)       # the tail's ring; the pair's is VW
     d.v1row(xr0, xr1, Ybot + RW / 2)
     d.label(M2, "VDD", (X0 + X1) / 2, Ytop - RW + 1.0)
     d.label(M2, "VSS", (X0 + X1) / 2, Ybot + RW - 1.0)

@@ -34,6 +34,10 @@ lin_gen sky130_fd_pr__nfet_01v8_lvt lin_ndum  350 w 11 l 4 nf 1 guard 0 topc 1 b
 lin_gen sky130_fd_pr__nfet_01v8     lin_sw    400 w 4 l 0.15 nf 1 guard 0 topc 1 botc 0
 lin_gen sky130_fd_pr__nfet_01v8     lin_invn  420 w 0.5 l 0.15 nf 1 guard 0 topc 1 botc 0
 lin_gen sky130_fd_pr__pfet_01v8     lin_invp  440 w 1 l 0.15 nf 1 guard 0 topc 1 botc 0
+# RPB's bridge (XSPN, XSPP) and the well's switch (XSW): gate contacts at the foot
+lin_gen sky130_fd_pr__nfet_01v8     lin_spn   460 w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
+lin_gen sky130_fd_pr__pfet_01v8     lin_spp   480 w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
+lin_gen sky130_fd_pr__pfet_01v8     lin_sww   500 w 2 l 0.15 nf 1 guard 0 topc 0 botc 1
 
 gds write $out
 quit -noprompt

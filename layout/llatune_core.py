@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """llatune_core, drawn: the buffer and its trim DAC (`make layout`).
 
-The core is five parts, each drawn by its own gdstk module from device cells that the kit's
+The core is six parts, each drawn by its own gdstk module from device cells that the kit's
 Magic generators make (the Tcl script beside each module):
-  lin   the input stage: the common-centroid pfet_01v8_lvt pair, the nfet_01v8_lvt mirror, the
-        tail and the bias diode, the CAL switches                     (layout/lin.py)
+  lin   the input stage: the common-centroid pfet_01v8_lvt pair in its own well (VW), the
+        nfet_01v8_lvt mirror, the tail and the bias diode, the CAL switches, RPB's bridge
+        XSPN/XSPP and the well's switch XSW                           (layout/lin.py)
   lout  the output stage: M6 with its replica M11 in the middle of its row and MD beside it, M7,
         Mz, M10/MF, the NULLEN switches                               (layout/lout.py)
   lrs   the trial reset: the phase switches RG6 and SX, the transconductor RA/RB with its tail
@@ -14,13 +15,15 @@ Magic generators make (the Tcl script beside each module):
         round it, and its switches                                    (layout/ltd.py)
   lcp   the passives: Cc, CFF and CPB as MIM columns (top plates on X, FB, PB), the
         interdigitated divider, RPB, over a p-tap grid on VSS          (layout/lcp.py)
+  lwf   the pair's well filter: RW from VDD to VW, the MOS capacitor CW from VW to VSS
+                                                                      (layout/lwf.py)
 This script runs the generators, places the parts and draws the wires between them:
 horizontal runs on met3 in the channels between the parts (the parts use met3 inside), vertical
 runs on met4 (no part but lcp's MIMs uses met4, so they may cross a part: ltd's come down over
 lout, lrs's over lout's output row), a via3 at every corner, and via stacks down to the parts'
 pads. Every port of the core is labelled on met4 in the top cell, and so are the inner nets that
-benches probe (TP, TN, PB, X, G11, XR). Writes build/layout/llatune_core.gds, then extracts it for simulation
-(layout/pex.py: build/layout/llatune_core_pex.spice).
+benches probe (TP, TN, PB, X, G11, XR, VW). Writes build/layout/llatune_core.gds, then extracts it
+for simulation (layout/pex.py: build/layout/llatune_core_pex.spice).
 """
 import os
 import subprocess
@@ -81,8 +84,10 @@ def parts():
     import lout
     import lrs
     import ltd
+    import lwf
     out = {}
     for name, mod, env in (("lin", lin, None), ("lout", lout, None), ("lrs", lrs, None),
+                           ("lwf", lwf, None),
                            ("ltd", ltd, {"LTD_DEVICES_GDS": str(OUT / "ltd" / "ltd_devices.gds")})):
         lib = magic(HERE / f"{name}_devices.tcl", OUT / name / f"{name}_devices.gds", env)
         for c in list(lib.cells):
@@ -211,9 +216,12 @@ def main():
     t.place("lrs", t.pad("lout", "PB")[3][2] + 2.0, t.pad("lout", "OUT")[3][1] + 1.35)
     assert t.box("lrs")[3] + 1.0 < t.box("ltd")[1] and t.box("lrs")[2] < t.box("ltd")[2]
     assert t.pad("ltd", "TP")[3][2] + 3.0 < t.pad("lout", "OUT")[3][0]
+    # the well filter right of lin and lout, under lrs and ltd
+    t.place("lwf", t.box("lout")[2] + 3.0, 0.0)
+    assert t.box("lwf")[3] + 3.0 < t.box("lrs")[1] and t.box("lwf")[2] < t.box("ltd")[2]
     # channel tracks (met3) between the input stage and the row above
-    y = dict(TN=49.0, TP=50.6, CAL=52.2, FB=53.8, IBIAS=55.4, PB=57.0, X=58.6, OUT=60.2, VSS=62.6,
-             G11=65.0, XR=66.6, NULLEN=68.2)
+    y = dict(VW=47.7, TN=49.0, TP=50.6, CAL=52.2, FB=53.8, IBIAS=55.4, PB=57.0, X=58.6, OUT=60.2,
+             VSS=62.6, G11=65.0, XR=66.6, NULLEN=68.2)
 
     def up(net, part, port, yt, w=W4):
         """A pad straight up or down on met4 to its channel track."""
@@ -229,6 +237,9 @@ def main():
     track("TN", [up("TN", "lin", "TN", y["TN"], 0.6), up("TN", "lout", "TN", y["TN"], 0.6),
                  up("TN", "ltd", "TN", y["TN"], 0.6), up("TN", "lrs", "TN", y["TN"], 0.6)], 0.6)
     track("TP", [up("TP", "lin", "TP", y["TP"], 0.6), up("TP", "ltd", "TP", y["TP"], 0.6)], 0.6)
+    # VW: the pair's ring, XSW's drain (lin) and the filter (lwf)
+    track("VW", [up("VW", "lin", "VW", y["VW"]), up("VW", "lin", "VW@sw", y["VW"]),
+                 up("VW", "lwf", "VW", y["VW"])], 0.6)
     # CAL: lin, and ltd through a met3 stub into the channel left of it
     x0 = up("CAL", "lin", "CAL", y["CAL"])
     _, yc = t.drop("CAL", "ltd", "CAL", to=M3)
@@ -255,17 +266,18 @@ def main():
     t.drop("SENSE", "lcp", "SENSE@mim", at=(xfv, yf))
     t.path("SENSE", [(xs, ys), (xs, yg + 1.6), (xfv, yg + 1.6), (xfv, yf)])
     t.label("SENSE", xfv, yf)
-    # IBIAS: lin; lcp's RPB end, out of the passives to the right, then down
+    # IBIAS: lin (the diode, and RPB's bridge); lcp's RPB end, out of the passives to the right,
+    # then down
     x0 = up("IBIAS", "lin", "IBIAS", y["IBIAS"])
     xi, yi = t.drop("IBIAS", "lcp", "IBIAS")
     xr = t.box("lcp")[2] + 5.0
     t.path("IBIAS", [(xi, yi), (xi, yg - 1.6), (xr, yg - 1.6), (xr, y["IBIAS"])])
     t.corner("IBIAS", xr, y["IBIAS"])
-    track("IBIAS", [x0, xr])
-    # PB: lin, RPB's other end, CPB's top plate, lout (straight down over its output row) and
-    # ltd (through a stub to its vertical)
+    track("IBIAS", [x0, xr, up("IBIAS", "lin", "IBIAS@sp", y["IBIAS"])])
+    # PB: lin (the tail, and RPB's bridge), RPB's other end, CPB's top plate, lout (straight
+    # down over its output row) and ltd (through a stub to its vertical)
     xs_pb = [up("PB", "lin", "PB", y["PB"]), up("PB", "lcp", "PB", y["PB"]),
-             up("PB", "lout", "PB", y["PB"])]
+             up("PB", "lout", "PB", y["PB"]), up("PB", "lin", "PB@sp", y["PB"])]
     _, xc, yc, _ = t.pad("lcp", "PB@mim")
     t.path("PB", [(xc, yc), (xc, y["PB"])])
     t.corner("PB", xc, y["PB"])
@@ -293,9 +305,10 @@ def main():
     t.path("OUT", [(xx, yx), (xxv, yx), (xxv, y["OUT"])])
     t.corner("OUT", xxv, y["OUT"])
     track("OUT", [x0, xxv, up("OUT", "lrs", "OUT", y["OUT"])])
-    # VSS: lout, ltd, the divider, lrs; down to lin's VSS rail at the left
+    # VSS: lout, ltd, the divider, lrs, lwf's ring; down to lin's VSS rail at the left
     xs_vss = [up("VSS", "lout", "VSS", y["VSS"], WP), up("VSS", "ltd", "VSS", y["VSS"], 0.6),
-              up("VSS", "lcp", "VSS", y["VSS"], WP), up("VSS", "lrs", "VSS", y["VSS"], 1.2)]
+              up("VSS", "lcp", "VSS", y["VSS"], WP), up("VSS", "lrs", "VSS", y["VSS"], 1.2),
+              up("VSS", "lwf", "VSS", y["VSS"], WP)]
     _, _, yr, rb = t.pad("lin", "VSS")
     xv = rb[0] + 3.0
     t.drop("VSS", "lin", "VSS", w=WP, at=(xv, yr))
@@ -317,6 +330,12 @@ def main():
     x, yp = t.drop("VDD", "lrs", "VDD", w=1.2)
     t.path("VDD", [(x, yp), (x, yr)], 1.2)
     t.drop("VDD", "lin", "VDD", w=1.2, at=(x, yr))
+    # and lwf's (RW's top end): from the rail's right end along it on met3, then up
+    xe = rb[2] - 2.0
+    t.drop("VDD", "lin", "VDD", to=M3, w=1.2, at=(xe, yr))
+    _, xw, yw, _ = t.pad("lwf", "VDD")
+    t.path("VDD", [(xe, yr), (xw, yr), (xw, yw)], 1.2)
+    t.drop("VDD", "lwf", "VDD", w=1.2)
     # PB into lrs: up lout's PB pad on met4, across on met3 to lrs's PB pad
     _, xl, yl, _ = t.pad("lout", "PB")
     _, xq, yq, _ = t.pad("lrs", "PB")
@@ -334,7 +353,7 @@ def main():
                           (f"TRIM{k}", "ltd") for k in range(6)):
         x, yy = t.drop(net, part, net)
         t.label(net, x, yy)
-    for net, part in (("TN", "lin"), ("TP", "lin"), ("CAL", "lin"), ("FB", "lin"),
+    for net, part in (("TN", "lin"), ("TP", "lin"), ("CAL", "lin"), ("FB", "lin"), ("VW", "lin"),
                       ("IBIAS", "lin"), ("PB", "lin"), ("X", "lout"), ("OUT", "lout"),
                       ("VSS", "lout"), ("VDD", "lout")):
         _, x, yy, _ = t.pad(part, net)

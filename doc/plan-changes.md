@@ -273,3 +273,33 @@ slow relaxation: the SAR trimmed on a VBT 90 mV high and the offset row read -1.
 at tt (*Design failures*). Now VBTU is within 1 mV of its level 23 to 25 us after VDD's ramp
 (the trim's first decision comes at about 25 us), and the offset row reads -0.099 to
 +0.135 mV at tt (cal bench, 20 seeds, schematic, RT at l 41.8).
+
+## 21. Supply rejection: the pair's own well and PB's filter (design review R41 to R44)
+
+The plan's fourth revision asks for the pair in a well of its own, at VDD's level at DC and held
+to VSS at AC by about 50 pF, its resistor small enough that the well has reached VDD's level by
+`done`. Built: XRW, 200 kOhm of res_high_po from VDD to VW, and XCW, an nfet_01v8 of 6400 um2
+from VW to VSS (about 50 pF in inversion, a quarter of the area a MIM would take), a corner near
+16 kHz. The resistor is not made small: a switch XSW from VDD to VW, on while CAL is high (from
+power-up, when the SAR holds CAL high in reset, to the end of the trim), sets the well's level
+before the trim and keeps it there through it; when CAL falls the resistor holds it. The cal
+bench prints the well's distance from VDD from `done` to the offset's window (project row
+`well_at_done`, at most 10 mV; 0.08 mV at tt on the schematic).
+
+The psrr bench showed a second path larger than the review's R43: the bias block's current moves
+about 20 %/V with VDD, and PB, filtered at about 2.8 MHz, passed it to every gate on PB. PB's
+resistor went from 9 kOhm to 200 kOhm (a corner near 25 kHz with the gates on PB), bridged by a
+transmission gate while CAL is high so that PB has settled when the trim starts. The bias block
+itself was left as it is: its supply sensitivity sets the trim step's change with VDD (7 to 12 %
+from 1.62 V to 1.98 V, section 20) and is the drawing issue's to revisit with the bias's
+layout, if a cascoded bias finds room at 1.62 V.
+
+What is left at 1 MHz and above is I7: at ss, code 1023 it has 0.32 V across it, its output
+conductance over M6's gm is about -41 dB, and its gate-drain capacitance (its gate follows VDD)
+sets the peak near 10 MHz. A cascode on I7 has no room there; a longer I7 trades the 1 MHz
+figure against the peak (*Design failures*). The rows `psrr` and `psrr_peak` hold with the
+margins the README gives.
+
+The noise route of the plan's noise section (more first-stage current) was tried on the schematic
+and not adopted: the best attempt read 52.9 nV/rtHz at tt against 57.0, for 30 uA of the supply
+row's margin and a new trim unit, Cc and input-stage drawing (*Design failures*).
