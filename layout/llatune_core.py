@@ -17,6 +17,7 @@ Magic generators make (the Tcl script beside each module):
         interdigitated divider, RPB, over a p-tap grid on VSS          (layout/lcp.py)
   lwf   the pair's well filter: RW from VDD to VW, the MOS capacitor CW from VW to VSS
                                                                       (layout/lwf.py)
+  lpb   PB's MOS capacitor CPC, PB to VDD                             (layout/lpb.py)
 This script runs the generators, places the parts and draws the wires between them:
 horizontal runs on met3 in the channels between the parts (the parts use met3 inside), vertical
 runs on met4 (no part but lcp's MIMs uses met4, so they may cross a part: ltd's come down over
@@ -82,12 +83,13 @@ def parts():
     import lcp
     import lin
     import lout
+    import lpb
     import lrs
     import ltd
     import lwf
     out = {}
     for name, mod, env in (("lin", lin, None), ("lout", lout, None), ("lrs", lrs, None),
-                           ("lwf", lwf, None),
+                           ("lwf", lwf, None), ("lpb", lpb, None),
                            ("ltd", ltd, {"LTD_DEVICES_GDS": str(OUT / "ltd" / "ltd_devices.gds")})):
         lib = magic(HERE / f"{name}_devices.tcl", OUT / name / f"{name}_devices.gds", env)
         for c in list(lib.cells):
@@ -202,15 +204,16 @@ def main():
     # ---- floorplan: the input stage along the bottom; above a channel, the passives and the
     # output stage side by side, and the trim DAC over the output stage. lout leaves met4 free:
     # ltd's wires come down over it on met4, between lout's foot pads and its OUT pad: TN, TP
-    # and VSS straight down from ltd's pad staircase, PB, VDD and CAL from verticals 9, 6 and
-    # 3 um left of it; VREFH from one 12 um left of it, which turns over lout to lrs
+    # and VSS straight down from ltd's pad staircase, CAL, VDD, PB and VDD again from verticals
+    # 12, 9, 6 and 3 um left of it (PB between the two VDDs); VREFH from one 15 um left of it,
+    # which turns over lout to lrs
     t.place("lin", 0.0, 0.0)
-    yrow = 70.0
+    yrow = 73.2
     t.place("lcp", 0.0, yrow)
     t.place("lout", 135.0, yrow)
     x_ltd = t.pad("lout", "VSS")[3][2] + 13.0
     t.place("ltd", x_ltd, t.box("lout")[3] + 5.0)
-    x_vref, x_pb, x_vdd, x_cal = x_ltd - 12.0, x_ltd - 9.0, x_ltd - 6.0, x_ltd - 3.0
+    x_vref, x_cal, x_vdd2, x_pb, x_vdd = (x_ltd - d for d in (15.0, 12.0, 9.0, 6.0, 3.0))
     # the trial reset right of lout's PMOS block, 2.35 um over its output row's p-tap ring (lout's
     # OUT pad sits 1 um over it)
     t.place("lrs", t.pad("lout", "PB")[3][2] + 2.0, t.pad("lout", "OUT")[3][1] + 1.35)
@@ -219,9 +222,15 @@ def main():
     # the well filter right of lin and lout, under lrs and ltd
     t.place("lwf", t.box("lout")[2] + 3.0, 0.0)
     assert t.box("lwf")[3] + 3.0 < t.box("lrs")[1] and t.box("lwf")[2] < t.box("ltd")[2]
-    # channel tracks (met3) between the input stage and the row above
-    y = dict(VW=47.7, TN=49.0, TP=50.6, CAL=52.2, FB=53.8, IBIAS=55.4, PB=57.0, X=58.6, OUT=60.2,
-             VSS=62.6, G11=65.0, XR=66.6, NULLEN=68.2)
+    # PB's capacitor over the passives, left of ltd's verticals, its top 9 um under ltd's (lpb's
+    # origin is its lower left corner)
+    (_, _), (wpb, hpb) = drawn["lpb"][0].bounding_box()
+    t.place("lpb", x_vref - 2.0 - wpb, t.box("ltd")[3] - 9.0 - hpb)
+    assert t.box("lcp")[3] + 3.0 < t.box("lpb")[1]
+    # channel tracks (met3) between the input stage and the row above; PB's between two VDD
+    # tracks (VDDa, VDDb), away from X and OUT
+    y = dict(VW=47.7, TN=49.0, TP=50.6, CAL=52.2, FB=53.8, IBIAS=55.4, VDDa=57.0, PB=58.6,
+             VDDb=60.2, X=61.8, OUT=63.4, VSS=65.8, G11=68.2, XR=69.8, NULLEN=71.4)
 
     def up(net, part, port, yt, w=W4):
         """A pad straight up or down on met4 to its channel track."""
@@ -285,6 +294,9 @@ def main():
     _, yy = t.drop("PB", "ltd", "PB", to=M3)
     t.path("PB", [(t.pad("ltd", "PB")[1], yy), (x_pb, yy), (x_pb, y["PB"])])
     t.corner("PB", x_pb, y["PB"])
+    # CPC's gate (lpb): PB's vertical on up over ltd's stub, across on met3
+    _, xk, yk, _ = t.pad("lpb", "PB")
+    t.path("PB", [(x_pb, yy), (x_pb, yk), (xk, yk)])
     xs_pb.append(x_pb)
     track("PB", xs_pb)
     # X: lout, lrs and Cc's top plate (met4, down from 9 um right of its centre)
@@ -315,27 +327,45 @@ def main():
     t.path("VSS", [(xv, yr), (xv, y["VSS"])], WP)
     t.corner("VSS", xv, y["VSS"], WP)
     track("VSS", xs_vss + [xv], WP)
-    # VDD: lout, ltd (through a stub), CPB's bottom plate and lrs, each down onto lin's VDD rail
+    # VDD: lout, ltd (through a stub, down on both sides of PB's vertical), CPB's bottom plate
+    # and lrs, each down onto lin's VDD rail; across the channel tracks VDDa and VDDb on both
+    # sides of PB's, over PB's length, tied to each of them
     _, _, yr, rb = t.pad("lin", "VDD")
+    xs_vdd = []
     x, yp = t.drop("VDD", "lout", "VDD", w=1.2)
     t.path("VDD", [(x, yp), (x, yr)], 1.2)
     t.drop("VDD", "lin", "VDD", w=1.2, at=(x, yr))
+    xs_vdd.append(x)
     _, yv = t.drop("VDD", "ltd", "VDD", to=M3, w=0.6)
-    t.path("VDD", [(t.pad("ltd", "VDD")[1], yv), (x_vdd, yv), (x_vdd, yr)], 1.2)
-    t.drop("VDD", "lin", "VDD", w=1.2, at=(x_vdd, yr))
+    t.path("VDD", [(t.pad("ltd", "VDD")[1], yv), (x_vdd2, yv), (x_vdd2, yr)], 1.2)
+    t.path("VDD", [(x_vdd, yv), (x_vdd, yr)], 1.2)
+    t.corner("VDD", x_vdd, yv, 1.2)
+    for x in (x_vdd, x_vdd2):
+        t.drop("VDD", "lin", "VDD", w=1.2, at=(x, yr))
+        xs_vdd.append(x)
     _, xm, ym, _ = t.pad("lcp", "VDD@mim")
     t.drop("VDD", "lcp", "VDD@mim", w=1.2)
     t.path("VDD", [(xm, ym), (xm, yr)], 1.2)
     t.drop("VDD", "lin", "VDD", w=1.2, at=(xm, yr))
+    xs_vdd.append(xm)
     x, yp = t.drop("VDD", "lrs", "VDD", w=1.2)
     t.path("VDD", [(x, yp), (x, yr)], 1.2)
     t.drop("VDD", "lin", "VDD", w=1.2, at=(x, yr))
+    xs_vdd.append(x)
+    for k in ("VDDa", "VDDb"):
+        t.hrun("VDD", y[k], min(xs_pb) - 1.0, max(xs_pb) + 1.0)
+        for x in xs_vdd:
+            if min(xs_pb) - 1.0 <= x <= max(xs_pb) + 1.0:
+                t.corner("VDD", x, y[k], 1.2)
     # and lwf's (RW's top end): from the rail's right end along it on met3, then up
     xe = rb[2] - 2.0
     t.drop("VDD", "lin", "VDD", to=M3, w=1.2, at=(xe, yr))
     _, xw, yw, _ = t.pad("lwf", "VDD")
     t.path("VDD", [(xe, yr), (xw, yr), (xw, yw)], 1.2)
     t.drop("VDD", "lwf", "VDD", w=1.2)
+    # and lpb's (CPC's ring): the vertical left of PB's on up from ltd's stub, across on met3
+    _, xk, yk, _ = t.pad("lpb", "VDD")
+    t.path("VDD", [(x_vdd2, yv), (x_vdd2, yk), (xk, yk)], 1.2)
     # PB into lrs: up lout's PB pad on met4, across on met3 to lrs's PB pad
     _, xl, yl, _ = t.pad("lout", "PB")
     _, xq, yq, _ = t.pad("lrs", "PB")

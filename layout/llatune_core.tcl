@@ -20,9 +20,9 @@ magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 lcp_cpb w 30 l 30
 # layout/lcp.py draws p-tap strips between the bars and a ring round them all
 box 600 0 600 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 lcp_rdiv l 55 guard 0
-# RPB: res_high_po w = 0.35, l = 110 as a 5-fold snake (one end at the top, one at the foot);
-# 5 x 22.73 um of poly less what the 4 bends lose reads l = 110 in Magic's extraction
+# RPB: res_high_po w = 0.35, l = 55 as a 5-fold snake (one end at the top, one at the foot);
+# 5 x 11.73 um of poly less what the 4 bends lose reads l = 55 in Magic's extraction
 box 700 0 700 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 lcp_rpb l 22.73 nx 5 snake 1 guard 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 lcp_rpb l 11.73 nx 5 snake 1 guard 0
 gds write $out
 quit -noprompt
