@@ -9,7 +9,7 @@
 #   make loop CORNER=ss TEMP=-40 [CODE=512]   the loop-gain bench at one corner
 #   make cal SEED=7 [CORNER=tt] [CODE=512]    the start-up trim transient with mismatch: draw SEED
 #                        (signoff sim runs two samples of a draw at least), and the nominal run
-#   make op|step|noise CORNER=tt [CODE=N]     one bench at one corner, at its rows' codes or at CODE
+#   make op|step|noise|psrr CORNER=tt [CODE=N] one bench at one corner, at its rows' codes or at CODE
 #   make trim|startup|ladder|comparator|drift|trial CORNER=tt   one bench at one corner (they take no code)
 #   make layout          the core drawn (layout/llatune_core.py): build/layout/llatune_core.gds and its
 #                        extraction build/layout/llatune_core_pex.spice, the extraction's capacitance
@@ -112,7 +112,7 @@ SIMFLAGS = --corner $(CORNER) $(if $(TEMPC),--at temp=$(TEMPC)) $(if $(IS_SCH),-
 # the run folder's name after BENCH_CORNER; $(1) is the code, or nothing
 RUNTAG   = $(if $(TEMPC),_T$(TEMPC))$(if $(1),_C$(1))$(if $(IS_SCH),_sch)
 
-.PHONY: all venv tables netlist cosim layout layout-png core logic pytest test signoff loop cal trim noise step startup ladder comparator op drift model flow crossings offset-draws datasheet clean
+.PHONY: all venv tables netlist cosim layout layout-png core logic pytest test signoff loop cal trim noise step startup ladder comparator op psrr drift model flow crossings offset-draws datasheet clean
 
 all: venv cosim $(GDS)
 	status=0; signoff run $(CONFIG) || status=$$?; \
@@ -186,7 +186,7 @@ cal: venv cosim $(CORE)
 	signoff sim $(CONFIG) cal $(SIMFLAGS) --at code=$(or $(CODE),512) --seed $(SEED) --samples 2 \
 	    --out build/make/cal_$(CORNER)$(call RUNTAG,$(or $(CODE),512))_S$(SEED)
 
-op step noise: venv cosim $(CORE)
+op step noise psrr: venv cosim $(CORE)
 	signoff sim $(CONFIG) $@ $(SIMFLAGS) $(if $(CODE),--at code=$(CODE)) \
 	    --out build/make/$@_$(CORNER)$(call RUNTAG,$(CODE))
 

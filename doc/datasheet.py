@@ -81,7 +81,19 @@ DEPARTURES = [
                 "broke another row; the divider's 2 x 25 kOhm, which the open-loop gain at ff, "
                 "85 C, 1.62 V needs, adds to it.",
         "refs": [("failures.md", "Spot noise at 100 kHz over 50 nV/rtHz at ss (stretch row)"),
+                 ("failures.md", "noise_100k: three attempts, not adopted"),
                  ("plan-changes.md", "4. The divider at 2 x 25 kOhm")],
+    },
+    {
+        "title": "Supply rejection short of the project's rows at ss and at code 1023",
+        "row": "psrr",
+        "text": "A VCO's tuning line takes supply ripple as it takes noise; the project asks VDD "
+                "to OUT at most -40 dB from 10 kHz to 1 MHz and -30 dB at any frequency to 10 MHz. "
+                "The pair's own well and PB's filter take the paths through the well and the bias; "
+                "what is left is I7, whose output conductance and gate-drain capacitance reach OUT "
+                "where I7 has least room (ss, 1.62 V, code 1023), and a cascode has no room there.",
+        "refs": [("failures.md", "What is left at ss, code 1023, is I7 itself"),
+                 ("plan-changes.md", "21. Supply rejection: the pair's own well and PB's filter (design review R41 to R44)")],
     },
     {
         "title": "A reset rule for rst_n",

@@ -10,8 +10,9 @@ record* (R1 to R7 on the plan of record; R8 to R13, section *Review of the first
 R26, section *Review of the drawn core, the model and the datasheet*; R27 to R31, section *Review
 of the third revision of the plan*), the findings of the later sections that the trial and trim
 weight issues took (R32 to R35, section *Review of the whole-range landing*; R36, R37 and R40,
-section *Review of the fourth revision of the plan*; R38, R39 and R41 to R44 go with the issues
-that follow and are not in this table yet), the smaller points of those sections, and the two cases of
+section *Review of the fourth revision of the plan*), those that the supply rejection and noise
+issue took (R38, R39 and R41, section *Review of the fourth revision of the plan*; R42 to R44,
+section *Review of the supply-rejection change*), the smaller points of those sections, and the two cases of
 the second review of the plan, whose text follows the tables. For each: its severity, the fix
 made or why there is none yet, what covers it, and its latest figure with the run that made it.
 
@@ -27,14 +28,17 @@ Runs named in the tables:
   19 min 10 s; its rows at the crossings of supply and temperature run within it, and
   ``make crossings`` (*llatune at crossed corners*) adds six crossed corners.
 - *design runs*: runs on the schematic while designing, named in *Design failures*.
+- ``signoff sim`` *of 402f0d2*: nominal ``signoff sim signoff/llatune.toml BENCH --corner C``
+  runs (psrr, step, noise, loop; cal with two seeds) of commit 402f0d2 on its drawn core,
+  2026-12-26.
 - *the review's run*: the run or calculation the design review gives in its finding, with the
   command where it names one. For a finding still open, that figure is the latest one: no run of
   the project has closed it yet.
 
 Status: *closed* when the fix is made and what covers it is met in the run named; *open*
-otherwise. Open findings belong to an issue: *the trim weight issue* (the current one), *the
-fine-range and model issue* (now the issues of the supply rejection and noise, of the fine range,
-and of the model and datasheet, in that order), *the drawing issue*, or *the power-down work*.
+otherwise. Open findings belong to an issue: *the supply rejection and noise issue* (the current
+one), *the fine-range and model issue* (now the issues of the fine range and of the model and
+datasheet, in that order), *the drawing issue*, or *the power-down work*.
 
 Findings
 --------
@@ -424,6 +428,57 @@ Findings
      - row ``supply_current`` (tt)
      - 447.4 uA at code 341, the worst of the five codes (CI run of f261cea)
      - closed
+   * - R38. A smaller divider costs the open-loop gain (budget, R1, R14)
+     - major: the noise route
+     - None needed: R1 + R2 stays at 2 x 25 kOhm; the noise route it closes is recorded in
+       *Design failures* (section *Supply rejection and noise*).
+     - row ``open_loop_gain`` (>= 74 dB at every crossing); the noise bench's shares
+     - the divider 26 to 28 % of the noise power over the band, 32 % at 100 kHz (noise bench,
+       drawn core, ``signoff sim`` of 402f0d2)
+     - closed
+   * - R39. A smaller ladder unit doubles the error of the 5 Ohm references (budget, R4)
+     - major: the noise route
+     - None needed: the ladder's unit stays at 10 kOhm.
+     - rows ``ladder_dnl``, ``dnl``, ``inl``; the noise bench's shares
+     - the ladder 24 to 25 % of the noise power (the same runs)
+     - closed
+   * - R41. The input pair's n-well on VDD carries supply ripple to OUT (supply rejection)
+     - major: supply rejection, a VCO's tuning line
+     - Made: the pair in a well of its own (VW), 200 kOhm from VDD and an nfet_01v8 of 6400 um2 to
+       VSS (about 50 pF), tied to VDD by a switch while CAL is high (*Changes to the plan of
+       record*, section 21); the ``psrr`` bench on the whole chain with the bias block.
+     - bench ``psrr`` (codes 0, 512, 1023, every corner), project rows ``psrr`` and
+       ``psrr_peak``; ``make crossings``
+     - VDD to OUT at tt, code 512: -56.5 dB at 100 kHz, -40.7 dB at 1 MHz, peak -29.7 dB (was
+       -38.6, -15.9 and -8.1); with the well held at AC, -41.3 dB at 1 MHz: the well's path is
+       under the rest (drawn core, ``signoff sim`` of 402f0d2)
+     - closed for the well's path; the rows are R42's
+   * - R42. The filtered well misses both psrr rows (budget)
+     - major: rows ``psrr`` and ``psrr_peak``
+     - Made in part: PB's filter (R43); the rest is I7's path, which a cascode has no room to cut
+       at 1.62 V with OUT at 1.3 V. Attempts in *Design failures*.
+     - project rows ``psrr`` (<= -40 dB, 10 kHz to 1 MHz) and ``psrr_peak`` (<= -30 dB)
+     - worst -36.2 dB and -25.3 dB at ss, code 1023; ``psrr`` met at tt (codes 0, 512), ss
+       (code 0) and ff, ``psrr_peak`` at tt (code 0) and ff (codes 0, 512) (the same runs)
+     - open: both rows in ``signoff/pending`` with these figures
+   * - R43. A second path through PB carries the supply above about 300 kHz (budget)
+     - major: supply rejection
+     - Made: the bias block's current moves about 20 %/V with VDD; PB's filter went from 9 kOhm to
+       50 kOhm with 27 pF more from PB to VDD (CPC), bridged while CAL is high, and PB is drawn
+       between VDD wires (its wiring and cell capacitance to other nets had cost 8 dB).
+     - the ``psrr`` bench's variants (well held; well and PB held) print each path's share;
+       row ``settling`` (a longer filter failed it at ss)
+     - at tt, code 512, 1 MHz: -40.7 dB as built, -46.9 dB with PB held too; settling 1290 ns at
+       ss (the same runs)
+     - closed for the filter; I7's own path is R42's
+   * - R44. The filtered well costs 4 to 5 degrees of phase margin (binding row)
+     - major: ``phase_margin``
+     - Made: the well's capacitor is about 50 pF to VSS, an AC ground across the loop's band.
+     - rows ``phase_margin`` (ff, code 1023 among them) and ``core_phase_margin``; project row
+       ``well_at_done`` (the well within 10 mV of VDD from ``done``, cal bench)
+     - phase margin 57.66 deg at ff, code 1023 (was 58.55); the well 0.26 mV under VDD at done
+       (ss, 2 seeds) (the same runs)
+     - closed
    * - Second review, case 1. A trim that starts before the bias runs
      - major: the offset row
      - Made: the rule for ``rst_n`` (low until at least 20 us after VDD reaches 1.62 V with the
@@ -460,9 +515,11 @@ Smaller points
      - Made: the budget's targets set at 48 nV/rtHz and 50 uVrms.
      - rows ``noise`` (<= 80 uVrms) and ``noise_100k`` (stretch, <= 50 nV/rtHz), every corner at
        85 C
-     - 51.25 uVrms and 53.73 nV/rtHz at ss, over both budget targets; the noise row met (CI run
-       of e2e686b)
-     - open: the stretch row is missed (R8)
+     - 53.64 uVrms and 60.31 nV/rtHz at ss, over both budget targets; the noise row met; the
+       shares at 100 kHz (ss): divider 32.6 %, mirror 30.7 %, ladder 25.2 %, pair and tail 11.0 %
+       (``signoff sim`` of 402f0d2)
+     - open: the stretch row is missed (R8); three further attempts through the first stage's
+       current and the mirror's inversion, none under 52.9 nV/rtHz at tt (*Design failures*)
    * - The offset row is 60 start-up transients: one run held to 3 CPU-minutes (plan of record)
      - minor: run time
      - Made: one cal run timed on the drawn core's merged extraction.
@@ -483,7 +540,7 @@ Smaller points
      - minor: documents
      - Made: the review table of the first landing merged here and its file removed.
      - this file
-     - one table, R1 to R37, R40 and both cases
+     - one table, R1 to R44 and both cases
      - closed
    * - The datasheet's header names a build folder of another machine (drawn core)
      - minor: documents

@@ -218,8 +218,6 @@ def core_deck(header, netlist, p):
 .include {ROOT}/benches/varactor_bank.spice
 .param vdd={p['vdd']}
 .nodeset v(out)=0.8 v(fb)=0.4 {core_nodesets('xdut')}
-* 1 fS from every node: the extraction's junctions otherwise send each INP point to gmin stepping
-.options rshunt=1e15
 Vdd vdd 0 {p['vdd']}
 Vinp inp 0 dc 0.4 ac 1
 Vrh vrh 0 {p['vrefh']}

@@ -85,8 +85,9 @@ The table is written by `doc/results.py` from the runs' `build/signoff/llatune/s
 project's own rows follow (open-loop gain, trim range, step and linearity, ladder DNL, comparator,
 bias start-up, logic and its reset test, headroom, M6's current, trim timing, the levels of X and
 G11 in trim, the model's calibration record, the flow's DRC and slacks, the drift after trim),
-then the drawn core's locked row. `signoff/pending` holds no row: it names the four blocks whose
-drawings (and locked limits) come with the drawing issue. The stretch row missed (noise_100k)
+then the drawn core's locked row. `signoff/pending` names the four blocks whose drawings (and
+locked limits) come with the drawing issue, and the two supply-rejection rows that are missed
+(`psrr`, `psrr_peak`), with their figures. The stretch row missed (noise_100k)
 gates nothing; its cause is in the datasheet's departures and in `doc/failures.md`. The trim
 bench runs the core with the bias block making IBIAS (design review R33); the trim unit's current
 follows the pair's gm1 (VREFH over RT, a resistor of RS's kind, with 19 % from a copy of PB:
@@ -112,6 +113,30 @@ plan's quarter step). `make crossings` runs each block's shortest bench, the tri
 them, at six crossed corners (`doc/crossings.md`, commit 4fe5de7: 231 of 231 figures met). With
 mismatch the trim step nearly reaches its limit at the lowest supply: 0.2997 mV at ff, 85 C,
 1.62 V over seeds 1 to 40 (`doc/failures.md`).
+
+Supply rejection and noise (the supply rejection and noise issue; `doc/plan-changes.md` section
+21). The input pair sits in an n-well of its own, VW: 200 kOhm from VDD and about 50 pF of MOS
+capacitor to VSS, tied to VDD by a switch while CAL is high, so it is at VDD's level from before
+the trim (row `well_at_done`). PB, the gate of every pfet source, is filtered towards VDD (50 kOhm
+and 27 pF, bridged while CAL is high), since the bias block's current moves about 20 %/V with
+VDD. The bench `psrr` drives VDD with AC through the whole chain (bias block making IBIAS, loop
+closed, 10 pF and the varactor bank) at codes 0, 512 and 1023, and prints the gain at 10 kHz, 100
+kHz and 1 MHz, the worst from 10 kHz to 1 MHz, the peak to 10 MHz, and the same with the well and
+then PB held at AC (each path's share). On the drawn core VDD reaches OUT at -56.5 dB at 100 kHz
+and -40.7 dB at 1 MHz at tt, code 512 (design review R41 measured -38.6 and -15.9 dB, peak -8.1
+dB, before). The row `psrr` (-40 dB) is met at tt and ss, code 0, at tt, code 512, and at ff;
+`psrr_peak` (-30 dB) at tt, code 0 and at ff, codes 0 and 512; the rest miss, worst -36.2 dB and
+-25.3 dB at ss, code 1023, where I7 has 0.32 V across it: its output
+conductance and gate-drain capacitance into OUT are what is left, and a cascode has no room there
+(`signoff/pending`, `doc/failures.md`). The phase margin lost 0.9 deg to the well (57.66 deg at
+ff, code 1023). The noise bench prints each block's share of the output noise over the band and
+at 100 kHz (`share_<block>_pct`, `share100k_<block>_pct`); at ss, 85 C, 100 kHz: divider 32.6 %,
+mirror 30.7 %, ladder 25.2 %, pair and tail 11.0 %, trim DAC 0.4 %, the well's and PB's filters
+under 0.1 %. The ladder and the divider, held by design review R38 and R39, leave 43 nV/rtHz at
+tt by themselves; three attempts through the first stage's current and the mirror's inversion
+read at best 52.9 nV/rtHz at tt (from 57.0) and were not adopted, so `noise_100k` stays missed
+(`doc/failures.md`). These figures are from `signoff sim` runs of commit 402f0d2 on the drawn
+core; the table above is the CI run's.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from the same runs by
 `doc/datasheet.py` (`make datasheet`, after `make`): pins, rules of use, modes, every row at every
@@ -211,12 +236,12 @@ make loop CORNER=ss TEMP=-40   # loop gain by double injection, one corner; CODE
                                # default; anything else is refused); SCHEMATIC=1 for the
                                # schematic core; runs in build/make/loop_ss_T-40_C512
 make cal SEED=7                # start-up trim transient with mismatch (draw 7: two samples)
-make op|step|noise CORNER=tt [CODE=N]
+make op|step|noise|psrr CORNER=tt [CODE=N]
 make trim|startup|ladder|comparator|drift|trial CORNER=tt
 make layout                    # the core drawn (build/layout/llatune_core.gds and its extraction),
                                # the extraction's capacitance against Magic's flat extraction, then
                                # signoff's DRC and LVS of it: Magic's DRC count, netgen's verdict
-make crossings                 # op, cm, trim, loop, startup, comparator, step, cal and trial at six
+make crossings                 # op, cm, trim, loop, startup, comparator, step, cal, trial and psrr at six
                                # crossed corners (signoff/crossings.toml), nominal: doc/crossings.md
 make offset-draws              # the cal bench on three further draws of mismatch (seeds 101, 202,
                                # 303), 20 samples each, every corner: doc/offset_draws.md

@@ -288,8 +288,14 @@ bench prints the well's distance from VDD from `done` to the offset's window (pr
 
 The psrr bench showed a second path larger than the review's R43: the bias block's current moves
 about 20 %/V with VDD, and PB, filtered at about 2.8 MHz, passed it to every gate on PB. PB's
-resistor went from 9 kOhm to 200 kOhm (a corner near 25 kHz with the gates on PB), bridged by a
-transmission gate while CAL is high so that PB has settled when the trim starts. The bias block
+resistor went from 9 kOhm to 50 kOhm and a 27 pF MOS capacitor CPC joined PB to VDD (a corner
+near 60 kHz with the gates on PB), bridged by a transmission gate while CAL is high so that PB has
+settled when the trim starts. A longer time constant is not free: at 200 kOhm OUT's 256-code step
+kicks PB through I7's gate-drain capacitance and the kick's slow return failed the settling row
+at ss (1799 ns); CPC is there because the drawn PB has about 0.3 pF to nets other than VDD (most
+of it inside the kit's M7 cells, 118 fF from I7's gates to its drains), which divides PB's
+ripple against VDD: without CPC the drawn core read -37.4 dB at 1 MHz (tt, code 512), with it
+-40.7 dB. The bias block
 itself was left as it is: its supply sensitivity sets the trim step's change with VDD (7 to 12 %
 from 1.62 V to 1.98 V, section 20) and is the drawing issue's to revisit with the bias's
 layout, if a cascoded bias finds room at 1.62 V.
@@ -297,8 +303,9 @@ layout, if a cascoded bias finds room at 1.62 V.
 What is left at 1 MHz and above is I7: at ss, code 1023 it has 0.32 V across it, its output
 conductance over M6's gm is about -41 dB, and its gate-drain capacitance (its gate follows VDD)
 sets the peak near 10 MHz. A cascode on I7 has no room there; a longer I7 trades the 1 MHz
-figure against the peak (*Design failures*). The rows `psrr` and `psrr_peak` hold with the
-margins the README gives.
+figure against the peak (*Design failures*). On the drawn core the row `psrr` holds at tt (codes 0
+and 512), at ss (code 0) and at ff, and `psrr_peak` at tt (code 0) and ff (codes 0 and 512); the
+rest are open in `signoff/pending` with their best figures.
 
 The noise route of the plan's noise section (more first-stage current) was tried on the schematic
 and not adopted: the best attempt read 52.9 nV/rtHz at tt against 57.0, for 30 uA of the supply
