@@ -605,7 +605,7 @@ def plot_step(run_dir, out):
 
 
 CAL_NAMES = ["out", "inp", "fb", "x", "g11", "ivdd", "ivrh", "done", "nullen", "cal", "cmpclk",
-             "tr5", "tr4", "tr3", "tr2", "tr1", "tr0", "rstn", "vdd"]
+             "tr5", "tr4", "tr3", "tr2", "tr1", "tr0", "rstn", "vdd", "vw"]
 
 
 def plot_trim(run_dir, out):

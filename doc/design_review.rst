@@ -30,7 +30,10 @@ Runs named in the tables:
 - *design runs*: runs on the schematic while designing, named in *Design failures*.
 - ``signoff sim`` *of 402f0d2*: nominal ``signoff sim signoff/llatune.toml BENCH --corner C``
   runs (psrr, step, noise, loop; cal with two seeds) of commit 402f0d2 on its drawn core,
-  2026-12-26.
+  2026-12-26; the CI run of 14a6681 (the same circuits and drawing) gave the same psrr, noise,
+  step and loop figures.
+- *CI run of 14a6681*: ``.ci/run`` on a clean clone of commit 14a6681 (the supply rejection and
+  noise issue) with an empty HOME, ended 2026-12-26 19:04 UTC (59 min 45 s).
 - *the review's run*: the run or calculation the design review gives in its finding, with the
   command where it names one. For a finding still open, that figure is the latest one: no run of
   the project has closed it yet.
@@ -476,8 +479,8 @@ Findings
      - Made: the well's capacitor is about 50 pF to VSS, an AC ground across the loop's band.
      - rows ``phase_margin`` (ff, code 1023 among them) and ``core_phase_margin``; project row
        ``well_at_done`` (the well within 10 mV of VDD from ``done``, cal bench)
-     - phase margin 57.66 deg at ff, code 1023 (was 58.55); the well 0.26 mV under VDD at done
-       (ss, 2 seeds) (the same runs)
+     - phase margin 57.66 deg at ff, code 1023 (was 58.55); the well at most 0.37 mV under VDD
+       from done (ss, 20 seeds) (CI run of 14a6681)
      - closed
    * - Second review, case 1. A trim that starts before the bias runs
      - major: the offset row

@@ -26,29 +26,29 @@ noise is the main figure.
 ## Results
 
 <!-- results: begin -->
-Figures of the signoff runs of .ci/run on a clean clone of commit 4fe5de7, ended 2026-12-26 13:58 UTC (`signoff run signoff/llatune.toml` and `signoff run signoff/llatune_core.toml`); at each corner the worst value and, in brackets, how many were judged; the netlist column as signoff wrote it. Each corner's column names its supply and temperature (and res_high_po and MIM where they are not typical) as the locked limits file sets them; a row run at another condition names it beside the row.
+Figures of the signoff runs of .ci/run on a clean clone of commit 14a6681, ended 2026-12-26 19:04 UTC (`signoff run signoff/llatune.toml` and `signoff run signoff/llatune_core.toml`); at each corner the worst value and, in brackets, how many were judged; the netlist column as signoff wrote it. Each corner's column names its supply and temperature (and res_high_po and MIM where they are not typical) as the locked limits file sets them; a row run at another condition names it beside the row.
 
 | row | limit | tt: 1.8 V, 27 C | ss: 1.62 V, -40 C, res and cap high | ff: 1.98 V, 85 C, res and cap low | status | netlist |
 |---|---|---|---|---|---|---|
-| phase_margin | >= 55 deg | 63.28 (3) | 66.32 (3) | 58.55 (3) | met | schematic |
-| offset | -0.4 to 0.4 mV | 0.1481 (20) | 0.1643 (20) | 0.1457 (20) | met | schematic |
-| noise (at 85 C) | <= 80 uVrms | 53.25 (1) | 54.31 (1) | 51.51 (1) | met | schematic |
-| settling | <= 1500 ns | 974.5 (3) | 1244 (3) | 736.7 (3) | met | schematic |
-| dnl | <= 1 LSB | 0.3175 (50) | 0.3257 (50) | 0.3314 (50) | met | schematic |
-| supply_current | <= 500 uA | 453 (5) | — | — | met | schematic |
-| model_dc | <= 0.5 LSB | 0.0072 (1) | 0.054 (1) | 0.0062 (1) | met | schematic |
-| inl | <= 1 LSB | 0.4996 (50) | 0.4332 (50) | 0.581 (50) | met (stretch) | schematic |
-| noise_100k (at 85 C) | <= 50 nV/rtHz | 57.01 (1) | 60.33 (1) | 53.35 (1) | missed (stretch) | schematic |
+| phase_margin | >= 55 deg | 62.35 (3) | 65.48 (3) | 57.66 (3) | met | schematic |
+| offset | -0.4 to 0.4 mV | 0.1426 (20) | 0.1296 (20) | 0.1638 (20) | met | schematic |
+| noise (at 85 C) | <= 80 uVrms | 52.73 (1) | 53.64 (1) | 51.14 (1) | met | schematic |
+| settling | <= 1500 ns | 990.8 (3) | 1290 (3) | 749 (3) | met | schematic |
+| dnl | <= 1 LSB | 0.3175 (50) | 0.3259 (50) | 0.3314 (50) | met | schematic |
+| supply_current | <= 500 uA | 455.8 (5) | — | — | met | schematic |
+| model_dc | <= 0.5 LSB | 0.0072 (1) | 0.005 (1) | 0.0062 (1) | met | schematic |
+| inl | <= 1 LSB | 0.4995 (50) | 0.4314 (50) | 0.5798 (50) | met (stretch) | schematic |
+| noise_100k (at 85 C) | <= 50 nV/rtHz | 57 (1) | 60.31 (1) | 53.35 (1) | missed (stretch) | schematic |
 | open_loop_gain (at -40 and 85 C; at 1.62 and 1.98 V) | >= 74 dB | 75.31 (4) | 75.14 (4) | 75.27 (4) | met | schematic |
-| cm_error (at -40 and 85 C; at 1.62 and 1.98 V) | <= 0.25 mV | 0.08399 (4) | 0.06738 (4) | 0.06794 (4) | met | schematic |
-| trim_range | >= 6 mV | 8.135 (20) | 8.101 (20) | 8.323 (20) | met | schematic |
-| trim_range_tt | >= 8 mV | 8.135 (20) | — | — | met | schematic |
-| trim_step | <= 0.3 mV | 0.2764 (20) | 0.2802 (20) | 0.2796 (20) | met | schematic |
-| trim_dnl | <= 0.25 step | 0.05811 (20) | 0.0723 (20) | 0.04978 (20) | met | schematic |
+| cm_error (at -40 and 85 C; at 1.62 and 1.98 V) | <= 0.25 mV | 0.06675 (4) | 0.06738 (4) | 0.06794 (4) | met | schematic |
+| trim_range | >= 6 mV | 8.174 (20) | 8.155 (20) | 8.35 (20) | met | schematic |
+| trim_range_tt | >= 8 mV | 8.174 (20) | — | — | met | schematic |
+| trim_step | <= 0.3 mV | 0.2745 (20) | 0.278 (20) | 0.2778 (20) | met | schematic |
+| trim_dnl | <= 0.25 step | 0.05332 (20) | 0.06768 (20) | 0.04571 (20) | met | schematic |
 | ladder_dnl | <= 0.7 LSB | 0.1698 (1) | 0.1536 (1) | 0.1926 (1) | met | schematic |
 | comparator_decisions | >= 1 | 1 (1) | 1 (1) | 1 (1) | met | schematic |
 | bias_current (at -40 and 85 C; at 1.62 and 1.98 V) | 6 to 15 uA | 7.641 (4) | 6.646 (4) | 13.48 (4) | met | schematic |
-| bias_start_1us | <= 10 us | 4.415 (1) | 6.389 (1) | 3.434 (1) | met | schematic |
+| bias_start_1us | <= 10 us | 4.424 (1) | 6.376 (1) | 3.437 (1) | met | schematic |
 | bias_start_100us | <= 10 us | 0 (1) | 0 (1) | 0 (1) | met | schematic |
 | startup_branch | <= 100 nA | 44.53 (1) | 25.8 (1) | 68.56 (1) | met | schematic |
 | logic (no analog corner) | <= 0 | 0 (1) | — | — | met | configured |
@@ -57,11 +57,14 @@ Figures of the signoff runs of .ci/run on a clean clone of commit 4fe5de7, ended
 | trial_decisions (at -40 and 85 C; at 1.62 and 1.98 V) | >= 8 | 8 (4) | 8 (4) | 8 (4) | met | schematic |
 | trim_done | <= 256 | 256 (20) | 256 (20) | 256 (20) | met | schematic |
 | release_wait | <= 20 us | 20 (20) | 20 (20) | 20 (20) | met | schematic |
-| trim_x_excursion | <= 300 mV | 217.2 (20) | 254.1 (20) | 184.8 (20) | met | schematic |
-| trim_x_low | >= -0.2 V | 0.3341 (20) | 0.4158 (20) | 0.2555 (20) | met | schematic |
-| trim_x_high | >= 0 V | 1.43 (20) | 1.181 (20) | 1.653 (20) | met | schematic |
-| trim_g11_low | >= -0.2 V | 0.2463 (20) | 0.2565 (20) | 0.253 (20) | met | schematic |
-| trim_g11_high | >= 0 V | 1.42 (20) | 1.227 (20) | 1.618 (20) | met | schematic |
+| trim_x_excursion | <= 300 mV | 214.8 (20) | 258.2 (20) | 175 (20) | met | schematic |
+| trim_x_low | >= -0.2 V | 0.3328 (20) | 0.4156 (20) | 0.2585 (20) | met | schematic |
+| trim_x_high | >= 0 V | 1.426 (20) | 1.163 (20) | 1.653 (20) | met | schematic |
+| trim_g11_low | >= -0.2 V | 0.2476 (20) | 0.25 (20) | 0.2536 (20) | met | schematic |
+| trim_g11_high | >= 0 V | 1.419 (20) | 1.224 (20) | 1.617 (20) | met | schematic |
+| well_at_done | <= 10 mV | 0.1667 (20) | 0.3679 (20) | 0.0852 (20) | met | schematic |
+| psrr | <= -40 dB | -38.93 (3) | -36.16 (3) | -40.6 (3) | missed | schematic |
+| psrr_peak | <= -30 dB | -28.28 (3) | -25.31 (3) | -29.72 (3) | missed | schematic |
 | logic_reset (no analog corner) | <= 0 | 0 (1) | — | — | met | configured |
 | model_cal | <= 0 | 0 (1) | 0 (1) | 0 (1) | met | schematic |
 | flow_drc (no analog corner) | <= 0 | 0 (1) | — | — | met | configured |
@@ -69,9 +72,9 @@ Figures of the signoff runs of .ci/run on a clean clone of commit 4fe5de7, ended
 | flow_hold_10mhz (no analog corner) | >= 0 ns | 0.1566 (1) | — | — | met | configured |
 | flow_setup_50mhz (no analog corner) | >= 0 ns | 10.46 (1) | — | — | met | configured |
 | flow_hold_50mhz (no analog corner) | >= 0 ns | 0.1566 (1) | — | — | met | configured |
-| drift (trimmed at -40 C, read at 85 C, and the other way) | <= 0.4 mV | 0.2061 (20) | — | — | met (stretch) | schematic |
-| inl_low_supply (at 1.62 V) | <= 1 LSB | — | — | 0.5979 (20) | met (stretch) | schematic |
-| core_phase_margin (vin = 0.15 and 0.4 and 0.65) | >= 55 deg | 68.64 (3) | 67.65 (3) | 66.05 (3) | met | layout |
+| drift (trimmed at -40 C, read at 85 C, and the other way) | <= 0.4 mV | 0.1593 (20) | — | — | met (stretch) | schematic |
+| inl_low_supply (at 1.62 V) | <= 1 LSB | — | — | 0.5932 (20) | met (stretch) | schematic |
+| core_phase_margin (vin = 0.15 and 0.4 and 0.65) | >= 55 deg | 68.8 (3) | 67.78 (3) | 66.25 (3) | met | layout |
 | pair_centroid (no analog corner) | <= 0.05 um | 0 (1) | — | — | met | layout |
 | mirror_centroid (no analog corner) | <= 0.05 um | 0 (1) | — | — | met | layout |
 | m6_m11_centroid (no analog corner) | <= 0.05 um | 0 (1) | — | — | met | layout |
@@ -92,16 +95,17 @@ gates nothing; its cause is in the datasheet's departures and in `doc/failures.m
 bench runs the core with the bias block making IBIAS (design review R33); the trim unit's current
 follows the pair's gm1 (VREFH over RT, a resistor of RS's kind, with 19 % from a copy of PB:
 `doc/plan-changes.md` section 20), so the mean step reads 0.2653, 0.2674 and 0.2696 mV at tt, ss
-and ff, and the project row `trim_range_tt` holds the specification's +-8 mV at tt (8.135 mV at
-the least, in the table above). The step holds its 0.3 mV with 6.6 % to spare on the project's
-seeds (0.2802 mV at ss), not the 10 % that the trim weight issue asked for: the two rows sit one
-unit current apart (`doc/failures.md`, three tries). On seeds 1 to 40 (`signoff sim
-signoff/llatune.toml trim --corner C --samples 40`, 2026-12-26) the trim rows hold at every
+and ff (the trim weight issue's runs), and the project row `trim_range_tt` holds the
+specification's +-8 mV at tt (8.174 mV at the least, in the table above). The step holds its 0.3
+mV with 7.3 % to spare on the project's seeds (0.2780 mV at ss), not the 10 % that the trim
+weight issue asked for: the two rows sit one unit current apart (`doc/failures.md`, three
+tries). On seeds 1 to 40 (`signoff sim signoff/llatune.toml trim --corner C --samples 40`,
+2026-12-26, before this issue's change to the first stage's well and PB) the trim rows hold at every
 corner: tt range 8.135 mV at the least, the step 0.2829 mV at the most (ss, seed 22: 5.7 % to
 spare). The drift bench trims with the
 SAR's own decisions (R34). `make crossings` also gives the supply current at the supply row's
-five codes at every corner and crossing (R35: 391.7 to 453.0 uA at tt, 258.6 to 316.2 at ss,
-553.3 to 621.2 at ff). Each trim
+five codes at every corner and crossing (R35: 389.2 to 455.8 uA at tt, 256.0 to 318.6 at ss,
+550.5 to 623.9 at ff; `make crossings` on 14a6681). Each trim
 trial now starts at the comparator's trip (a reset in two phases, `doc/plan-changes.md` section
 19): the row `trial_decisions` (eight trials at +-1/4 and +-1/2 step after a kept and after a
 dropped bit, at both supply ends and both temperature ends of every corner) holds 8 of 8, and its
@@ -110,7 +114,9 @@ plan's fourth revision (within +-0.32 mV) on the project's seeds, and on three f
 every corner (`make offset-draws` on 4fe5de7, `doc/offset_draws.md`: 180 samples within +-0.4
 mV, worst +0.186 mV; each corner's mean +0.11 to +0.12 of a step, all positive, within the
 plan's quarter step). `make crossings` runs each block's shortest bench, the trial bench among
-them, at six crossed corners (`doc/crossings.md`, commit 4fe5de7: 231 of 231 figures met). With
+them, at six crossed corners (`doc/crossings.md`, commit 14a6681: 254 of 273 figures met; the 19
+not met are all `psrr` and `psrr_peak`, down to -34.6 dB and -24.5 dB, the rows open in
+`signoff/pending`). With
 mismatch the trim step nearly reaches its limit at the lowest supply: 0.2997 mV at ff, 85 C,
 1.62 V over seeds 1 to 40 (`doc/failures.md`).
 
@@ -135,8 +141,8 @@ mirror 30.7 %, ladder 25.2 %, pair and tail 11.0 %, trim DAC 0.4 %, the well's a
 under 0.1 %. The ladder and the divider, held by design review R38 and R39, leave 43 nV/rtHz at
 tt by themselves; three attempts through the first stage's current and the mirror's inversion
 read at best 52.9 nV/rtHz at tt (from 57.0) and were not adopted, so `noise_100k` stays missed
-(`doc/failures.md`). These figures are from `signoff sim` runs of commit 402f0d2 on the drawn
-core; the table above is the CI run's.
+(`doc/failures.md`). These figures are the CI run's of the table above (commit 14a6681); the
+noise attempts are design runs named in `doc/failures.md`.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from the same runs by
 `doc/datasheet.py` (`make datasheet`, after `make`): pins, rules of use, modes, every row at every
@@ -253,21 +259,23 @@ make core                      # signoff run signoff/llatune_core.toml
 ```
 
 On the drawn core's merged extraction one cal run takes 90 to 160 s of one core while the other
-cores are busy (106 s on average in the CI run below: the 10 MHz clock's edges set most of its
+cores are busy (106 s on average in the CI run of 4fe5de7: the 10 MHz clock's edges set most of its
 17,566 time points), one model run about 10 s, and each of the trial bench's twelve points about
-80 s. `.ci/run` on a clean clone of commit 4fe5de7 took 55 min 43 s on this machine's 8 cores,
-with an empty HOME (ended 2026-12-26 13:58 UTC): pytest 73 passed, logic and reset benches 0
-failures, the extraction's capacitance 10732.5 fF against Magic's flat 10732.5 fF (every net
-within 1 %), `signoff run signoff/llatune.toml` SIGNOFF PASS (spec 37 of 37 items in 1551 s, the
-five planted faults caught in 1636 s), `signoff run signoff/llatune_core.toml` SIGNOFF PASS (DRC,
-LVS, extraction, 8 of 8 rows, both planted layout faults caught). The run is over its target of
-about 30 minutes. The spec stage's runs add up to 203 CPU-minutes, 115 of them the 65 cal runs.
-The fault stage runs each fault's samples one after another: `msb_leg_unit_short` (the dnl row's
-150 model runs) took 27.2 minutes and `reset_inputs_crossed` (the trial bench's twelve points)
-11.5. Every DC point of a bench that holds the trim DAC takes 30 to 80 Newton iterations: the
-copy of PB (five pfets in series, XBP1 to XBP5, with XMX) converges slowly. The trim DAC alone
-takes 39 iterations a point, and 18 with one device in place of the five (ngspice by hand,
-2026-12-26); that is the next lever on the run time.
+80 s. `.ci/run` on a clean clone of commit 14a6681 took 59 min 45 s on this machine's 8 cores,
+with an empty HOME (ended 2026-12-26 19:04 UTC): pytest 79 passed, logic and reset benches 0
+failures, the extraction's capacitance 11996.4 fF against Magic's flat 11996.4 fF (every net
+within 1 %), `signoff run signoff/llatune.toml` SIGNOFF OPEN (spec 38 of 40 items in 1584 s, the
+two open being `psrr` and `psrr_peak`, on the pending list; the five planted faults caught in
+1852 s), `signoff run signoff/llatune_core.toml` SIGNOFF PASS (DRC, LVS, extraction, 8 of 8 rows,
+both planted layout faults caught). The run is twice its target of about 30 minutes. The fault
+stage runs each fault's samples one after another: `msb_leg_unit_short` (the dnl row's 150 model
+runs) took 30.8 minutes and `reset_inputs_crossed` (the trial bench's twelve points) 12.3. Every
+DC point of a bench that holds the trim DAC takes 30 to 80 Newton iterations: the copy of PB
+(five pfets in series, XBP1 to XBP5, with XMX) converges slowly, and the model's core deck falls
+back to gmin stepping at most points of its INP sweep on the extraction (the junctions' areas:
+without them 7 of 51 points). The trim DAC alone takes 39 iterations a point, and 18 with one
+device in place of the five (ngspice by hand, 2026-12-26); that is the next lever on the run
+time.
 
 The project needs `signoff`, the machine's sign-off command, on the PATH (with ngspice, Icarus
 Verilog and the sky130A kit under `PDK_ROOT`). Only a last line of `SIGNOFF PASS` from
