@@ -62,6 +62,8 @@ from measure import middlebrook, read_wrdata  # noqa: E402
 import crossings  # noqa: E402  (the supply current's table, read from make crossings' runs)
 sys.path.insert(0, str(ROOT / "model"))
 from fit import read_params, values  # noqa: E402  (the model bench's own readers)
+sys.path.insert(0, str(ROOT / "benches"))
+from post_cal import NAMES as CAL_NAMES  # noqa: E402  (cal.dat's columns, as the cal bench writes them)
 
 CORNERS = ("tt", "ss", "ff")
 CONFIGS = ("llatune", "llatune_core")
@@ -604,8 +606,6 @@ def plot_step(run_dir, out):
     return src, settle
 
 
-CAL_NAMES = ["out", "inp", "fb", "x", "g11", "ivdd", "ivrh", "done", "nullen", "cal", "cmpclk",
-             "tr5", "tr4", "tr3", "tr2", "tr1", "tr0", "rstn", "vdd", "vw"]
 
 
 def plot_trim(run_dir, out):

@@ -10,19 +10,13 @@ the primitives are layout/lout.py's. In one n-tap ring (VDD) in an n-well on VDD
 Ports are met3 pads right of the ring (PB at the top, VDD near the foot), each with a 70/5 label;
 no met4.
 """
-import os
-import subprocess
 import sys
 
 import gdstk
 
 from lout import Dev, Lay, LI, M1, M2, M3, MCON, NSDM, NWELL, TAP, LICON, snap
 
-PREFIX = "lpb"
 TOP = "llatune_lpb"
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
-OUTDIR = os.path.join(ROOT, "build", "layout", PREFIX)
 
 PORTS = ["PB", "VDD"]
 ROWS = ["lpb_c7"] * 4 + ["lpb_c6"]
@@ -108,27 +102,3 @@ def draw(lib):
     if top.name not in [c.name for c in lib.cells]:
         lib.add(top)
     return top, {n: (70, 20, ports[n]) for n in PORTS}
-
-
-def main():
-    os.makedirs(OUTDIR, exist_ok=True)
-    dev_gds = os.path.join(OUTDIR, f"{PREFIX}_devices.gds")
-    tcl = os.path.join(HERE, f"{PREFIX}_devices.tcl")
-    rc = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.magicrc")
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, tcl, dev_gds], cwd=ROOT,
-                   check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    lib = gdstk.read_gds(dev_gds)
-    for c in list(lib.cells):
-        if c.name == f"{PREFIX}_devices":
-            lib.remove(c)
-    top, ports = draw(lib)
-    out = os.path.join(OUTDIR, f"{PREFIX}.gds")
-    lib.write_gds(out)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{out}: {TOP} {x1 - x0:.2f} x {y1 - y0:.2f} um")
-    for n, p in ports.items():
-        print(f"  {n:7s} {p}")
-
-
-if __name__ == "__main__":
-    main()
